@@ -1,0 +1,32 @@
+cairn-vref supply rejection and line regulation
+* ----------------------------------------------------------------------------
+* psrr.sp  Supply ripple at 1 kHz and line steps, in a transient
+* ----------------------------------------------------------------------------
+* An AC analysis needs an operating point, and the ones that converge at every
+* corner come from ngspice's transient method, whose AC response did not match
+* the DC line regulation. So the rejection is measured on a 10 mV ripple.
+
+.include ../circuits/blocks.spice
+.include ../circuits/cairn_vref.spice
+.include trim_edges.inc
+
+.param vdd = 3.3
+.param vdd_core = 1.2
+
+* ---- Supply: line ends, then ripple on the corner's supply ---------------------------
+vsupply dc_rail 0 pwl(0 0 10u 3.0 150u 3.0 160u 3.6 300u 3.6 310u {vdd})
+vripple vdd dc_rail sin(0 10m 1k 500u)
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cairn_vref
+cload vref 0 5p
+
+.save v(vdd) v(vref)
+.tran 0.5u 3.5m 0 2u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata psrr.txt v(vdd) v(vref)
+.endc
+
+.end

@@ -1,0 +1,34 @@
+cairn-vref start-up from a supply ramp
+* ----------------------------------------------------------------------------
+* startup.sp  Supply ramp from zero, settling and hand-over
+* ----------------------------------------------------------------------------
+
+.include ../circuits/blocks.spice
+.include ../circuits/cairn_vref.spice
+.include trim_edges.inc
+
+.param vdd = 3.3
+.param vdd_core = 1.2
+.param ramp = 10u
+
+* ---- Supply, reference and load ----------------------------------------------
+vsupply vdd 0 dc 0 pwl(0 0 {ramp} {vdd})
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cairn_vref
+cload vref 0 5p
+
+* ---- Ramp and settling -------------------------------------------------------------
+* The 1 ms ramp needs the 1 us step limit, or the steps grow past the settling.
+.save v(vdd) v(vref) @n.xdut.xstart.xmnsw.nsg13_hv_nmos[ids]
++ @n.xdut.xmirror.xmc1.nsg13_hv_nmos[ids] @n.xdut.xmirror.xmc2.nsg13_hv_nmos[ids]
+.tran 0.1u {ramp + 150u} 0 1u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let trickle = @n.xdut.xstart.xmnsw.nsg13_hv_nmos[ids]
+let core = @n.xdut.xmirror.xmc1.nsg13_hv_nmos[ids] + @n.xdut.xmirror.xmc2.nsg13_hv_nmos[ids]
+wrdata startup.txt v(vdd) v(vref) trickle core
+.endc
+
+.end

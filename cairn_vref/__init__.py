@@ -1,0 +1,1 @@
+"""Measurements, trim search and datasheet tables of cairn-vref."""

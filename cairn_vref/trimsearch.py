@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------------
+# trimsearch.py  Trim code choice for the 5-bit output tap
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+from cairn_vref.measure import MeasurementError
+
+CODE_MIN    = 0
+CODE_MAX    = 31
+CODE_CENTRE = 16
+STEP_FLOOR  = 0.1e-3
+TRIM_TEMP_C = 27            # production trim temperature
+
+
+def _code(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+        raise MeasurementError(f"trim code {code!r} is not an integer")
+    if not CODE_MIN <= code <= CODE_MAX:
+        raise MeasurementError(f"trim code {code} is outside {CODE_MIN}..{CODE_MAX}")
+    return int(code)
+
+
+def _measured(vref_by_code, target):
+    if not vref_by_code:
+        raise MeasurementError("no measured trim codes given")
+    try:
+        target = float(target)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"target {target!r} is not a number") from None
+    if not math.isfinite(target):
+        raise MeasurementError(f"target {target!r} is not finite")
+
+    measured = {}
+    for code, vref in vref_by_code.items():
+        code = _code(code)
+        try:
+            vref = float(vref)
+        except (TypeError, ValueError):
+            raise MeasurementError(f"vref {vref!r} of code {code} is not a number") from None
+        if not math.isfinite(vref):
+            raise MeasurementError(f"vref of code {code} is not finite")
+        measured[code] = vref
+    return measured, target
+
+
+def predict_code(vref_by_code, target):
+    """Code whose straight-line fit of vref against code lands nearest target."""
+    measured, target = _measured(vref_by_code, target)
+    if len(measured) < 2:
+        raise MeasurementError(
+            f"a trim fit needs at least two distinct codes, got {sorted(measured)}")
+
+    codes = np.array(sorted(measured), dtype=float)
+    volts = np.array([measured[code] for code in sorted(measured)])
+    slope, intercept = np.polyfit(codes, volts, 1)
+
+    # A higher code must lower the output, so a rising or flat fit means a
+    # broken or reversed tap. Slopes flatter than STEP_FLOOR per code count as
+    # flat, because the fit of a flat tap never comes out exactly zero.
+    if slope > -STEP_FLOOR:
+        raise MeasurementError(
+            f"trim slope is {slope * 1e3:+.3f} mV per code over codes {sorted(measured)}, "
+            "a higher code must give a lower output")
+
+    code = math.floor((target - intercept) / slope + 0.5)
+    return int(min(max(code, CODE_MIN), CODE_MAX))
+
+
+def neighbours(code):
+    """code - 1, code and code + 1 within the trim range, in increasing order."""
+    code = _code(code)
+    return sorted({min(max(step, CODE_MIN), CODE_MAX) for step in (code - 1, code, code + 1)})
+
+
+def best_code(vref_by_code, target):
+    """Measured code nearest target, and its error vref - target in volts.
+
+    A tie goes to the code nearest mid-range, then to the lower code.
+    """
+    measured, target = _measured(vref_by_code, target)
+    code = min(measured, key=lambda c: (abs(measured[c] - target), abs(c - CODE_CENTRE), c))
+    return code, measured[code] - target
+
+
+def search(measure, target, ends=(CODE_MIN, CODE_MAX)):
+    """Trim by simulation: measure the end codes, predict, then measure the neighbours.
+
+    measure(code) returns the output in volts. Returns the chosen code, its error
+    in volts, and every measured output by code.
+    """
+    measured = {_code(code): measure(code) for code in ends}
+    for code in neighbours(predict_code(measured, target)):
+        if code not in measured:
+            measured[code] = measure(code)
+    code, error = best_code(measured, target)
+    return code, error, measured

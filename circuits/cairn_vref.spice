@@ -1,0 +1,11 @@
+* ----------------------------------------------------------------------------
+* cairn_vref.spice  Top cell of the bandgap reference
+* ----------------------------------------------------------------------------
+
+.subckt cairn_vref vdd vss vref trim4 trim3 trim2 trim1 trim0
+xcore c1 c2 vref g5 g4 g3 g2 g1 vss brokaw_core
+xmirror vdd vss x y c1 c2 vref vcas load_mirror
+xamp vdd vss x y z vref nb error_amplifier
+xstart vdd vss x nb vcas startup
+xtrim g5 g4 g3 g2 g1 vss trim4 trim3 trim2 trim1 trim0 trim_switches
+.ends cairn_vref

@@ -1,0 +1,127 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst  Design failures met while building the reference
+.. ----------------------------------------------------------------------------
+
+============
+Design notes
+============
+
+Each note gives a failure met in simulation, its cause and the fix. The runs are
+on the schematic with the kit's models at the named corner.
+
+1. Output rose with temperature at the plan's resistor ratio
+=============================================================
+
+With R1 of four 2.63 kOhm units and R2 near 44.6 kOhm (R2/R1 of 4.24), the
+typical output at mid code rose by 4 mV from -40 to 27 C. The plan's ratio was
+worked out for a core current of 5 uA and did not carry the small change of Vbe
+with the current density of this array. A sweep of the unit length with five R1
+units, eight R2a units and ten R2b units gave a flat curve at a ratio near 4.07.
+The unit is now 2 um by 15.2 um (about 2.01 kOhm), and the typical box tempco
+after trim is 4.3 ppm/C in the tempco bench.
+
+2. Correction branch too weak with stacks of 16
+===============================================
+
+With two stacks of 16 units and Rfb of 0.59 MOhm, halving Rfb lifted the hot end
+by only 0.2 mV, because the stacks' own voltage sets the knee. Stacks of 32 units
+move the knee down to about 60 C. Without the branch the same core gives
+13.8 ppm/C at typical and with it 4.4 ppm/C. The correction current is about
+1.3 nA at 27 C, 10 nA at 60 C and 120 nA at 125 C.
+
+3. Self-heating stalls the operating point at -40 C
+====================================================
+
+With the kit's default selft=1 every npn13G2 instance carries a thermal node, and
+the operating point at -40 C ended in NaN ("temperature limiting function received
+NaN") after minutes of stepping. Every unit of the core now sets selft=0. A unit
+dissipates under 0.3 uW, and the output moved by 21 uV at 27 C, 20 uV at 60 C and
+30 uV at 125 C when the self-heating was on (typical, where both converged).
+
+4. Slow operating points with the poly resistor models
+======================================================
+
+The kit's r3_cmc resistors leave the first Newton steps of the whole circuit
+with a singular matrix, and a plain operating point took from 5 s to over 13
+minutes while gmin and source stepping ran, or failed outright. Changing the
+temperature with "option temp" inside one run failed every time. The benches
+now avoid Newton's method from the usual starting guess:
+
+* The tempco and trim commands take the settled output of a 150 us transient
+  after a 10 us supply ramp, and reject a run whose output still moves by more
+  than 50 uV over its last 20 us.
+* The headroom bench finds its operating point by ngspice's transient method
+  (optran) from rest, which converged at every corner and gives the same
+  output as the transients to 1 uV.
+* The stability bench starts Newton's method from a nodeset of the main nodes
+  and holds both injections in two identical copies of the loop, so one
+  operating point serves both. It converged at every corner in about 1.5 min.
+* The psrr bench measures a 10 mV ripple at 1 kHz in a transient (note 6).
+
+The options itl1=1000, reltol=1e-4 and gear integration apply to every run.
+reltol=1e-4 was both faster and as accurate as 1e-5.
+
+5. Timestep too small in two mismatch samples
+=============================================
+
+Two of 30 samples of the output bench stopped at about 6 us with "timestep too
+small" at Q1's emitter. The gear integration method removed it in every sample.
+
+6. AC response at a transient operating point
+==============================================
+
+At the operating point from ngspice's transient method, the AC response from
+the supply read 6.8 mV/V at 10 Hz at typical (37.6 dB at 1 kHz at slow_cold),
+while two such operating points at 3.2 and 3.4 V differed by only 0.003 mV/V.
+A Newton operating point gave 59.7 dB at 1 kHz at typical but did not converge
+at every corner. The psrr bench now applies a 10 mV, 1 kHz ripple to the supply
+in a transient and fits the tone on the output, which gives 59.7 dB at typical,
+and reads the line regulation from supply steps to 3.0 and 3.6 V in the same
+run. A DC sweep of the supply was tried first and gave steps of up to 28 mV at
+its first point.
+
+The stability bench was also run at a transient operating point. Its phase
+margin moved by up to 50 degrees between nearly equal designs, so it went back
+to a Newton operating point (note 4).
+
+7. False state with the cascode bias fed only by the core
+=========================================================
+
+With VCAS fed only by a copy of the core current, the restart from VREF, Z and
+VCAS at 0 V and X, Y at 3.0 V settled at 1.728 V with about 1 pA in the core
+(slow_cold). The trickle pulled X low, Z and VREF rose, and the cascodes stayed
+off. A third always-on long PMOS in the start-up block now feeds the VCAS
+replica. The restart measurement now also fails a run that ends outside the trim
+range, because it had timed the settling into the false state as a pass.
+
+8. Trim switch leakage above the plan's budget
+===============================================
+
+The trim switches leak up to 145 nA across the 16-unit segment at ff and 125 C,
+against the plan's budget of 1 nA. No grounded-gate sg13_lv_nmos meets both
+that budget and the 10 Ohm on resistance. The leakage shortens the string by
+about 0.3 units at 125 C, an estimate from the switch bench. Its effect is part
+of the simulated fast_hot tempco, and the item stays on the pending list.
+
+9. Phase margin short at fast_hot
+=================================
+
+With Cc of 2 pF and a 5 uA follower, the loop had 45 degrees of phase margin at
+fast_hot (73 at typical), with a resonance near 5 MHz from the follower and its
+5 pF load. A 15 uA follower gives 83, 51 and 55 degrees at typical, slow_cold
+and fast_hot, for 10 uA more supply current. Adding a Cc of 4.7 pF raised the
+margins to 100, 103 and 74 degrees, but the output then took 91 us (typical) and
+167 us (fast_hot) to settle within 1 mV on the 1 ms ramp, the 10 us ramp at
+fast_hot stopped with "timestep too small", and the PSRR at slow_cold fell to
+50.5 dB. The design keeps Cc at 2 pF with the 15 uA follower, so slow_cold holds
+only 0.7 degrees of margin.
+
+10. Restart state not imposed
+=============================
+
+The restart bench first found its operating point with VREF, Z, VCAS, X and Y
+held by initial conditions. At slow_cold that operating point failed to
+converge, ngspice fell back to its transient method, and the run started from
+the working state, so the trickle never conducted. The bench now starts the
+transient from the initial conditions directly (uic), with every other node at
+ground, and the measurement fails a run whose VREF does not start near 0 V.

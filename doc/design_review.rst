@@ -1,0 +1,65 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Faults found in the plan and their fixes
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan was broken by hand calculation on concrete cases at the worst corner,
+with real loads and parasitics, before any circuit was drawn. A second reading of
+the plan against the specification added the cases S1 and S2. Each finding is
+listed in the following table with the case that fails, its severity, the fix and
+the run that covers it. The covering runs are benches of the signoff configuration
+cairn_vref and rows of the specification or of the project.
+
+=====  ==========================================================  ========  ==========================================================  =============================================================
+Item   Failing case                                                Severity  Fix                                                         Covered by
+=====  ==========================================================  ========  ==========================================================  =============================================================
+R1     An NMOS input pair on X and Y has its tail near 1.9 V at     serious   The amplifier senses X and Y with two sg13_hv_pmos from     headroom bench, amplifier margins at slow_cold and fast_hot;
+       3.6 V while Z must sit near 1.8 V, so the loop latches                 VDD into an NMOS mirror, so Z swings from near ground       output_every_corner at fast_hot
+       high at fast_hot
+R2     A Vcb window down to -0.3 V lets Q1 saturate at 125 C and    serious   VCAS is VREF plus the Vgs of a diode-connected replica of   headroom bench, vcb_min_v, held by the row npn_vcb (at least
+       moves VREF by -24 to -30 mV                                            the cascode, so Vcb stays between 0 and +0.4 V              0 V) at every corner
+R3     Without the kit's TNF the zero-tempco R2 is 48 kOhm and the  serious   R2/R1 set in simulation with the kit's NF and TNF; the      tempco_trimmed, tempco_typical; model_agreement once the
+       output slope is +0.21 mV/K                                             model must carry NF(T) in both terms                        model exists (pending)
+R4     Two single-unit diodes barely conduct below 110 C, so the    serious   Stacks of 32 units each; knee near 60 C, lift of about      tempco bench, icorr_27c_na, icorr_60c_na, icorr_125c_na;
+       correction lifts only 0.5 mV at 125 C                                  2 mV at 125 C                                               tempco_typical
+R5     A constant trim step misses the PTAT step by 8.5 mV at code  serious   The model's step is PTAT and it is compared at codes 0,     model_agreement (pending with the model)
+       0 and 125 C                                                            16 and 31
+R6     Q1's 256 collectors against Q2's 32 leak 19 nA apart at      serious   224 balance units with collectors on Q2's collector and     tempco_trimmed at fast_hot; the fault that removes them is
+       125 C, lifting VREF by 2 mV                                            base and emitter on E                                       pending with the planted faults
+R7     A trickle released at a VREF threshold hands over at a few   serious   The trickle stops when a copy of the core current exceeds   startup_settle at slow_cold; startup bench, handover_us and
+       hundred pA at slow_cold and settles in 70 to 90 us                     a weak reference current                                    release_core_ua
+R8     The supply ramp kicks the loop through the mirror gates, so  serious   The restart bench imposes the zero-current state with the   startup_zero_state; the fault that disables the trickle is
+       both ramp rows pass with a dead start-up circuit                       supply up                                                   pending with the planted faults
+R9     200 um2 mirror devices put a pole and a right-half-plane     serious   Mirror devices of 100 um2 (20 um by 5 um)                   phase_margin at every corner; stability bench, unity_gain_mhz
+       zero near 2.5 MHz, leaving 31 to 55 degrees
+R10    A 150 Ohm LSB with 20 Ohm switches reaches only -21.5 mV,    minor     An LSB of 165 Ohm, switches of 8.8 Ohm at worst, and a      trim_residual; trim bench, range_low_mv and range_high_mv
+       and the carry step can leave 1.4 mV after trim                         search that tries the chosen code and its neighbours
+R11    The segments are 39% of a 12 kOhm R2b, so the correction     minor     R2b of 20.1 kOhm above the segments                         model_agreement at codes 0 and 31 (pending with the model)
+       lift varies widely with code
+R12    A target computed in the same run makes output_typical read  minor     The target is one number in circuits/target.spice, read     output_typical
+       zero                                                                   by every bench and by the Python measurements
+R13    The 1 ms ramp has no step limit and the run time is          minor     The startup bench sets a 1 us maximum step, and each        startup_settle at ramp 1m; CI time in the README
+       unbudgeted                                                             bench's time is recorded
+S1     VCAS fed only by a copy of the core current: from VREF, Z    serious   A third always-on long PMOS in the start-up block feeds     restart bench with VCAS at 0 V; the row restart_output
+       and VCAS at 0 V with X and Y at 3.0 V and -40 C the                    the VCAS replica, so the cascodes conduct before any core   (inside the trim range) at every corner
+       trickle drives VREF to a false state near 1.73 V                       current flows
+S2     No planned run puts the extracted core into the tempco and   serious   A configuration of kind analog for brokaw_core that runs    pending (drawn_core) until the core is drawn
+       PSRR benches, so a layout that spoils either row ships                 both benches with the extracted core in the whole circuit
+       unmeasured                                                             at every corner, whose figures alone satisfy the two rows
+=====  ==========================================================  ========  ==========================================================  =============================================================
+
+2. How S1 was shown
+===================
+
+The restart bench was run at slow_cold on a copy of the circuits in which the
+start-up block's VCAS feed is removed, as in the plan. The output came to rest at
+1.728 V with about 1 pA in the core, and the trickle still conducting. The
+restart measurement at first timed the settling into that false state and read
+15.6 us, so it now fails any run whose output ends outside the trim range
+around the target. With the feed in place the same run settles to the target.

@@ -1,0 +1,246 @@
+# ----------------------------------------------------------------------------
+# test_post.py  Tests of the bench figures and the target file
+# ----------------------------------------------------------------------------
+
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cairn_vref import post
+from cairn_vref.measure import MeasurementError
+from cairn_vref.target import vref_target
+from cairn_vref.waveform import read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+TARGET = vref_target()
+
+
+def write_record(path, columns):
+    """A wrdata file as ngspice writes it with wr_singlescale and wr_vecnames."""
+    names, values = [], []
+    for name, vector in columns.items():
+        vector = np.asarray(vector)
+        if np.iscomplexobj(vector):
+            names += [name, name]
+            values += [vector.real, vector.imag]
+        else:
+            names.append(name)
+            values.append(vector)
+    rows = np.column_stack(values)
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows)
+    path.write_text(text + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Target
+# ----------------------------------------------------------------------------
+
+def test_target_is_one_number_near_the_plan(tmp_path):
+    assert 1.0 < TARGET < 1.1
+    good = tmp_path / "target.spice"
+    good.write_text("* banner\n.param vref_target = 1.0375\n")
+    assert vref_target(good) == 1.0375
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* nothing\n", "holds 0"),
+    (".param vref_target = 1.04\n.param vref_target = 1.05\n", "holds 2"),
+    (".param vref_target = one\n", "not a number"),
+])
+def test_target_rejects_bad_files(tmp_path, text, message):
+    path = tmp_path / "target.spice"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        vref_target(path)
+
+
+def test_target_missing_file(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        vref_target(tmp_path / "absent.spice")
+
+
+# ----------------------------------------------------------------------------
+# Start-up and restart
+# ----------------------------------------------------------------------------
+
+def startup_record(folder, offset, tau=5e-6, name="startup.txt"):
+    t = np.linspace(0, 200e-6, 4001)
+    vdd = np.minimum(t / 10e-6, 1) * 3.3
+    valid = 10e-6 * 3.0 / 3.3
+    vref = TARGET + offset * np.exp(-np.maximum(t - valid, 0) / tau)
+    trickle = np.interp(t, [0, 5e-6, 15e-6, 200e-6], [0, 1e-6, 0, 0])
+    core = np.interp(t, [0, 20e-6, 200e-6], [0, 11e-6, 11e-6])
+    write_record(folder / name, {"time": t, "v(vdd)": vdd, "v(vref)": vref, "trickle": trickle, "core": core})
+    return valid
+
+
+@pytest.mark.parametrize("offset", [5e-3, -5e-3])
+def test_startup_settles_on_known_exponential(tmp_path, offset):
+    valid = startup_record(tmp_path, offset)
+    figures = post.startup(tmp_path)
+    assert figures["settle_us"] == pytest.approx(5 * math.log(5), abs=0.05)
+    assert figures["error_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["handover_us"] == pytest.approx((14e-6 - valid) * 1e6, abs=0.05)
+    assert figures["release_core_ua"] == pytest.approx(11 * 14 / 20, abs=0.05)
+    assert figures["trickle_peak_ua"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_startup_slower_settling_reads_longer(tmp_path):
+    startup_record(tmp_path, 5e-3, tau=10e-6)
+    assert post.startup(tmp_path)["settle_us"] == pytest.approx(10 * math.log(5), abs=0.05)
+
+
+def test_startup_that_never_settles_fails(tmp_path):
+    t = np.linspace(0, 100e-6, 1001)
+    vref = TARGET + 5e-3 * np.sin(2 * np.pi * t / 10e-6)
+    write_record(tmp_path / "startup.txt", {"time": t, "v(vdd)": np.minimum(t / 10e-6, 1) * 3.3, "v(vref)": vref,
+                                            "trickle": np.interp(t, [0, 5e-6, 15e-6], [0, 1e-6, 0]), "core": t})
+    with pytest.raises(MeasurementError):
+        post.startup(tmp_path)
+
+
+def test_startup_with_a_dead_trickle_fails(tmp_path):
+    t = np.linspace(0, 100e-6, 1001)
+    write_record(tmp_path / "startup.txt", {"time": t, "v(vdd)": np.minimum(t / 10e-6, 1) * 3.3,
+                                            "v(vref)": np.full_like(t, TARGET), "trickle": np.zeros_like(t), "core": t})
+    with pytest.raises(MeasurementError, match="trickle never conducts"):
+        post.startup(tmp_path)
+
+
+def test_restart_times_from_the_record_start(tmp_path):
+    t = np.linspace(0, 150e-6, 3001)
+    vref = TARGET * (1 - np.exp(-t / 4e-6))
+    write_record(tmp_path / "restart.txt", {"time": t, "v(vref)": vref,
+                                            "trickle": np.interp(t, [0, 1e-6, 6e-6], [0, 1e-6, 0]), "core": t})
+    expected = 4 * math.log(TARGET / 1e-3)
+    assert post.restart(tmp_path)["settle_us"] == pytest.approx(expected, abs=0.05)
+
+
+def test_restart_from_the_working_state_fails(tmp_path):
+    t = np.linspace(0, 150e-6, 3001)
+    write_record(tmp_path / "restart.txt", {"time": t, "v(vref)": np.full_like(t, TARGET),
+                                            "trickle": np.interp(t, [0, 1e-6, 6e-6], [0, 1e-6, 0]), "core": t})
+    with pytest.raises(MeasurementError, match="not imposed"):
+        post.restart(tmp_path)
+
+
+def test_restart_into_a_false_state_fails(tmp_path):
+    # The follower holds VREF near 1.7 V while the core carries no current.
+    t = np.linspace(0, 150e-6, 3001)
+    vref = 1.728 * (1 - np.exp(-t / 4e-6))
+    write_record(tmp_path / "restart.txt", {"time": t, "v(vref)": vref,
+                                            "trickle": np.interp(t, [0, 1e-6, 150e-6], [0, 1e-6, 0.9e-6]),
+                                            "core": np.full_like(t, 1e-18)})
+    with pytest.raises(MeasurementError, match="false state"):
+        post.restart(tmp_path)
+
+
+@pytest.mark.parametrize("offset", [23e-3, -23e-3])
+def test_startup_inside_the_trim_range_passes(tmp_path, offset):
+    t = np.linspace(0, 200e-6, 4001)
+    write_record(tmp_path / "startup.txt", {"time": t, "v(vdd)": np.minimum(t / 10e-6, 1) * 3.3,
+                                            "v(vref)": np.full_like(t, TARGET + offset),
+                                            "trickle": np.interp(t, [0, 5e-6, 15e-6, 200e-6], [0, 1e-6, 0, 0]),
+                                            "core": np.full_like(t, 11e-6)})
+    assert post.startup(tmp_path)["error_mv"] == pytest.approx(offset * 1e3, abs=1e-6)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        post.restart(tmp_path)
+
+
+def test_garbled_record_fails(tmp_path):
+    shutil.copy(CASES / "wrdata_text.txt", tmp_path / "startup.txt")
+    with pytest.raises(MeasurementError):
+        post.startup(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Stability and supply rejection
+# ----------------------------------------------------------------------------
+
+def stability_record(folder):
+    voltage = read_wrdata(CASES / "tian_loop_voltage.txt", ["v(a)", "i(vprobe)"])
+    current = read_wrdata(CASES / "tian_loop_current.txt", ["v(a)", "i(vprobe)"])
+    write_record(folder / "stability.txt", {"frequency": voltage["frequency"],
+                                            "v(vb_drive_v)": voltage["v(a)"], "i(vprobe_v)": voltage["i(vprobe)"],
+                                            "v(vb_drive_i)": current["v(a)"], "i(vprobe_i)": current["i(vprobe)"]})
+
+
+def test_stability_on_the_two_pole_case(tmp_path):
+    stability_record(tmp_path)
+    figures = post.stability(tmp_path)
+    assert figures["dc_loop_gain_db"] == pytest.approx(20 * math.log10(909.09), abs=0.01)
+    assert figures["unity_gain_mhz"] == pytest.approx(10.677, rel=0.01)
+    assert figures["phase_margin_deg"] == pytest.approx(47.63, abs=1.0)
+
+
+def test_stability_with_the_runs_swapped_fails(tmp_path):
+    # Each copy given the other's injection reads as positive feedback.
+    voltage = read_wrdata(CASES / "tian_loop_voltage.txt", ["v(a)", "i(vprobe)"])
+    current = read_wrdata(CASES / "tian_loop_current.txt", ["v(a)", "i(vprobe)"])
+    write_record(tmp_path / "stability.txt", {"frequency": voltage["frequency"],
+                                              "v(vb_drive_v)": current["v(a)"], "i(vprobe_v)": current["i(vprobe)"],
+                                              "v(vb_drive_i)": voltage["v(a)"], "i(vprobe_i)": voltage["i(vprobe)"]})
+    with pytest.raises(MeasurementError):
+        post.stability(tmp_path)
+
+
+def test_stability_needs_every_column(tmp_path):
+    text = (CASES / "tian_loop_voltage.txt").read_text()
+    (tmp_path / "stability.txt").write_text(text)
+    with pytest.raises(MeasurementError, match="v\\(vb_drive_v\\)|missing|not"):
+        post.stability(tmp_path)
+
+
+def psrr_record(folder, gain, line_mv_per_v=0.01, phase=0.4):
+    t = np.linspace(0, 3.5e-3, 7001)
+    rail = np.interp(t, [0, 10e-6, 150e-6, 160e-6, 300e-6, 310e-6], [0, 3.0, 3.0, 3.6, 3.6, 3.3])
+    ripple = np.where(t >= 0.5e-3, 10e-3 * np.sin(2 * np.pi * 1e3 * (t - 0.5e-3)), 0.0)
+    vref = TARGET + line_mv_per_v * 1e-3 * (rail - 3.3) + gain * np.where(
+        t >= 0.5e-3, 10e-3 * np.sin(2 * np.pi * 1e3 * (t - 0.5e-3) + phase), 0.0)
+    write_record(folder / "psrr.txt", {"time": t, "v(vdd)": rail + ripple, "v(vref)": vref})
+
+
+@pytest.mark.parametrize("gain, expected_db", [(1e-3, 60.0), (2e-3, 60.0 - 20 * math.log10(2))])
+def test_psrr_of_a_known_ripple(tmp_path, gain, expected_db):
+    psrr_record(tmp_path, gain)
+    figures = post.psrr(tmp_path)
+    assert figures["psrr_1k_db"] == pytest.approx(expected_db, abs=0.05)
+    assert figures["line_mv_per_v"] == pytest.approx(0.01, rel=0.01)
+    assert figures["line_mv"] == pytest.approx(0.006, rel=0.01)
+
+
+def test_psrr_line_keeps_its_sign(tmp_path):
+    psrr_record(tmp_path, 1e-3, line_mv_per_v=-0.5)
+    assert post.psrr(tmp_path)["line_mv_per_v"] == pytest.approx(-0.5, rel=0.01)
+
+
+def test_psrr_with_no_trace_on_the_output_fails(tmp_path):
+    psrr_record(tmp_path, 0.0, line_mv_per_v=0.0)
+    with pytest.raises(MeasurementError, match="no measurable trace"):
+        post.psrr(tmp_path)
+
+
+def test_psrr_of_a_short_record_fails(tmp_path):
+    t = np.linspace(0, 1e-3, 101)
+    write_record(tmp_path / "psrr.txt", {"time": t, "v(vdd)": np.full_like(t, 3.3), "v(vref)": np.full_like(t, TARGET)})
+    with pytest.raises(MeasurementError):
+        post.psrr(tmp_path)
+
+
+def test_main_without_a_run_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["post", "psrr"]) == 2
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    startup_record(tmp_path, 5e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "startup"]) == 0
+    assert "settle_us = 8.04" in capsys.readouterr().out
