@@ -17,8 +17,11 @@ xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cairn_vref
 cload vref 0 5p
 
 * ---- Steady state ------------------------------------------------------------------
+* Every source is at 0 V at the start, so the run starts from rest without an
+* operating point (uic). The kit's poly resistors can leave even that trivial
+* operating point with a singular matrix.
 .save v(vref) i(vsupply) @n.xdut.xmirror.xmc1.nsg13_hv_nmos[ids] @n.xdut.xmirror.xmc2.nsg13_hv_nmos[ids]
-.tran 0.5u 200u
+.tran 0.5u 200u 0 0.5u uic
 
 .meas tran vref_v avg v(vref) from=180u to=200u
 .meas tran vref_mv param='vref_v*1000'

@@ -19,8 +19,11 @@ vripple vdd dc_rail sin(0 10m 1k 500u)
 xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cairn_vref
 cload vref 0 5p
 
+* Every source is at 0 V at the start, so the run starts from rest without an
+* operating point (uic). The kit's poly resistors can leave even that trivial
+* operating point with a singular matrix.
 .save v(vdd) v(vref)
-.tran 0.5u 3.5m 0 2u
+.tran 0.5u 3.5m 0 2u uic
 
 .control
 set wr_singlescale

@@ -17,10 +17,13 @@ xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cairn_vref
 cload vref 0 5p
 
 * ---- Ramp and settling -------------------------------------------------------------
+* Every source is at 0 V at the start, so the run starts from rest without an
+* operating point (uic). The kit's poly resistors can leave even that trivial
+* operating point with a singular matrix.
 * The 1 ms ramp needs the 1 us step limit, or the steps grow past the settling.
 .save v(vdd) v(vref) @n.xdut.xstart.xmnsw.nsg13_hv_nmos[ids]
 + @n.xdut.xmirror.xmc1.nsg13_hv_nmos[ids] @n.xdut.xmirror.xmc2.nsg13_hv_nmos[ids]
-.tran 0.1u {ramp + 150u} 0 1u
+.tran 0.1u {ramp + 150u} 0 1u uic
 
 .control
 set wr_singlescale

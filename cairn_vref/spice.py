@@ -14,7 +14,8 @@ TIMEOUT_S = 600
 
 # The supply ramps up as in the output bench and the figures are averaged over
 # the last window. A transient is used because the kit's poly resistor models
-# make a plain operating point of the whole reference take up to minutes.
+# make a plain operating point of the whole reference take up to minutes. The run
+# starts from rest (uic), since every source is at 0 V at the start.
 RAMP_S = 10e-6
 STOP_S = 150e-6
 WINDOW_S = 20e-6
@@ -64,7 +65,7 @@ xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cairn_vref
 cload vref 0 5p
 
 .save {saves}
-.tran 0.5u {STOP_S:g}
+.tran 0.5u {STOP_S:g} 0 0.5u uic
 {measures}
 .meas tran probe_spread pp v(vref) from={start:g} to={STOP_S:g}
 .end
