@@ -55,7 +55,9 @@ now avoid Newton's method from the usual starting guess:
   output as the transients to 1 uV.
 * The stability bench starts Newton's method from a nodeset of the main nodes
   and holds both injections in two identical copies of the loop, so one
-  operating point serves both. It converged at every corner in about 1.5 min.
+  operating point serves both. With the 15 uA follower of note 9 it converges
+  at typical and fast_hot, while at slow_cold ngspice falls back to its
+  transient method, whose figures are not trusted (note 6).
 * The psrr bench measures a 10 mV ripple at 1 kHz in a transient (note 6).
 
 The options itl1=1000, reltol=1e-4 and gear integration apply to every run.
