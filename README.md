@@ -55,7 +55,7 @@ given with its corner.
 | supply_current_every_corner (own) | at most 60 uA | 46.7 uA | fast_hot | met |
 | trim_every_corner (own) | within 1.5 mV | -0.739 mV | fast_hot | met |
 
-The whole `make test` took 237 s on 8 cores. The benches' wall times in that run,
+The tests and the sign-off run took 237 s on 8 cores. The benches' wall times in that run,
 taken from their run folders, were output 184 s (31 runs), trim 171 s (33 runs),
 tempco 95 s, stability 81 s, headroom 23 s, startup 21 s, psrr 17 s and restart
 11 s. The open items are listed in signoff/pending.
@@ -72,9 +72,10 @@ flow. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 | `make test` | runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make plots` | draws the datasheet curves from the records of the last `make test` |
 
-The test command is `make test`. Continuous integration runs `.ci/run`, which
-installs the Python packages, rebuilds the generated netlist and checks it
-against the committed copy, and then runs `make test`.
+The test command is `python3 -m pytest`. Continuous integration runs `.ci/run`,
+which installs the Python packages, rebuilds the generated netlist and checks it
+against the committed copy, runs the test command, and then `signoff run` on
+each configuration in signoff/.
 
 The specification names scipy for the Python work. No measurement uses it yet,
 so it is not installed.
