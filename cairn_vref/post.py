@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# post.py  Figures of the transient and AC benches
+# post.py  Figures of the start-up, loop and supply benches
 # ----------------------------------------------------------------------------
 """Run after a bench as `python3 -m cairn_vref.post BENCH`. Reads the records
 that the deck wrote into $SIGNOFF_DIR and prints each figure as name = number."""
@@ -20,6 +20,11 @@ SUPPLY_VALID_V = 3.0       # settling is timed from here
 FINAL_WINDOW_S = 10e-6     # averaged for the final value
 HANDOVER_SHARE = 0.1       # the trickle counts as released below this share of its peak
 TRIM_RANGE_V = 24e-3       # the trim's reach either side of the target
+ZERO_STATE_V = 0.1         # VREF at the start of a restart must lie below this
+RIPPLE_HZ = 1e3            # supply ripple of the psrr bench
+RIPPLE_START_S = 1.5e-3    # one cycle after the ripple begins at 0.5 ms
+LINE_LOW_S = (130e-6, 150e-6)     # supply at 3.0 V
+LINE_HIGH_S = (280e-6, 300e-6)    # supply at 3.6 V
 
 
 def _final(t, v):
@@ -71,9 +76,6 @@ def startup(folder):
     }
 
 
-ZERO_STATE_V = 0.1         # VREF at the start of a restart must lie below this
-
-
 def restart(folder):
     record = read_wrdata(folder / "restart.txt", ["v(vref)", "trickle", "core"])
     t, vref = record["time"], record["v(vref)"]
@@ -107,12 +109,6 @@ def stability(folder):
     if math.isfinite(margins["gain_margin_db"]):
         figures["gain_margin_db"] = margins["gain_margin_db"]
     return figures
-
-
-RIPPLE_HZ = 1e3
-RIPPLE_START_S = 1.5e-3    # one cycle after the ripple begins at 0.5 ms
-LINE_LOW_S = (130e-6, 150e-6)
-LINE_HIGH_S = (280e-6, 300e-6)
 
 
 def psrr(folder):
