@@ -2,10 +2,11 @@ cairn-vref restart from the zero-current state
 * ----------------------------------------------------------------------------
 * restart.sp  Zero-current state imposed with the supply up
 * ----------------------------------------------------------------------------
-* The run starts from the initial conditions with no operating point (uic), so
-* VREF, Z and VCAS start at ground, X and Y at the supply, and every other node
-* at ground. An operating point with the nodes held did not always converge, and
-* ngspice's fallback then started from the working state instead.
+* The run starts from the initial conditions with no operating point (uic).
+* VREF, Z and VCAS start at ground, X, Y and both collectors at the supply, which
+* leaves the cascodes off, and every other node at ground. An operating point
+* with the nodes held did not always converge, and ngspice's fallback then
+* started from the working state instead.
 
 .include ../circuits/blocks.spice
 .include ../circuits/cairn_vref.spice
@@ -19,7 +20,7 @@ vsupply vdd 0 {vdd}
 xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cairn_vref
 cload vref 0 5p
 
-.ic v(vref)=0 v(xdut.z)=0 v(xdut.vcas)=0 v(xdut.x)={vdd} v(xdut.y)={vdd}
+.ic v(vref)=0 v(xdut.z)=0 v(xdut.vcas)=0 v(xdut.x)={vdd} v(xdut.y)={vdd} v(xdut.c1)={vdd} v(xdut.c2)={vdd}
 
 * ---- Release -------------------------------------------------------------------------
 .save v(vdd) v(vref) v(xdut.vcas) @n.xdut.xstart.xmnsw.nsg13_hv_nmos[ids]

@@ -204,13 +204,25 @@ def tian_loop_gain(v1, i1, v2, i2):
     return x / (1 - x)
 
 
+def _crossings(log_f, values, level):
+    """Interpolated log-frequencies at which values passes level, in either direction."""
+    above = values > level
+    found = []
+    for k in np.flatnonzero(above[:-1] != above[1:]):
+        found.append(_interpolate(values[k], log_f[k], values[k + 1], log_f[k + 1], level))
+    return found
+
+
 def loop_margins(f, loop_gain):
     """Phase margin, unity-gain frequency and gain margin of a return ratio T(f).
 
-    The phase is unwrapped from the lowest frequency. The unity-gain point
-    is the first downward crossing of |T| = 1, the gain margin is taken where
-    the phase first reaches -180 degrees, and both are interpolated in log f.
-    gain_margin_db is math.inf when the phase stays above -180 degrees.
+    The phase is unwrapped from the lowest frequency. The phase margin is the
+    least over every crossing of |T| = 1, upward ones included, so that a
+    resonance that lifts the gain back to unity is judged too. The unity-gain
+    frequency is the first downward crossing. The gain margin is the least
+    over every frequency where the phase passes -180 degrees less a whole
+    number of turns. Where it never does, the gain margin is read at the top of
+    the sweep and gain_margin_at_top is True. Crossings are interpolated in log f.
     """
     f = _log_frequency(f)
     f, loop_gain = _pair("f", f, "loop_gain", loop_gain, complex_y=True)
@@ -235,30 +247,35 @@ def loop_margins(f, loop_gain):
             "check the orientation of the probe and the injection")
 
     # unity gain
-    down = np.flatnonzero((gain_db[:-1] > 0) & (gain_db[1:] <= 0))
-    if down.size == 0:
+    unity = _crossings(log_f, gain_db, 0.0)
+    if not unity:
         raise MeasurementError(
             f"|T| never falls to 1 up to {f[-1]:g} Hz "
             f"(smallest |T| is {np.abs(loop_gain).min():g})")
-    k = int(down[0])
-    log_unity = _interpolate(gain_db[k], log_f[k], gain_db[k + 1], log_f[k + 1], 0.0)
-    phase_unity = _interpolate(log_f[k], phase[k], log_f[k + 1], phase[k + 1], log_unity)
+    phase_margins = [180 + float(np.interp(point, log_f, phase)) for point in unity]
 
-    # phase crossover
-    gain_margin = math.inf
-    cross = np.flatnonzero((phase[:-1] > -180) & (phase[1:] <= -180))
-    if cross.size:
-        j = int(cross[0])
-        log_cross = _interpolate(phase[j], log_f[j], phase[j + 1], log_f[j + 1], -180.0)
-        gain_margin = -_interpolate(log_f[j], gain_db[j], log_f[j + 1], gain_db[j + 1],
-                                    log_cross)
+    # phase crossovers, one turn at a time
+    gain_margins = []
+    turns = range(int(math.floor((phase.min() + 180) / 360)), 1)
+    for turn in turns:
+        for point in _crossings(log_f, phase, -180.0 + 360.0 * turn):
+            gain_margins.append(-float(np.interp(point, log_f, gain_db)))
+    at_top = not gain_margins
+    if at_top:
+        gain_margins.append(-float(gain_db[-1]))
 
     return {
-        "phase_margin_deg": float(180 + phase_unity),
-        "unity_gain_hz":    float(10 ** log_unity),
-        "gain_margin_db":   float(gain_margin),
+        "phase_margin_deg":   min(phase_margins),
+        "unity_gain_hz":      float(10 ** unity[0]),
+        "gain_margin_db":     min(gain_margins),
+        "gain_margin_at_top": at_top,
+        "unity_crossings":    len(unity),
     }
 
+
+# ----------------------------------------------------------------------------
+# Transient small signal
+# ----------------------------------------------------------------------------
 
 def tone_amplitude(t, v, frequency, start, stop):
     """Amplitude of the tone at frequency in v between start and stop.

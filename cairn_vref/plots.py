@@ -15,6 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from cairn_vref.measure import MeasurementError, tian_loop_gain  # noqa: E402
+from cairn_vref.spice import sweep_table  # noqa: E402
 from cairn_vref.target import vref_target  # noqa: E402
 from cairn_vref.waveform import read_wrdata  # noqa: E402
 
@@ -24,18 +25,19 @@ STYLE = {"figsize": (5.6, 3.4), "dpi": 110}
 
 
 def tempco_curve(folder):
-    """Temperatures and settled outputs of the chosen code, from the tempco bench's logs."""
-    logs = {}
-    for log in folder.glob("op_*C_code*.log"):
-        temp, code = re.fullmatch(r"op_(-?\d+)C_code(\d+)\.log", log.name).groups()
-        found = re.search(r"(?m)^probe_vref\s*=\s*(\S+)", log.read_text())
-        if found:
-            logs.setdefault(int(code), {})[int(temp)] = float(found[1])
-    if not logs:
-        raise MeasurementError(f"no tempco records in {folder}")
-    code = max(logs, key=lambda key: len(logs[key]))
-    temps = sorted(logs[code])
-    return code, np.array(temps), np.array([logs[code][temp] for temp in temps])
+    """Temperatures and outputs of the chosen code, from the tempco bench's two sweeps."""
+    tables = []
+    for name in ("sweep_cold", "sweep_hot"):
+        try:
+            text = (folder / f"{name}.log").read_text()
+        except OSError as error:
+            raise MeasurementError(f"cannot read {folder / name}.log: {error.strerror}") from None
+        tables.append(sweep_table(text, name))
+    code = re.search(r"(?m)^cairn-vref output from .* code (\d+)$", (folder / "sweep_hot.sp").read_text())
+    if not code:
+        raise MeasurementError(f"{folder / 'sweep_hot.sp'} names no trim code")
+    table = np.concatenate((tables[0][::-1], tables[1][1:]))
+    return int(code[1]), table[:, 0], table[:, 1]
 
 
 def plot_tempco(spec):
@@ -72,9 +74,8 @@ def plot_startup(spec):
 def plot_loop(spec):
     figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=(5.6, 4.6), dpi=110)
     for corner in CORNERS:
-        record = read_wrdata(spec / "stability" / corner / "stability.txt",
-                             ["v(vb_drive_v)", "i(vprobe_v)", "v(vb_drive_i)", "i(vprobe_i)"])
-        loop = tian_loop_gain(record["v(vb_drive_v)"], record["i(vprobe_v)"], record["v(vb_drive_i)"], record["i(vprobe_i)"])
+        record = read_wrdata(spec / "stability" / corner / "stability.txt", ["v_run1", "i_run1", "v_run2", "i_run2"])
+        loop = tian_loop_gain(record["v_run1"], record["i_run1"], record["v_run2"], record["i_run2"])
         f = record["frequency"].real
         gain.semilogx(f, 20 * np.log10(np.abs(loop)), label=corner)
         phase.semilogx(f, np.degrees(np.unwrap(np.angle(loop))), label=corner)

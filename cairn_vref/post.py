@@ -37,43 +37,46 @@ def _final(t, v):
     return float(np.mean(v[keep]))
 
 
-def _working(final):
-    """Output error of a settled record, which must lie inside the trim range.
+def _settling(t, vref, start):
+    """Settling time from start, the output's error and whether it ended in the working state.
 
-    A reference that rests outside it is in a false state, such as the follower
-    lifting VREF while the core carries no current, and its settling time means nothing.
+    A record whose final output lies outside the trim range rests in a false
+    state, such as the follower lifting VREF while the core carries no current,
+    or the zero-current state itself. It never reached the working state, so its
+    settling time reads as the whole record from start.
     """
+    final = _final(t, vref)
     error = final - vref_target()
-    if abs(error) > TRIM_RANGE_V:
-        raise MeasurementError(f"the output rests at {final:.4g} V, {error * 1e3:+.1f} mV from the target, "
-                               "outside the trim range, so the reference is in a false state")
-    return error
+    working = abs(error) <= TRIM_RANGE_V
+    settle = settle_time(t, vref, start, SETTLE_BAND_V, final) if working else t[-1] - start
+    return {"settle_us": settle * 1e6, "final_v": final, "error_mv": error * 1e3, "working": float(working)}
 
 
-def _handover(t, trickle, core):
-    """Time at which the trickle falls below its release share, and the core current then."""
+def _handover(t, trickle, core, start):
+    """Trickle peak, and the time and core current at which it fell below its release share.
+
+    A trickle that never conducts, or never falls back, has no hand-over, and
+    only its peak is given.
+    """
     peak = int(np.argmax(trickle))
-    if trickle[peak] <= 0:
-        raise MeasurementError("the start-up trickle never conducts")
-    when = crossing_time(t, trickle, HANDOVER_SHARE * trickle[peak], rising=False, after=t[peak])
-    return when, float(np.interp(when, t, core)), float(trickle[peak])
+    figures = {"trickle_peak_ua": max(float(trickle[peak]), 0.0) * 1e6}
+    if trickle[peak] > 0:
+        try:
+            when = crossing_time(t, trickle, HANDOVER_SHARE * trickle[peak], rising=False, after=t[peak])
+        except MeasurementError:
+            return figures
+        figures["handover_us"] = (when - start) * 1e6
+        figures["release_core_ua"] = float(np.interp(when, t, core)) * 1e6
+    return figures
 
 
 def startup(folder):
     record = read_wrdata(folder / "startup.txt", ["v(vdd)", "v(vref)", "trickle", "core"])
     t, vref = record["time"], record["v(vref)"]
     valid = crossing_time(t, record["v(vdd)"], SUPPLY_VALID_V)
-    final = _final(t, vref)
-    error = _working(final)
-    when, core, peak = _handover(t, record["trickle"], record["core"])
-    return {
-        "settle_us":       settle_time(t, vref, valid, SETTLE_BAND_V, final) * 1e6,
-        "final_v":         final,
-        "error_mv":        error * 1e3,
-        "handover_us":     (when - valid) * 1e6,
-        "release_core_ua": core * 1e6,
-        "trickle_peak_ua": peak * 1e6,
-    }
+    figures = _settling(t, vref, valid)
+    figures.update(_handover(t, record["trickle"], record["core"], valid))
+    return figures
 
 
 def restart(folder):
@@ -81,34 +84,25 @@ def restart(folder):
     t, vref = record["time"], record["v(vref)"]
     if vref[0] > ZERO_STATE_V:
         raise MeasurementError(f"the restart starts with VREF at {vref[0]:.4g} V, so the zero-current state was not imposed")
-    final = _final(t, vref)
-    error = _working(final)
-    when, core, peak = _handover(t, record["trickle"], record["core"])
-    return {
-        "settle_us":       settle_time(t, vref, t[0], SETTLE_BAND_V, final) * 1e6,
-        "final_v":         final,
-        "error_mv":        error * 1e3,
-        "final_core_ua":   float(np.mean(record["core"][t >= t[-1] - FINAL_WINDOW_S])) * 1e6,
-        "handover_us":     (when - t[0]) * 1e6,
-        "release_core_ua": core * 1e6,
-        "trickle_peak_ua": peak * 1e6,
-    }
+    figures = _settling(t, vref, t[0])
+    figures["final_core_ua"] = float(np.mean(record["core"][t >= t[-1] - FINAL_WINDOW_S])) * 1e6
+    figures.update(_handover(t, record["trickle"], record["core"], t[0]))
+    return figures
 
 
 def stability(folder):
-    record = read_wrdata(folder / "stability.txt", ["v(vb_drive_v)", "i(vprobe_v)", "v(vb_drive_i)", "i(vprobe_i)"])
+    record = read_wrdata(folder / "stability.txt", ["v_run1", "i_run1", "v_run2", "i_run2"])
     f = record["frequency"]
-    loop = tian_loop_gain(record["v(vb_drive_v)"], record["i(vprobe_v)"], record["v(vb_drive_i)"], record["i(vprobe_i)"])
+    loop = tian_loop_gain(record["v_run1"], record["i_run1"], record["v_run2"], record["i_run2"])
     margins = loop_margins(f.real, loop)
-    figures = {
-        "phase_margin_deg": margins["phase_margin_deg"],
-        "unity_gain_mhz":   margins["unity_gain_hz"] / 1e6,
-        "dc_loop_gain_db":  20 * math.log10(abs(loop[0])),
+    return {
+        "phase_margin_deg":   margins["phase_margin_deg"],
+        "gain_margin_db":     margins["gain_margin_db"],
+        "gain_margin_at_top": float(margins["gain_margin_at_top"]),
+        "unity_gain_mhz":     margins["unity_gain_hz"] / 1e6,
+        "unity_crossings":    margins["unity_crossings"],
+        "dc_loop_gain_db":    20 * math.log10(abs(loop[0])),
     }
-    # A phase that never reaches -180 degrees has no gain margin to print.
-    if math.isfinite(margins["gain_margin_db"]):
-        figures["gain_margin_db"] = margins["gain_margin_db"]
-    return figures
 
 
 def psrr(folder):
@@ -135,7 +129,7 @@ def psrr(folder):
     }
 
 
-BENCHES = {"startup": startup, "restart": restart, "stability": stability, "psrr": psrr}
+BENCHES = {"startup": startup, "restart": restart, "psrr": psrr}
 
 
 def main(argv):

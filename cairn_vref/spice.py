@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# spice.py  Settled outputs of the whole reference for command benches
+# spice.py  Settled states and Newton points for command benches
 # ----------------------------------------------------------------------------
 
 import os
@@ -7,24 +7,42 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from cairn_vref.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
 TIMEOUT_S = 600
 
+# ---- Settled transient ----------------------------------------------------------
 # The supply ramps up as in the output bench and the figures are averaged over
-# the last window. A transient is used because the kit's poly resistor models
-# make a plain operating point of the whole reference take up to minutes. The run
-# starts from rest (uic), since every source is at 0 V at the start.
+# the last window. The run starts from rest (uic), since every source is at 0 V
+# at the start.
 RAMP_S = 10e-6
 STOP_S = 150e-6
 WINDOW_S = 20e-6
 STEADY_V = 50e-6           # the output may move by no more than this in the window
 
-PROBES = {
-    "vref":  "v(vref)",
-    "icorr": "@n.xdut.xcore.xrfb.nr1[ibody]",
-}
+# Nodes of the top cell whose settled values seed every Newton point. Inner
+# nodes of the devices are left out, because nodesets on them slowed Newton's
+# method down to minutes of source stepping.
+MAIN_NODES = (
+    "vref", "xdut.c1", "xdut.c2", "xdut.g1", "xdut.g2", "xdut.g3", "xdut.g4", "xdut.g5",
+    "xdut.nb", "xdut.vcas", "xdut.x", "xdut.y", "xdut.z", "xdut.xamp.zc",
+    "xdut.xcore.e", "xdut.xcore.e1", "xdut.xcore.d1", "xdut.xcore.d2", "xdut.xcore.tap",
+    "xdut.xstart.ref", "xdut.xstart.sense", "xdut.xstart.tail",
+)
+
+# ---- Newton points ---------------------------------------------------------------
+# Gmin stepping from the nodeset converges in seconds, where the default of no
+# gmin steps fell through to source stepping. The tighter reltol keeps the DC
+# curves smooth to well under 10 uV.
+NEWTON_OPTIONS = ".option itl1=50 gminsteps=10 reltol=1e-5"
+SAME_STATE_V = 100e-6      # a Newton point must land this close to the settled output
+TRIM_RANGE_V = 60e-3       # every point of a sweep must stay this close to the target
+
+FAILURES = re.compile(r"(?mi)^.*(?:error|aborted|singular matrix.*failed|timestep too small|simulation\(s\) aborted).*$")
+FALLBACK = re.compile(r"(?i)transient op")
 
 
 def _environment(name):
@@ -42,20 +60,73 @@ def _read(name):
         raise MeasurementError(f"cannot read {name} ({path}): {error.strerror}") from None
 
 
-def deck(temp_c, code, title):
-    """A deck of the top cell at one temperature and trim code, at the corner's supply."""
-    header = _read("SIGNOFF_HEADER")
-    if not re.search(r"(?m)^\.temp\s", header):
+def header(temp_c=None):
+    """The run's header, with its .temp line moved to temp_c where given."""
+    text = _read("SIGNOFF_HEADER")
+    if not re.search(r"(?m)^\.temp\s", text):
         raise MeasurementError("SIGNOFF_HEADER holds no .temp line")
-    header = re.sub(r"(?m)^\.temp\s.*$", f".temp {temp_c:g}", header)
-    netlist = _read("SIGNOFF_NETLIST")
+    if temp_c is not None:
+        text = re.sub(r"(?m)^\.temp\s.*$", f".temp {temp_c:g}", text)
+    return text
+
+
+def netlist():
+    return _read("SIGNOFF_NETLIST")
+
+
+def node_key(node):
+    return re.sub(r"\W", "_", node)
+
+
+def run(tag, text):
+    """Runs one deck in the run folder and returns ngspice's output.
+
+    Any error line, a non-zero exit or a time-out fails the run. Nothing is retried.
+    """
+    folder = Path(_environment("SIGNOFF_DIR"))
+    path = folder / f"{tag}.sp"
+    path.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"ngspice ran past {TIMEOUT_S} s on {path}") from None
+    output = done.stdout + done.stderr
+    (folder / f"{tag}.log").write_text(output)
+    errors = FAILURES.findall(output)
+    if done.returncode or errors:
+        raise MeasurementError(f"ngspice failed on {path}: exit {done.returncode}, {errors[:2]}")
+    return output
+
+
+def measures(output, names):
+    """Values printed as 'name = number' for every one of names."""
+    found = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", output))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"ngspice printed no value for {', '.join(missing)}")
+    try:
+        return {name: float(found[name]) for name in names}
+    except ValueError:
+        raise MeasurementError(f"a measure is not a number: { {name: found[name] for name in names} }") from None
+
+
+# ----------------------------------------------------------------------------
+# Settled transient
+# ----------------------------------------------------------------------------
+
+def settled(temp_c, code, tag):
+    """Settled output and main nodes at one temperature (None: the corner's) and code, in volts.
+
+    Returns a dict with 'vref' and 'nodes' (every node of MAIN_NODES).
+    """
     start = STOP_S - WINDOW_S
-    saves = " ".join(PROBES.values())
-    measures = "\n".join(f".meas tran probe_{name} avg {expression} from={start:g} to={STOP_S:g}"
-                         for name, expression in PROBES.items())
-    return f"""{title}
-{header}
-{netlist}
+    saves = " ".join(f"v({node})" for node in MAIN_NODES)
+    lines = "\n".join(f".meas tran node_{node_key(node)} avg v({node}) from={start:g} to={STOP_S:g}"
+                      for node in MAIN_NODES)
+    where = "the corner's temperature" if temp_c is None else f"{temp_c:g} C"
+    text = f"""cairn-vref settled output at {where}, code {code}
+{header(temp_c)}
+{netlist()}
 .include {ROOT}/circuits/cairn_vref.spice
 .include {ROOT}/benches/trim_edges.inc
 .param code = {code}
@@ -66,32 +137,82 @@ cload vref 0 5p
 
 .save {saves}
 .tran 0.5u {STOP_S:g} 0 0.5u uic
-{measures}
-.meas tran probe_spread pp v(vref) from={start:g} to={STOP_S:g}
+{lines}
+.meas tran spread pp v(vref) from={start:g} to={STOP_S:g}
 .end
 """
+    names = [f"node_{node_key(node)}" for node in MAIN_NODES]
+    values = measures(run(tag, text), names + ["spread"])
+    if values["spread"] > STEADY_V:
+        raise MeasurementError(f"{tag}: the output still moves by {values['spread'] * 1e3:.3g} mV at the end of the run")
+    nodes = {node: values[f"node_{node_key(node)}"] for node in MAIN_NODES}
+    return {"vref": nodes["vref"], "nodes": nodes}
 
 
-def settled(temp_c, code, tag):
-    """Settled probe values at one temperature and code, each in volts or amperes."""
-    folder = Path(_environment("SIGNOFF_DIR"))
-    path = folder / f"{tag}.sp"
-    path.write_text(deck(temp_c, code, f"cairn-vref settled output at {temp_c:g} C, code {code}"))
+# ----------------------------------------------------------------------------
+# Newton points
+# ----------------------------------------------------------------------------
+
+def nodesets(nodes, rename=lambda node: node):
+    return "\n".join(f".nodeset v({rename(node)})={volts:.9g}" for node, volts in nodes.items())
+
+
+def check_newton(output, tag):
+    """Fails a run whose operating point came from ngspice's transient method."""
+    if FALLBACK.search(output):
+        raise MeasurementError(f"{tag}: ngspice fell back to its transient method for the operating point, "
+                               "whose small-signal response is not valid")
+
+
+def sweep_table(output, tag):
+    """The rows 'index temperature volts' that ngspice prints for a DC sweep, as an array."""
+    rows = re.findall(r"(?m)^\d+\s+(\S+)\s+(\S+)\s*$", output)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise MeasurementError(f"ngspice ran past {TIMEOUT_S} s on {path}") from None
-    (folder / f"{tag}.log").write_text(done.stdout + done.stderr)
-    found = dict(re.findall(r"(?m)^probe_(\w+)\s*=\s*(\S+)", done.stdout))
-    errors = re.findall(r"(?mi)^.*(?:error|aborted|singular matrix.*failed|timestep too small).*$", done.stdout + done.stderr)
-    if done.returncode or errors or set(found) != {*PROBES, "spread"}:
-        missing = sorted({*PROBES, "spread"} - set(found))
-        raise MeasurementError(f"ngspice failed on {path}: exit {done.returncode}, "
-                               f"missing {missing}, {errors[:2]}")
-    try:
-        values = {name: float(value) for name, value in found.items()}
+        table = np.array([[float(temp), float(volts)] for temp, volts in rows]).reshape(-1, 2)
     except ValueError:
-        raise MeasurementError(f"{path}: a probe is not a number: {found}") from None
-    if values.pop("spread") > STEADY_V:
-        raise MeasurementError(f"{path}: the output is not settled at the end of the run")
-    return values
+        raise MeasurementError(f"{tag}: the sweep printed a value that is not a number") from None
+    if not len(table):
+        raise MeasurementError(f"{tag}: the sweep printed no rows")
+    return table
+
+
+def temperature_sweep(code, state, start_c, stop_c, step_c, tag, target):
+    """VREF against temperature from a Newton point at start_c, seeded by a settled state.
+
+    The state must have been settled at start_c and the same code. Returns the
+    temperatures and outputs as arrays.
+    """
+    text = f"""cairn-vref output from {start_c:g} to {stop_c:g} C, code {code}
+{header(start_c)}
+{NEWTON_OPTIONS}
+{netlist()}
+.include {ROOT}/circuits/cairn_vref.spice
+.include {ROOT}/benches/trim_static.inc
+.param code = {code}
+
+vsupply vdd 0 {{vdd}}
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cairn_vref
+cload vref 0 5p
+
+{nodesets(state["nodes"])}
+
+.save v(vref)
+.control
+dc temp {start_c:g} {stop_c:g} {step_c:g}
+print v(vref)
+.endc
+.end
+"""
+    table = sweep_table(run(tag, text), tag)
+    count = int(round(abs(stop_c - start_c) / abs(step_c))) + 1
+    if table.shape != (count, 2) or abs(table[0, 0] - start_c) > 1e-6 or abs(table[-1, 0] - stop_c) > 1e-6:
+        raise MeasurementError(f"{tag}: the sweep printed {len(table)} points, {count} from {start_c:g} to {stop_c:g} C were expected")
+    if abs(table[0, 1] - state["vref"]) > SAME_STATE_V:
+        raise MeasurementError(f"{tag}: the Newton point at {start_c:g} C reads {table[0, 1]:.6f} V against "
+                               f"{state['vref']:.6f} V settled, so it is not the same state")
+    stray = np.flatnonzero(np.abs(table[:, 1] - target) > TRIM_RANGE_V)
+    if stray.size:
+        index = int(stray[0])
+        raise MeasurementError(f"{tag}: the output reads {table[index, 1]:.4f} V at {table[index, 0]:g} C, "
+                               "outside the trim range, so the sweep left the working state")
+    return table[:, 0], table[:, 1]

@@ -16,7 +16,7 @@ from cairn_vref.trimsearch import CODE_MAX, CODE_MIN, TRIM_TEMP_C, search
 
 def main():
     target = vref_target()
-    code, error, measured = search(lambda code: settled(TRIM_TEMP_C, code, f"op_code{code}")["vref"], target)
+    code, error, measured = search(lambda code: settled(TRIM_TEMP_C, code, f"settle_code{code}")["vref"], target)
     return {
         "error_mv":      error * 1e3,
         "code":          code,

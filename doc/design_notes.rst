@@ -127,3 +127,69 @@ converge, ngspice fell back to its transient method, and the run started from
 the working state, so the trickle never conducted. The bench now starts the
 transient from the initial conditions directly (uic), with every other node at
 ground, and the measurement fails a run whose VREF does not start near 0 V.
+
+11. Newton points for the loop bench
+====================================
+
+The loop bench's operating point came from a nodeset of eight main nodes, and
+at slow_cold ngspice fell back to its transient method, whose AC response is not
+valid. The loop bench is now a command bench. It settles the whole reference by
+a transient from rest at the corner's temperature, gives the settled value of
+every main node of the top cell as a nodeset, and runs the operating point and
+both AC injections of Tian's method in one ngspice run on a single copy of the
+loop. Gmin stepping is switched on for these runs (gminsteps=10, itl1=50),
+because with the sign-off options alone Newton's method fell through to minutes
+of source stepping. The bench fails when the log shows ngspice's transient
+method, and when the Newton point's VREF lies more than 0.1 mV from the settled
+output, so that a point in the zero-current state cannot pass. Nodesets on the
+inner nodes of the devices were tried and made Newton's method slower, up to
+3.5 minutes of source stepping, so only the top cell's nodes are seeded. Two
+copies of the loop in one deck, the former way to share one operating point,
+failed both gmin and source stepping at typical with this seed, and the single
+copy with two AC runs converged. With the first build's circuits the bench read
+82.4 degrees and 13.4 dB at typical, 102.3 degrees and 8.6 dB at slow_cold, and
+54.4 degrees and 6.5 dB at fast_hot (schematic, signoff sim of the stability
+bench at each corner).
+
+12. Temperature sweeps from a Newton point
+==========================================
+
+Sample 19 of the tempco bench (typical, 30 samples) stopped with "timestep too
+small" in the transient from rest at -40 C and code 17, so its tempco was not
+measured. The tempco command now runs its transients at 27 C only, where the
+start from rest has not failed in any sample, and reaches the other
+temperatures by two DC sweeps of the temperature (down to -40 C and up to
+125 C) from a Newton point seeded with the settled state of the chosen code.
+Each sweep is checked the same way as the loop bench's point, and every point
+must stay inside the trim range, so that a sweep that leaves the working state
+fails. With the header's reltol of 1e-4 two sweeps over the same range
+disagreed by up to 46 uV at 125 C, so the sweeps run with reltol=1e-5. The
+typical box tempco read 4.3055 ppm/C against 4.3051 ppm/C from the transients
+of the first build. A single DC sweep from -40 C failed because ngspice's
+transient method could not find the first point from rest at -40 C, and a
+sweep that jumped from 27 C to -40 C in one step left the next sweep's first
+point in a false state near 0.06 V, which the checks above now catch.
+
+13. Trim switch leakage at 125 C
+================================
+
+The switches' leakage of up to 145 nA across their segments (note 8) was
+measured as an effect on the output. At fast_hot with code 0, where every
+switch is off, the output read 1077.311 mV with the switch block and
+1077.638 mV with it removed from a copy of the deck, so the leakage lowers VREF
+by 0.33 mV at 125 C. It is part of every fast_hot figure of the benches.
+
+14. Second start-up path through the cascode feed
+=================================================
+
+With the trickle switch's gate tied to ground, the restart from the zero-current
+state still settled, in 21.8 us at typical, 32.1 us at slow_cold and 15.7 us at
+fast_hot against 6.5, 8.7 and 5.6 us with the trickle. The always-on feed of the
+VCAS replica (note 7) passes its 0.4 uA through the replica into the base node,
+which lifts VREF until the npn units conduct. The start-up therefore has two
+paths, and the trickle alone is not what keeps the restart within 50 us. The
+restart bench now also starts both collectors at the supply, so that the
+cascodes are off at the start as in the true zero-current state, which did not
+change either result by more than 4 us. The planted start-up fault is a slip
+that removes both paths, the three long PMOS of the weak reference with their
+gates on the supply. It leaves the reference at about 1 mV at every corner.

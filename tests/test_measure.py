@@ -163,7 +163,11 @@ def test_two_pole_margins():
     margins = loop_margins(FREQUENCY, loop)
     assert margins["unity_gain_hz"] == pytest.approx(1e6, rel=1e-3)
     assert margins["phase_margin_deg"] == pytest.approx(45.0573, abs=0.02)
-    assert margins["gain_margin_db"] == math.inf
+    # the phase never reaches -180, so the gain margin is read at 1 GHz
+    assert margins["gain_margin_at_top"]
+    top = 20 * math.log10(abs(loop[-1]))
+    assert margins["gain_margin_db"] == pytest.approx(-top, abs=1e-9)
+    assert margins["gain_margin_db"] > 100
 
 
 def test_three_pole_margins():
@@ -181,6 +185,58 @@ def test_loop_margins_phase_past_wrap():
     margins = loop_margins(FREQUENCY, loop)
     assert -90 < margins["phase_margin_deg"] < 0
     assert margins["gain_margin_db"] < 0
+
+
+def shaped_loop(gain_db, phase_deg):
+    """A return ratio with the given gain and phase, both piecewise linear in log f."""
+    log_f = np.log10(FREQUENCY)
+    gain = np.interp(log_f, *zip(*gain_db))
+    phase = np.interp(log_f, *zip(*phase_deg))
+    return 10 ** (gain / 20) * np.exp(1j * np.radians(phase))
+
+
+# gain falls 20 dB a decade through 0 dB at 1 MHz (log f = 6)
+FALLING = [(0, 120), (9, -60)]
+
+
+@pytest.mark.parametrize("worst", ["resonance", "crossover"])
+def test_phase_margin_is_the_least_over_every_unity_crossing(worst):
+    # a resonance lifts the gain back above 0 dB between 10 and 25 MHz
+    gain = [(0, 120), (6, 0), (7, -20), (7.2, 4), (7.4, -24), (9, -56)]
+    if worst == "resonance":
+        phase = [(0, 0), (6, -100), (7.1, -150), (9, -170)]
+    else:
+        phase = [(0, 0), (6, -140), (7.1, -110), (9, -170)]
+    margins = loop_margins(FREQUENCY, shaped_loop(gain, phase))
+    assert margins["unity_crossings"] == 3
+    assert margins["unity_gain_hz"] == pytest.approx(1e6, rel=1e-3)
+    crossings = [6.0, 7.0 + 0.2 * 20 / 24, 7.2 + 0.2 * 4 / 28]
+    margin = 180 + np.interp(crossings, *zip(*phase))
+    assert margins["phase_margin_deg"] == pytest.approx(margin.min(), abs=0.05)
+    assert (np.argmin(margin) == 0) == (worst == "crossover")
+
+
+@pytest.mark.parametrize("order", ["deep_first", "deep_second"])
+def test_gain_margin_is_the_least_over_every_phase_crossing(order):
+    # the phase passes -180 at log f = 7 and again at 8.5 (a notch and a resonance)
+    phase = [(0, 0), (6, -120), (7, -180), (7.5, -200), (8, -160), (8.5, -180), (9, -250)]
+    if order == "deep_first":
+        gain = [(0, 120), (6, 0), (7, -30), (8.5, -12), (9, -40)]
+        expected = 12
+    else:
+        gain = [(0, 120), (6, 0), (7, -8), (8.5, -30), (9, -40)]
+        expected = 8
+    margins = loop_margins(FREQUENCY, shaped_loop(gain, phase))
+    assert not margins["gain_margin_at_top"]
+    assert margins["gain_margin_db"] == pytest.approx(expected, abs=0.05)
+
+
+def test_gain_margin_counts_crossings_past_one_turn():
+    # the phase runs on to -540, where the gain is higher than at -180
+    phase = [(0, 0), (6, -90), (7, -180), (8, -540), (9, -600)]
+    gain = [(0, 120), (6, 0), (7, -20), (8, -6), (9, -40)]
+    margins = loop_margins(FREQUENCY, shaped_loop(gain, phase))
+    assert margins["gain_margin_db"] == pytest.approx(6, abs=0.05)
 
 
 @pytest.mark.parametrize("loop, message", [

@@ -102,12 +102,13 @@ def test_startup_that_never_settles_fails(tmp_path):
         post.startup(tmp_path)
 
 
-def test_startup_with_a_dead_trickle_fails(tmp_path):
+def test_startup_with_a_dead_trickle_has_no_handover(tmp_path):
     t = np.linspace(0, 100e-6, 1001)
     write_record(tmp_path / "startup.txt", {"time": t, "v(vdd)": np.minimum(t / 10e-6, 1) * 3.3,
                                             "v(vref)": np.full_like(t, TARGET), "trickle": np.zeros_like(t), "core": t})
-    with pytest.raises(MeasurementError, match="trickle never conducts"):
-        post.startup(tmp_path)
+    figures = post.startup(tmp_path)
+    assert figures["trickle_peak_ua"] == 0
+    assert "handover_us" not in figures
 
 
 def test_restart_times_from_the_record_start(tmp_path):
@@ -127,15 +128,20 @@ def test_restart_from_the_working_state_fails(tmp_path):
         post.restart(tmp_path)
 
 
-def test_restart_into_a_false_state_fails(tmp_path):
-    # The follower holds VREF near 1.7 V while the core carries no current.
+@pytest.mark.parametrize("rest_v", [1.728, 0.002])
+def test_restart_into_a_false_state_reads_the_whole_record(tmp_path, rest_v):
+    # The follower holds VREF near 1.7 V while the core carries no current, or
+    # a dead trickle leaves the reference in the zero-current state.
     t = np.linspace(0, 150e-6, 3001)
-    vref = 1.728 * (1 - np.exp(-t / 4e-6))
+    vref = rest_v * (1 - np.exp(-t / 4e-6))
     write_record(tmp_path / "restart.txt", {"time": t, "v(vref)": vref,
                                             "trickle": np.interp(t, [0, 1e-6, 150e-6], [0, 1e-6, 0.9e-6]),
                                             "core": np.full_like(t, 1e-18)})
-    with pytest.raises(MeasurementError, match="false state"):
-        post.restart(tmp_path)
+    figures = post.restart(tmp_path)
+    assert figures["working"] == 0
+    assert figures["settle_us"] == pytest.approx(150, abs=1e-6)
+    assert figures["error_mv"] == pytest.approx((rest_v - TARGET) * 1e3, abs=0.01)
+    assert "handover_us" not in figures
 
 
 @pytest.mark.parametrize("offset", [23e-3, -23e-3])
@@ -167,8 +173,8 @@ def stability_record(folder):
     voltage = read_wrdata(CASES / "tian_loop_voltage.txt", ["v(a)", "i(vprobe)"])
     current = read_wrdata(CASES / "tian_loop_current.txt", ["v(a)", "i(vprobe)"])
     write_record(folder / "stability.txt", {"frequency": voltage["frequency"],
-                                            "v(vb_drive_v)": voltage["v(a)"], "i(vprobe_v)": voltage["i(vprobe)"],
-                                            "v(vb_drive_i)": current["v(a)"], "i(vprobe_i)": current["i(vprobe)"]})
+                                            "v_run1": voltage["v(a)"], "i_run1": voltage["i(vprobe)"],
+                                            "v_run2": current["v(a)"], "i_run2": current["i(vprobe)"]})
 
 
 def test_stability_on_the_two_pole_case(tmp_path):
@@ -184,8 +190,8 @@ def test_stability_with_the_runs_swapped_fails(tmp_path):
     voltage = read_wrdata(CASES / "tian_loop_voltage.txt", ["v(a)", "i(vprobe)"])
     current = read_wrdata(CASES / "tian_loop_current.txt", ["v(a)", "i(vprobe)"])
     write_record(tmp_path / "stability.txt", {"frequency": voltage["frequency"],
-                                              "v(vb_drive_v)": current["v(a)"], "i(vprobe_v)": current["i(vprobe)"],
-                                              "v(vb_drive_i)": voltage["v(a)"], "i(vprobe_i)": voltage["i(vprobe)"]})
+                                              "v_run1": current["v(a)"], "i_run1": current["i(vprobe)"],
+                                              "v_run2": voltage["v(a)"], "i_run2": voltage["i(vprobe)"]})
     with pytest.raises(MeasurementError):
         post.stability(tmp_path)
 
@@ -193,7 +199,7 @@ def test_stability_with_the_runs_swapped_fails(tmp_path):
 def test_stability_needs_every_column(tmp_path):
     text = (CASES / "tian_loop_voltage.txt").read_text()
     (tmp_path / "stability.txt").write_text(text)
-    with pytest.raises(MeasurementError, match="v\\(vb_drive_v\\)|missing|not"):
+    with pytest.raises(MeasurementError, match="v_run1|lacks"):
         post.stability(tmp_path)
 
 

@@ -1,0 +1,67 @@
+# ----------------------------------------------------------------------------
+# test_spice.py  Tests of the ngspice output readers
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from cairn_vref.measure import MeasurementError
+from cairn_vref.spice import FALLBACK, check_newton, measures, nodesets, sweep_table
+
+CASES = Path(__file__).parent / "cases"
+
+
+# ----------------------------------------------------------------------------
+# DC sweep table
+# ----------------------------------------------------------------------------
+
+def test_sweep_table_reads_every_row():
+    table = sweep_table((CASES / "sweep_hot.log").read_text(), "sweep_hot")
+    assert table.shape == (11, 2)
+    assert table[0, 0] == 27 and table[-1, 0] == 125
+    assert table[0, 1] == pytest.approx(1.0418592157)
+    assert table[7, 1] == pytest.approx(1.0413579728)
+
+
+def test_sweep_table_without_rows_fails():
+    with pytest.raises(MeasurementError, match="no rows"):
+        sweep_table("Note: Simulation executed from .control section\n", "empty")
+
+
+def test_sweep_table_garbled_row_fails():
+    text = (CASES / "sweep_hot.log").read_text().replace("1.0417991353e+00", "1.04179x1353e+00")
+    with pytest.raises(MeasurementError, match="not a number"):
+        sweep_table(text, "garbled")
+
+
+# ----------------------------------------------------------------------------
+# Measures and Newton points
+# ----------------------------------------------------------------------------
+
+def test_measures_reads_named_values():
+    output = "vref_v              =  1.077311e+00 from=  1.800000e-04 to=  2.000000e-04\nspread = 2e-06\n"
+    assert measures(output, ["vref_v", "spread"]) == {"vref_v": 1.077311, "spread": 2e-6}
+
+
+def test_measures_with_a_missing_value_fails():
+    with pytest.raises(MeasurementError, match="spread"):
+        measures("vref_v = 1.04\n", ["vref_v", "spread"])
+
+
+def test_measures_with_a_failed_measure_fails():
+    with pytest.raises(MeasurementError, match="not a number"):
+        measures("vref_v = failed\n", ["vref_v"])
+
+
+def test_transient_fallback_is_rejected():
+    output = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
+    assert FALLBACK.search(output)
+    with pytest.raises(MeasurementError, match="transient method"):
+        check_newton(output, "loop")
+    check_newton("Note: Starting spice3 gmin stepping\nNote: spice3 gmin stepping completed\n", "loop")
+
+
+def test_nodesets_are_one_line_a_node():
+    text = nodesets({"vref": 1.0421, "xdut.xcore.e": 0.4234}, lambda node: node.upper())
+    assert text.splitlines() == [".nodeset v(VREF)=1.0421", ".nodeset v(XDUT.XCORE.E)=0.4234"]
