@@ -35,9 +35,9 @@ MAIN_NODES = (
 
 # ---- Newton points ---------------------------------------------------------------
 # Gmin stepping from the nodeset converges in seconds, where the default of no
-# gmin steps fell through to source stepping. The tighter reltol keeps the DC
-# curves smooth to well under 10 uV.
-NEWTON_OPTIONS = ".option itl1=50 gminsteps=10 reltol=1e-5"
+# gmin steps fell through to source stepping. A tighter reltol than the sign-off
+# options' 1e-4 made the first point fail in some mismatch samples.
+NEWTON_OPTIONS = ".option itl1=50 gminsteps=10"
 SAME_STATE_V = 100e-6      # a Newton point must land this close to the settled output
 TRIM_RANGE_V = 60e-3       # every point of a sweep must stay this close to the target
 

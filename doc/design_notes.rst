@@ -162,10 +162,13 @@ temperatures by two DC sweeps of the temperature (down to -40 C and up to
 125 C) from a Newton point seeded with the settled state of the chosen code.
 Each sweep is checked the same way as the loop bench's point, and every point
 must stay inside the trim range, so that a sweep that leaves the working state
-fails. With the header's reltol of 1e-4 two sweeps over the same range
-disagreed by up to 46 uV at 125 C, so the sweeps run with reltol=1e-5. The
-typical box tempco read 4.3055 ppm/C against 4.3051 ppm/C from the transients
-of the first build. A single DC sweep from -40 C failed because ngspice's
+fails. The sweeps keep the sign-off options' reltol of 1e-4, and two sweeps
+over the same range with different steps disagreed by up to 46 uV at 125 C,
+which is about 0.3 ppm/C of box tempco. A reltol of 1e-5 removed that
+disagreement, but the first Newton point of sample 9 (typical, 30 samples) then
+failed both gmin and source stepping, while it converged with 1e-4. The typical
+box tempco read 4.3108 ppm/C against 4.3051 ppm/C from the transients of the
+first build. A single DC sweep from -40 C failed because ngspice's
 transient method could not find the first point from rest at -40 C, and a
 sweep that jumped from 27 C to -40 C in one step left the next sweep's first
 point in a false state near 0.06 V, which the checks above now catch.
