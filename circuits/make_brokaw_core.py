@@ -10,7 +10,7 @@ from pathlib import Path
 Q1_UNITS = 256
 Q2_UNITS = 32
 BALANCE_UNITS = 224
-DUMMY_UNITS = 16              # fills the 22 x 24 array
+DUMMY_UNITS = 112             # 16 in the 22 x 24 plan and a full ring of 96 around it
 DIODE_UNITS = 32              # each of the two correction stacks
 
 # ---- Resistors (rppd unless noted) --------------------------------------------
@@ -79,11 +79,7 @@ def netlist():
     lines += [npn(f"d2_{index}", "d2", "d2", "tap") for index in range(DIODE_UNITS)]
     lines.append("")
 
-    lines.append("* ---- Wire loads ------------------------------------------------------------------")
-    lines.append("* Estimated from the array's size: about 0.2 fF/um of Metal2 across 150 um.")
-    for node, farads in (("vref", "40f"), ("e", "30f"), ("e1", "30f"), ("c1", "30f"), ("c2", "40f"), ("tap", "10f"), ("d1", "5f"), ("d2", "5f")):
-        lines.append(f"xcw_{node} {node} vss cparasitic c={farads}")
-    lines += ["", ".ends brokaw_core", ""]
+    lines += [".ends brokaw_core", ""]
     return "\n".join(lines)
 
 
