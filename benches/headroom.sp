@@ -45,8 +45,8 @@ let margin_mp1_v = @n.xdut.xmirror.xmp1.nsg13_hv_pmos[vsat]
 let margin_mp2_v = @n.xdut.xmirror.xmp2.nsg13_hv_pmos[vsat]
 let margin_mc1_v = @n.xdut.xmirror.xmc1.nsg13_hv_nmos[vsat]
 let margin_mc2_v = @n.xdut.xmirror.xmc2.nsg13_hv_nmos[vsat]
-let margin_ma1_v = @n.xdut.xamp.xma1.nsg13_hv_pmos[vsat]
-let margin_ma2_v = @n.xdut.xamp.xma2.nsg13_hv_pmos[vsat]
+let margin_ma1_v = @n.xdut.xamp.xma1_0.nsg13_hv_pmos[vsat]
+let margin_ma2_v = @n.xdut.xamp.xma2_0.nsg13_hv_pmos[vsat]
 let margin_mn1_v = @n.xdut.xamp.xmn1.nsg13_hv_nmos[vsat]
 let margin_mn2_v = @n.xdut.xamp.xmn2.nsg13_hv_nmos[vsat]
 let margin_mnf_v = @n.xdut.xamp.xmnf.nsg13_hv_nmos[vsat]

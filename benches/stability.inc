@@ -19,6 +19,7 @@ cload vref 0 5p
 
 * ---- Break point ------------------------------------------------------------------
 * Tian's double injection: the probe carries the AC voltage in the first run and
-* the current source the AC current in the second, at one operating point.
+* the current source the AC current in the second. Each run is a deck of its own
+* and sets both magnitudes with alter.
 vprobe vb_drive vref dc 0 ac 1
 iinj 0 vb_drive dc 0 ac 0

@@ -74,13 +74,15 @@ def plot_startup(spec):
 def plot_loop(spec):
     figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=(5.6, 4.6), dpi=110)
     for corner in CORNERS:
-        record = read_wrdata(spec / "stability" / corner / "stability.txt", ["v_run1", "i_run1", "v_run2", "i_run2"])
-        loop = tian_loop_gain(record["v_run1"], record["i_run1"], record["v_run2"], record["i_run2"])
-        f = record["frequency"].real
+        folder = spec / "stability" / corner
+        first = read_wrdata(folder / "stability_run1.txt", ["v_run1", "i_run1"])
+        second = read_wrdata(folder / "stability_run2.txt", ["v_run2", "i_run2"])
+        loop = tian_loop_gain(first["v_run1"], first["i_run1"], second["v_run2"], second["i_run2"])
+        f = first["frequency"].real
         gain.semilogx(f, 20 * np.log10(np.abs(loop)), label=corner)
         phase.semilogx(f, np.degrees(np.unwrap(np.angle(loop))), label=corner)
     gain.set_ylabel("|T| (dB)")
-    gain.set_title("Brokaw loop return ratio with 5 pF, schematic")
+    gain.set_title("Brokaw loop return ratio with 5 pF, extracted core")
     phase.set_ylabel("Phase (deg)")
     phase.set_xlabel("Frequency (Hz)")
     for axes in (gain, phase):

@@ -25,6 +25,10 @@ RIPPLE_HZ = 1e3            # supply ripple of the psrr bench
 RIPPLE_START_S = 1.5e-3    # one cycle after the ripple begins at 0.5 ms
 LINE_LOW_S = (130e-6, 150e-6)     # supply at 3.0 V
 LINE_HIGH_S = (280e-6, 300e-6)    # supply at 3.6 V
+STEP_ON_S = 60e-6          # the load steps up here
+STEP_OFF_S = 80e-6         # and back down here
+STEP_LEVEL_S = 5e-6        # averaged before each edge for the levels
+STEP_BAND_V = 0.1e-3       # recovery band around the loaded level
 
 
 def _final(t, v):
@@ -91,9 +95,13 @@ def restart(folder):
 
 
 def stability(folder):
-    record = read_wrdata(folder / "stability.txt", ["v_run1", "i_run1", "v_run2", "i_run2"])
-    f = record["frequency"]
-    loop = tian_loop_gain(record["v_run1"], record["i_run1"], record["v_run2"], record["i_run2"])
+    """Loop figures from the two AC runs of the stability bench, one record each."""
+    first = read_wrdata(folder / "stability_run1.txt", ["v_run1", "i_run1"])
+    second = read_wrdata(folder / "stability_run2.txt", ["v_run2", "i_run2"])
+    f = first["frequency"]
+    if len(f) != len(second["frequency"]) or not np.allclose(f.real, second["frequency"].real, rtol=1e-9, atol=0):
+        raise MeasurementError("the two AC runs of the stability bench have different frequencies")
+    loop = tian_loop_gain(first["v_run1"], first["i_run1"], second["v_run2"], second["i_run2"])
     margins = loop_margins(f.real, loop)
     return {
         "phase_margin_deg":   margins["phase_margin_deg"],
@@ -129,7 +137,33 @@ def psrr(folder):
     }
 
 
-BENCHES = {"startup": startup, "restart": restart, "psrr": psrr}
+def step(folder):
+    """Dip, overshoot and recovery of the output after the load steps up."""
+    record = read_wrdata(folder / "step.txt", ["v(vref)"])
+    t, vref = record["time"], record["v(vref)"]
+
+    def level(end):
+        keep = (t >= end - STEP_LEVEL_S) & (t < end)
+        if not np.any(keep):
+            raise MeasurementError(f"no samples in the {STEP_LEVEL_S * 1e6:g} us before {end * 1e6:g} us")
+        if np.ptp(vref[keep]) > STEP_BAND_V:
+            raise MeasurementError(f"the output still moves by {np.ptp(vref[keep]) * 1e3:.3g} mV before "
+                                   f"{end * 1e6:g} us, so it has no level there")
+        return float(np.mean(vref[keep]))
+
+    unloaded, loaded = level(STEP_ON_S), level(STEP_OFF_S)
+    early = t < STEP_OFF_S
+    low = int(np.argmin(np.where(early & (t >= STEP_ON_S), vref, np.inf)))
+    rebound = vref[low:][t[low:] < STEP_OFF_S]
+    return {
+        "dip_mv":       (unloaded - vref[low]) * 1e3,
+        "overshoot_mv": max(float(rebound.max()) - loaded, 0.0) * 1e3,
+        "recovery_us":  settle_time(t[early], vref[early], STEP_ON_S, STEP_BAND_V, loaded) * 1e6,
+        "load_uv":      (loaded - unloaded) * 1e6,
+    }
+
+
+BENCHES = {"startup": startup, "restart": restart, "psrr": psrr, "step": step}
 
 
 def main(argv):

@@ -23,15 +23,20 @@ STOP_S = 150e-6
 WINDOW_S = 20e-6
 STEADY_V = 50e-6           # the output may move by no more than this in the window
 
-# Nodes of the top cell whose settled values seed every Newton point. Inner
-# nodes of the devices are left out, because nodesets on them slowed Newton's
-# method down to minutes of source stepping.
-MAIN_NODES = (
-    "vref", "xdut.c1", "xdut.c2", "xdut.g1", "xdut.g2", "xdut.g3", "xdut.g4", "xdut.g5",
-    "xdut.nb", "xdut.vcas", "xdut.x", "xdut.y", "xdut.z", "xdut.xamp.zc",
-    "xdut.xcore.e", "xdut.xcore.e1", "xdut.xcore.d1", "xdut.xcore.d2", "xdut.xcore.tap",
-    "xdut.xstart.ref", "xdut.xstart.sense", "xdut.xstart.tail",
-)
+# The top cell as the benches place it. Every net of it and of the project's own
+# cells below it is seeded; the nodes inside the kit's device models are not,
+# because nodesets on them slowed Newton's method down to minutes of source
+# stepping.
+TOP_CELL = "cairn_vref"
+TOP_INSTANCE = "xdut"
+TOP_PORTS = ("vdd", "0", "vref", "trim4", "trim3", "trim2", "trim1", "trim0")
+
+# Nodes left out of the nodesets: the ports that the benches drive from
+# sources, and the nets that the extraction leaves unnamed (the inner joints
+# of the core's resistor strings). With them, Newton's method at typical took
+# twice as long and ran past two minutes in some runs.
+DRIVEN = set(TOP_PORTS) - {"vref"}
+UNNAMED = re.compile(r"\.net_\d")
 
 # ---- Newton points ---------------------------------------------------------------
 # Gmin stepping from the nodeset converges in seconds, where the default of no
@@ -78,6 +83,82 @@ def node_key(node):
     return re.sub(r"\W", "_", node)
 
 
+# ---- Nodes of the circuit --------------------------------------------------------
+
+def _cards(text):
+    """The netlist's lines with continuations joined, comments and $ remarks dropped."""
+    cards = []
+    for line in text.split("\n"):
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            cards.append(line.strip())
+    return cards
+
+
+def subcircuits(text):
+    """Each .subckt of a netlist as (ports, cards), by lower-case name."""
+    found, name = {}, None
+    for card in _cards(text):
+        words = card.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if name is not None:
+                raise MeasurementError(f"subcircuit {name} has no .ends before {words[1]}")
+            name = words[1].lower()
+            found[name] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            if name is None:
+                raise MeasurementError(".ends without a .subckt")
+            name = None
+        elif name is not None:
+            found[name][1].append(card.lower())
+    if name is not None:
+        raise MeasurementError(f"subcircuit {name} has no .ends")
+    return found
+
+
+def _nets(card):
+    """The instance name, nets and model of one element card."""
+    words = [word for word in card.split() if "=" not in word]
+    kind = words[0][0]
+    if kind == "x":
+        return words[0], words[1:-1], words[-1]
+    if kind in "rcl":
+        return words[0], words[1:3], None
+    raise MeasurementError(f"no rule for the nets of element {words[0]}")
+
+
+def circuit_nodes(text, cell=TOP_CELL, prefix=TOP_INSTANCE, ports=TOP_PORTS):
+    """Every node of one instance of cell and of the project's cells below it, by hierarchical name.
+
+    Nodes inside subcircuits that the text does not define (the kit's devices) are left out.
+    """
+    cells = subcircuits(text)
+    found = {port for port in ports if port != "0"}
+
+    def walk(name, path, outside):
+        if name not in cells:
+            raise MeasurementError(f"subcircuit {name} is not in the netlist")
+        formal, cards = cells[name]
+        if len(formal) != len(outside):
+            raise MeasurementError(f"{path} has {len(outside)} nets, subcircuit {name} has {len(formal)} ports")
+        mapping = dict(zip(formal, outside))
+        for card in cards:
+            if card.startswith("."):
+                continue
+            instance, nets, model = _nets(card)
+            names = [mapping.get(net, f"{path}.{net}") for net in nets]
+            found.update(net for net in names if net != "0" and not net.endswith(".0"))
+            if model in cells:
+                walk(model, f"{path}.{instance}", names)
+
+    walk(cell, prefix, list(ports))
+    return sorted(found)
+
+
+
 def run(tag, text):
     """Runs one deck in the run folder and returns ngspice's output.
 
@@ -115,14 +196,16 @@ def measures(output, names):
 # ----------------------------------------------------------------------------
 
 def settled(temp_c, code, tag):
-    """Settled output and main nodes at one temperature (None: the corner's) and code, in volts.
+    """Settled output and every node at one temperature (None: the corner's) and code, in volts.
 
-    Returns a dict with 'vref' and 'nodes' (every node of MAIN_NODES).
+    Returns a dict with 'vref' and 'nodes' (every node of circuit_nodes).
     """
     start = STOP_S - WINDOW_S
-    saves = " ".join(f"v({node})" for node in MAIN_NODES)
+    top = (ROOT / "circuits" / f"{TOP_CELL}.spice").read_text()
+    every = [node for node in circuit_nodes(netlist() + "\n" + top) if node not in DRIVEN and not UNNAMED.search(node)]
+    saves = " ".join(f"v({node})" for node in every)
     lines = "\n".join(f".meas tran node_{node_key(node)} avg v({node}) from={start:g} to={STOP_S:g}"
-                      for node in MAIN_NODES)
+                      for node in every)
     where = "the corner's temperature" if temp_c is None else f"{temp_c:g} C"
     text = f"""cairn-vref settled output at {where}, code {code}
 {header(temp_c)}
@@ -141,11 +224,11 @@ cload vref 0 5p
 .meas tran spread pp v(vref) from={start:g} to={STOP_S:g}
 .end
 """
-    names = [f"node_{node_key(node)}" for node in MAIN_NODES]
+    names = [f"node_{node_key(node)}" for node in every]
     values = measures(run(tag, text), names + ["spread"])
     if values["spread"] > STEADY_V:
         raise MeasurementError(f"{tag}: the output still moves by {values['spread'] * 1e3:.3g} mV at the end of the run")
-    nodes = {node: values[f"node_{node_key(node)}"] for node in MAIN_NODES}
+    nodes = {node: values[f"node_{node_key(node)}"] for node in every}
     return {"vref": nodes["vref"], "nodes": nodes}
 
 

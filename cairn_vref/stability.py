@@ -2,9 +2,13 @@
 # stability.py  Loop gain at a Newton point of the corner
 # ----------------------------------------------------------------------------
 """Command bench, run by signoff once for each corner. The reference is first
-settled by a transient from rest at the corner's temperature. Both copies of
-the broken loop then get every main node of that state as a nodeset, and the
-AC analysis runs at the Newton point that follows from it."""
+settled by a transient from rest at the corner's temperature. Each of the two
+AC runs of Tian's method is a deck of its own, whose operating point is found
+by Newton's method from a nodeset of that state. Every ac command solves its
+operating point again, and a second solution in one run fell back to ngspice's
+transient method at typical, so each run holds one ac command and nothing else
+that solves a point. The output at that point is read from the follower's sink,
+whose drain is the base node and whose source is ground."""
 
 import os
 import sys
@@ -17,8 +21,14 @@ from cairn_vref.spice import (
 )
 from cairn_vref.trimsearch import CODE_CENTRE
 
-def deck(state):
-    return f"""cairn-vref loop gain broken at the base node
+# probe and injection magnitudes of each run
+RUNS = {1: (1, 0), 2: (0, 1)}
+OUTPUT_AT_POINT = "@n.xdut.xamp.xmns.nsg13_hv_nmos[vds]"
+
+
+def deck(state, number):
+    voltage, current = RUNS[number]
+    return f"""cairn-vref loop gain broken at the base node, run {number}
 {header()}
 {NEWTON_OPTIONS}
 {netlist()}
@@ -31,17 +41,13 @@ def deck(state):
 .control
 set wr_singlescale
 set wr_vecnames
-op
-print v(vref)
+alter @vprobe[acmag] = {voltage}
+alter @iinj[acmag] = {current}
 ac dec 20 10 1g
-alter @vprobe[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 20 10 1g
-let v_run1 = ac1.vb_drive
-let i_run1 = ac1.vprobe#branch
-let v_run2 = vb_drive
-let i_run2 = vprobe#branch
-wrdata stability.txt v_run1 i_run1 v_run2 i_run2
+print {OUTPUT_AT_POINT}
+let v_run{number} = vb_drive
+let i_run{number} = vprobe#branch
+wrdata stability_run{number}.txt v_run{number} i_run{number}
 .endc
 .end
 """
@@ -49,12 +55,14 @@ wrdata stability.txt v_run1 i_run1 v_run2 i_run2
 
 def main():
     state = settled(None, CODE_CENTRE, "settle")
-    output = run("loop", deck(state))
-    check_newton(output, "loop")
-    volts = measures(output.replace("v(vref)", "vref"), ["vref"])["vref"]
-    if abs(volts - state["vref"]) > SAME_STATE_V:
-        raise MeasurementError(f"the Newton point reads {volts:.6f} V against {state['vref']:.6f} V settled, "
-                               "so it is not the same state")
+    for number in RUNS:
+        tag = f"loop_run{number}"
+        output = run(tag, deck(state, number))
+        check_newton(output, tag)
+        volts = measures(output.replace(OUTPUT_AT_POINT, "vref"), ["vref"])["vref"]
+        if abs(volts - state["vref"]) > SAME_STATE_V:
+            raise MeasurementError(f"{tag}: the Newton point reads {volts:.6f} V against {state['vref']:.6f} V settled, "
+                                   "so it is not the same state")
     figures = post.stability(Path(os.environ["SIGNOFF_DIR"]))
     figures["vref_v"] = state["vref"]
     return figures

@@ -1,26 +1,45 @@
 * ----------------------------------------------------------------------------
-* error_amplifier.spice  Collector sense stage, Miller capacitor, follower
+* error_amplifier.spice  Collector sense pair, Miller capacitor, follower
 * ----------------------------------------------------------------------------
 
 .subckt error_amplifier vdd vss x y z vref nb
 
-* ---- Sense stage ----------------------------------------------------------------
-* The sense devices share the mirror's density, so X sits at Y when Z balances.
-xma2 nb y vdd vdd sg13_hv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 uA, a fifth of the mirror
-xma1 z x vdd vdd sg13_hv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gain device on X
-xmn2 nb nb vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long, for output resistance at Z
-xmn1 z nb vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ---- Sense pair ------------------------------------------------------------------
+* Three units a side at the mirror's density, so X sits at Y when Z balances.
+xma2_0 nb y sa vdd sg13_hv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 uA a unit, a fifth of the mirror
+xma2_1 nb y sa vdd sg13_hv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xma2_2 nb y sa vdd sg13_hv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xma1_0 z  x sa vdd sg13_hv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ three units for gm, so Rz and the pole it makes with X stay small
+xma1_1 z  x sa vdd sg13_hv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xma1_2 z  x sa vdd sg13_hv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn2 nb nb vss vss sg13_hv_nmos w=6u l=4u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ long, for output resistance at Z
+xmn1 z  nb vss vss sg13_hv_nmos w=6u l=4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* ---- Tail resistor ------------------------------------------------------------
+* One resistor for both sides, about 0.12 V at 6 uA like the mirror's. Separate
+* resistors would lower the pair's gm by the degeneration and move the zero of
+* Cc and Rz into the right half-plane. Shared, the tail is a virtual ground for
+* the difference of X and Y.
+xrt_0 vdd   rt__1 vss rppd w=6u l=88u b=0 $ 3.8 kOhm units
+xrt_1 rt__1 rt__2 vss rppd w=6u l=88u b=0
+xrt_2 rt__2 rt__3 vss rppd w=6u l=88u b=0
+xrt_3 rt__3 rt__4 vss rppd w=6u l=88u b=0
+xrt_4 rt__4 sa    vss rppd w=6u l=88u b=0
 
 * ---- Compensation -------------------------------------------------------------
-xrz z zc vss rhigh w=0.5u l=34u b=0 $ about 100 kOhm, moves the zero of Cc out of band
-xcc zc x cap_cmim w=36u l=36u $ about 2 pF
+* Rz is rppd, so it follows 1/gm of the pair over temperature and corner.
+xrz_0 z    rz__1 vss rppd w=1u l=34.4u b=0 $ 8.9 kOhm units
+xrz_1 rz__1 rz__2 vss rppd w=1u l=34.4u b=0
+xrz_2 rz__2 zc   vss rppd w=1u l=34.4u b=0
+xcc zc x cap_cmim w=30u l=30u $ about 1.4 pF. At 2 pF the loop gain at 1 kHz, and with it the supply rejection, was 3 dB lower
 
 * ---- Follower -------------------------------------------------------------------
 xmnf vdd z vref vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ drives the base node and the 5 pF load
-xmns vref nb vss vss sg13_hv_nmos w=30u l=4u as=10.2p ad=10.2p ps=60.68u pd=60.68u $ 15 uA sink, raises the follower's gm against the 5 pF load
+xmns vref nb vss vss sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 5 uA sink. At 15 uA the follower's gm lifted the loop gain near 10 MHz to 12 dB of gain margin
 
 * ---- Wire loads ---------------------------------------------------------------
 xcw_z z vss cparasitic c=10f
 xcw_nb nb vss cparasitic c=5f
+xcw_sa sa vss cparasitic c=5f
 
 .ends error_amplifier

@@ -169,12 +169,17 @@ def test_garbled_record_fails(tmp_path):
 # Stability and supply rejection
 # ----------------------------------------------------------------------------
 
+def write_stability(folder, first, second):
+    write_record(folder / "stability_run1.txt", {"frequency": first["frequency"],
+                                                 "v_run1": first["v(a)"], "i_run1": first["i(vprobe)"]})
+    write_record(folder / "stability_run2.txt", {"frequency": second["frequency"],
+                                                 "v_run2": second["v(a)"], "i_run2": second["i(vprobe)"]})
+
+
 def stability_record(folder):
     voltage = read_wrdata(CASES / "tian_loop_voltage.txt", ["v(a)", "i(vprobe)"])
     current = read_wrdata(CASES / "tian_loop_current.txt", ["v(a)", "i(vprobe)"])
-    write_record(folder / "stability.txt", {"frequency": voltage["frequency"],
-                                            "v_run1": voltage["v(a)"], "i_run1": voltage["i(vprobe)"],
-                                            "v_run2": current["v(a)"], "i_run2": current["i(vprobe)"]})
+    write_stability(folder, voltage, current)
 
 
 def test_stability_on_the_two_pole_case(tmp_path):
@@ -186,20 +191,28 @@ def test_stability_on_the_two_pole_case(tmp_path):
 
 
 def test_stability_with_the_runs_swapped_fails(tmp_path):
-    # Each copy given the other's injection reads as positive feedback.
+    # Each run given the other's injection reads as positive feedback.
     voltage = read_wrdata(CASES / "tian_loop_voltage.txt", ["v(a)", "i(vprobe)"])
     current = read_wrdata(CASES / "tian_loop_current.txt", ["v(a)", "i(vprobe)"])
-    write_record(tmp_path / "stability.txt", {"frequency": voltage["frequency"],
-                                              "v_run1": current["v(a)"], "i_run1": current["i(vprobe)"],
-                                              "v_run2": voltage["v(a)"], "i_run2": voltage["i(vprobe)"]})
+    write_stability(tmp_path, current, voltage)
     with pytest.raises(MeasurementError):
         post.stability(tmp_path)
 
 
+def test_stability_with_different_frequencies_fails(tmp_path):
+    voltage = read_wrdata(CASES / "tian_loop_voltage.txt", ["v(a)", "i(vprobe)"])
+    current = read_wrdata(CASES / "tian_loop_current.txt", ["v(a)", "i(vprobe)"])
+    current["frequency"] = current["frequency"] * 1.01
+    write_stability(tmp_path, voltage, current)
+    with pytest.raises(MeasurementError, match="different frequencies"):
+        post.stability(tmp_path)
+
+
 def test_stability_needs_every_column(tmp_path):
+    stability_record(tmp_path)
     text = (CASES / "tian_loop_voltage.txt").read_text()
-    (tmp_path / "stability.txt").write_text(text)
-    with pytest.raises(MeasurementError, match="v_run1|lacks"):
+    (tmp_path / "stability_run2.txt").write_text(text)
+    with pytest.raises(MeasurementError, match="v_run2|lacks"):
         post.stability(tmp_path)
 
 
@@ -250,3 +263,45 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "startup"]) == 0
     assert "settle_us = 8.04" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Load step
+# ----------------------------------------------------------------------------
+
+def step_record(folder, dip=5e-3, tau=0.5e-6, ring_hz=0.0, shift=-2e-6):
+    t = np.linspace(0, 100e-6, 20001)
+    after = np.clip(t - post.STEP_ON_S, 0, None)
+    response = -dip * np.exp(-after / tau) * np.cos(2 * np.pi * ring_hz * after)
+    response = np.where(t >= post.STEP_ON_S, response + shift, 0.0)
+    response = np.where(t >= post.STEP_OFF_S, 0.0, response)
+    write_record(folder / "step.txt", {"time": t, "v(vref)": TARGET + response})
+
+
+def test_step_reads_dip_and_recovery(tmp_path):
+    step_record(tmp_path)
+    figures = post.step(tmp_path)
+    assert figures["dip_mv"] == pytest.approx(5.002, abs=0.01)
+    # the error falls from 5 mV to 0.1 mV in tau ln 50
+    assert figures["recovery_us"] == pytest.approx(0.5 * math.log(5e-3 / 0.1e-3), rel=0.02)
+    assert figures["overshoot_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["load_uv"] == pytest.approx(-2.0, abs=0.01)
+
+
+def test_step_reads_a_ringing_overshoot(tmp_path):
+    step_record(tmp_path, tau=2e-6, ring_hz=1e6)
+    figures = post.step(tmp_path)
+    # the first peak above the level comes half a period after the dip
+    assert figures["overshoot_mv"] == pytest.approx(5 * math.exp(-0.25), rel=0.03)
+    assert figures["recovery_us"] > 2 * math.log(5e-3 / 0.1e-3) - 0.5
+
+
+def test_step_without_a_steady_level_fails(tmp_path):
+    step_record(tmp_path, tau=30e-6)
+    with pytest.raises(MeasurementError, match="still moves"):
+        post.step(tmp_path)
+
+
+def test_step_without_its_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        post.step(tmp_path)
