@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from cairn_vref.measure import MeasurementError, tian_loop_gain  # noqa: E402
-from cairn_vref.spice import sweep_table  # noqa: E402
+from cairn_vref.tempco import CURVE_FILE, read_curve  # noqa: E402
 from cairn_vref.target import vref_target  # noqa: E402
 from cairn_vref.waveform import read_wrdata  # noqa: E402
 
@@ -24,31 +24,15 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 STYLE = {"figsize": (5.6, 3.4), "dpi": 110}
 
 
-def tempco_curve(folder):
-    """Temperatures and outputs of the chosen code, from the tempco bench's two sweeps."""
-    tables = []
-    for name in ("sweep_cold", "sweep_hot"):
-        try:
-            text = (folder / f"{name}.log").read_text()
-        except OSError as error:
-            raise MeasurementError(f"cannot read {folder / name}.log: {error.strerror}") from None
-        tables.append(sweep_table(text, name))
-    code = re.search(r"(?m)^cairn-vref output from .* code (\d+)$", (folder / "sweep_hot.sp").read_text())
-    if not code:
-        raise MeasurementError(f"{folder / 'sweep_hot.sp'} names no trim code")
-    table = np.concatenate((tables[0][::-1], tables[1][1:]))
-    return int(code[1]), table[:, 0], table[:, 1]
-
-
 def plot_tempco(spec):
     figure, axes = plt.subplots(**STYLE)
     for corner in CORNERS:
-        code, temps, volts = tempco_curve(spec / "tempco" / corner)
+        code, temps, volts = read_curve(spec / "tempco" / corner / CURVE_FILE)
         axes.plot(temps, volts * 1e3, marker="o", markersize=3, label=f"{corner}, code {code}")
     axes.axhline(vref_target() * 1e3, color="grey", linewidth=0.8, linestyle="--", label="target")
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("VREF (mV)")
-    axes.set_title("Output after trim at 27 C, schematic")
+    axes.set_title("Output after trim at 27 C, extracted core")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -64,7 +48,7 @@ def plot_startup(spec):
     axes.set_xlabel("Time (us)")
     axes.set_ylabel("Voltage (V)")
     axes.set_xlim(0, 60)
-    axes.set_title("Start-up from a 10 us supply ramp, schematic")
+    axes.set_title("Start-up from a 10 us supply ramp, extracted core")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

@@ -23,6 +23,11 @@ STOP_S = 150e-6
 WINDOW_S = 20e-6
 STEADY_V = 50e-6           # the output may move by no more than this in the window
 
+# A state at another temperature starts from a settled state at the supply, with
+# every net set by an initial condition, and settles within this time.
+MOVE_STOP_S = 60e-6
+MOVE_WINDOW_S = 10e-6
+
 # The top cell as the benches place it. Every net of it and of the project's own
 # cells below it is seeded; the nodes inside the kit's device models are not,
 # because nodesets on them slowed Newton's method down to minutes of source
@@ -31,10 +36,10 @@ TOP_CELL = "cairn_vref"
 TOP_INSTANCE = "xdut"
 TOP_PORTS = ("vdd", "0", "vref", "trim4", "trim3", "trim2", "trim1", "trim0")
 
-# Nodes left out of the nodesets: the ports that the benches drive from
-# sources, and the nets that the extraction leaves unnamed (the inner joints
-# of the core's resistor strings). With them, Newton's method at typical took
-# twice as long and ran past two minutes in some runs.
+# The ports that the benches drive from sources are not part of a state. The
+# nets that the extraction leaves unnamed (the inner joints of the core's
+# resistor strings) are kept out of the nodesets: with them, Newton's method at
+# typical took twice as long and ran past two minutes in some runs.
 DRIVEN = set(TOP_PORTS) - {"vref"}
 UNNAMED = re.compile(r"\.net_\d")
 
@@ -44,7 +49,7 @@ UNNAMED = re.compile(r"\.net_\d")
 # options' 1e-4 made the first point fail in some mismatch samples.
 NEWTON_OPTIONS = ".option itl1=50 gminsteps=10"
 SAME_STATE_V = 100e-6      # a Newton point must land this close to the settled output
-TRIM_RANGE_V = 60e-3       # every point of a sweep must stay this close to the target
+TRIM_RANGE_V = 60e-3       # a state at another temperature must stay this close to the target
 
 FAILURES = re.compile(r"(?mi)^.*(?:error|aborted|singular matrix.*failed|timestep too small|simulation\(s\) aborted).*$")
 FALLBACK = re.compile(r"(?i)transient op")
@@ -195,33 +200,30 @@ def measures(output, names):
 # Settled transient
 # ----------------------------------------------------------------------------
 
-def settled(temp_c, code, tag):
-    """Settled output and every node at one temperature (None: the corner's) and code, in volts.
-
-    Returns a dict with 'vref' and 'nodes' (every node of circuit_nodes).
-    """
-    start = STOP_S - WINDOW_S
+def _state(tag, title, temp_c, code, supply, trim, initial, stop, window):
+    """Runs one transient of the whole reference and returns its settled state."""
+    start = stop - window
     top = (ROOT / "circuits" / f"{TOP_CELL}.spice").read_text()
-    every = [node for node in circuit_nodes(netlist() + "\n" + top) if node not in DRIVEN and not UNNAMED.search(node)]
+    every = [node for node in circuit_nodes(netlist() + "\n" + top) if node not in DRIVEN]
     saves = " ".join(f"v({node})" for node in every)
-    lines = "\n".join(f".meas tran node_{node_key(node)} avg v({node}) from={start:g} to={STOP_S:g}"
+    lines = "\n".join(f".meas tran node_{node_key(node)} avg v({node}) from={start:g} to={stop:g}"
                       for node in every)
-    where = "the corner's temperature" if temp_c is None else f"{temp_c:g} C"
-    text = f"""cairn-vref settled output at {where}, code {code}
+    text = f"""{title}
 {header(temp_c)}
 {netlist()}
 .include {ROOT}/circuits/cairn_vref.spice
-.include {ROOT}/benches/trim_edges.inc
+.include {ROOT}/benches/{trim}
 .param code = {code}
 
-vsupply vdd 0 dc {{vdd}} pwl(0 0 {RAMP_S:g} {{vdd}})
+vsupply vdd 0 dc {{vdd}} {supply}
 xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cairn_vref
 cload vref 0 5p
 
+{initial}
 .save {saves}
-.tran 0.5u {STOP_S:g} 0 0.5u uic
+.tran 0.5u {stop:g} 0 0.5u uic
 {lines}
-.meas tran spread pp v(vref) from={start:g} to={STOP_S:g}
+.meas tran spread pp v(vref) from={start:g} to={stop:g}
 .end
 """
     names = [f"node_{node_key(node)}" for node in every]
@@ -232,12 +234,39 @@ cload vref 0 5p
     return {"vref": nodes["vref"], "nodes": nodes}
 
 
+def settled(temp_c, code, tag):
+    """Settled output and every node at one temperature (None: the corner's) and code, in volts.
+
+    The supply ramps up from rest. Returns a dict with 'vref' and 'nodes'.
+    """
+    where = "the corner's temperature" if temp_c is None else f"{temp_c:g} C"
+    return _state(tag, f"cairn-vref settled output at {where}, code {code}", temp_c, code,
+                  f"pwl(0 0 {RAMP_S:g} {{vdd}})", "trim_edges.inc", "", STOP_S, WINDOW_S)
+
+
+def moved(state, temp_c, code, tag, target):
+    """The settled state of the same code at temp_c, reached from state.
+
+    Every net starts at its value in state and the supply is up from the start,
+    so the run never passes through start-up at the new temperature. A state
+    that ends outside the trim range has left the working state and fails.
+    """
+    initial = "\n".join(f".ic v({node})={volts:.9g}" for node, volts in state["nodes"].items())
+    new = _state(tag, f"cairn-vref output at {temp_c:g} C from a settled state, code {code}", temp_c, code,
+                 "", "trim_static.inc", initial, MOVE_STOP_S, MOVE_WINDOW_S)
+    if abs(new["vref"] - target) > TRIM_RANGE_V:
+        raise MeasurementError(f"{tag}: the output reads {new['vref']:.4f} V at {temp_c:g} C, "
+                               "outside the trim range, so the run left the working state")
+    return new
+
+
 # ----------------------------------------------------------------------------
 # Newton points
 # ----------------------------------------------------------------------------
 
 def nodesets(nodes, rename=lambda node: node):
-    return "\n".join(f".nodeset v({rename(node)})={volts:.9g}" for node, volts in nodes.items())
+    return "\n".join(f".nodeset v({rename(node)})={volts:.9g}" for node, volts in nodes.items()
+                     if not UNNAMED.search(node))
 
 
 def check_newton(output, tag):
@@ -245,57 +274,3 @@ def check_newton(output, tag):
     if FALLBACK.search(output):
         raise MeasurementError(f"{tag}: ngspice fell back to its transient method for the operating point, "
                                "whose small-signal response is not valid")
-
-
-def sweep_table(output, tag):
-    """The rows 'index temperature volts' that ngspice prints for a DC sweep, as an array."""
-    rows = re.findall(r"(?m)^\d+\s+(\S+)\s+(\S+)\s*$", output)
-    try:
-        table = np.array([[float(temp), float(volts)] for temp, volts in rows]).reshape(-1, 2)
-    except ValueError:
-        raise MeasurementError(f"{tag}: the sweep printed a value that is not a number") from None
-    if not len(table):
-        raise MeasurementError(f"{tag}: the sweep printed no rows")
-    return table
-
-
-def temperature_sweep(code, state, start_c, stop_c, step_c, tag, target):
-    """VREF against temperature from a Newton point at start_c, seeded by a settled state.
-
-    The state must have been settled at start_c and the same code. Returns the
-    temperatures and outputs as arrays.
-    """
-    text = f"""cairn-vref output from {start_c:g} to {stop_c:g} C, code {code}
-{header(start_c)}
-{NEWTON_OPTIONS}
-{netlist()}
-.include {ROOT}/circuits/cairn_vref.spice
-.include {ROOT}/benches/trim_static.inc
-.param code = {code}
-
-vsupply vdd 0 {{vdd}}
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cairn_vref
-cload vref 0 5p
-
-{nodesets(state["nodes"])}
-
-.save v(vref)
-.control
-dc temp {start_c:g} {stop_c:g} {step_c:g}
-print v(vref)
-.endc
-.end
-"""
-    table = sweep_table(run(tag, text), tag)
-    count = int(round(abs(stop_c - start_c) / abs(step_c))) + 1
-    if table.shape != (count, 2) or abs(table[0, 0] - start_c) > 1e-6 or abs(table[-1, 0] - stop_c) > 1e-6:
-        raise MeasurementError(f"{tag}: the sweep printed {len(table)} points, {count} from {start_c:g} to {stop_c:g} C were expected")
-    if abs(table[0, 1] - state["vref"]) > SAME_STATE_V:
-        raise MeasurementError(f"{tag}: the Newton point at {start_c:g} C reads {table[0, 1]:.6f} V against "
-                               f"{state['vref']:.6f} V settled, so it is not the same state")
-    stray = np.flatnonzero(np.abs(table[:, 1] - target) > TRIM_RANGE_V)
-    if stray.size:
-        index = int(stray[0])
-        raise MeasurementError(f"{tag}: the output reads {table[index, 1]:.4f} V at {table[index, 0]:g} C, "
-                               "outside the trim range, so the sweep left the working state")
-    return table[:, 0], table[:, 1]

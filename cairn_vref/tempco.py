@@ -2,23 +2,47 @@
 # tempco.py  Trim at 27 C, then the box tempco from -40 to 125 C
 # ----------------------------------------------------------------------------
 """Command bench, run by signoff once for each corner and mismatch sample at the
-corner's supply. Every transient runs at 27 C, where the start from rest is
-sturdy. The other temperatures are reached by DC sweeps from a Newton point
-seeded with the settled state of the chosen code."""
+corner's supply. The trim search settles the reference from rest at 27 C. Every
+other temperature is reached by a transient that starts from the settled state
+of the chosen code, so no run passes through start-up away from 27 C."""
 
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from cairn_vref.measure import MeasurementError, box_tempco_ppm
-from cairn_vref.spice import settled, temperature_sweep
+from cairn_vref.spice import moved, settled
 from cairn_vref.target import vref_target
 from cairn_vref.trimsearch import TRIM_TEMP_C, search
 
-COLD_C = -40
-HOT_C = 125
-COLD_STEP_C = -13.4        # five steps down to -40 C
-HOT_STEP_C = 9.8           # ten steps up to 125 C
+# five steps down to -40 C and ten up to 125 C
+TEMPS_C = (-40, -26.6, -13.2, 0.2, 13.6, 27, 36.8, 46.6, 56.4, 66.2, 76, 85.8, 95.6, 105.4, 115.2, 125)
+CURVE_FILE = "curve.txt"
+
+
+def write_curve(path, code, temps, volts):
+    lines = [f"code {code}", "temp_c vref_v"] + [f"{temp:g} {volt:.9g}" for temp, volt in zip(temps, volts)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_curve(path):
+    """The trim code and the curve that write_curve left, as (code, temps, volts)."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    words = lines[0].split()
+    if len(words) != 2 or words[0] != "code" or not words[1].isdigit() or lines[1].split() != ["temp_c", "vref_v"]:
+        raise MeasurementError(f"{path} does not begin with its code and column names")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[2:] if line.strip()])
+    except ValueError:
+        raise MeasurementError(f"{path} holds a value that is not a number") from None
+    if table.ndim != 2 or table.shape[1] != 2 or len(table) < 2:
+        raise MeasurementError(f"{path} holds no curve of two columns")
+    return int(words[1]), table[:, 0], table[:, 1]
 
 
 def main():
@@ -31,13 +55,13 @@ def main():
         return states[code]["vref"]
 
     code, error, _ = search(at, target)
-    cold_t, cold_v = temperature_sweep(code, states[code], TRIM_TEMP_C, COLD_C, COLD_STEP_C, "sweep_cold", target)
-    hot_t, hot_v = temperature_sweep(code, states[code], TRIM_TEMP_C, HOT_C, HOT_STEP_C, "sweep_hot", target)
-    temps = np.concatenate((cold_t[::-1], hot_t[1:]))
-    curve = np.concatenate((cold_v[::-1], hot_v[1:]))
+    curve = np.array([states[code]["vref"] if temp == TRIM_TEMP_C else
+                      moved(states[code], temp, code, f"at_{temp:g}c".replace("-", "minus_"), target)["vref"]
+                      for temp in TEMPS_C])
+    write_curve(Path(os.environ["SIGNOFF_DIR"]) / CURVE_FILE, code, TEMPS_C, curve)
 
     return {
-        "box_ppm":       box_tempco_ppm(temps, curve),
+        "box_ppm":       box_tempco_ppm(np.array(TEMPS_C), curve),
         "code":          code,
         "trim_error_mv": error * 1e3,
         "vref_min_v":    float(curve.min()),

@@ -196,3 +196,56 @@ cascodes are off at the start as in the true zero-current state, which did not
 change either result by more than 4 us. The planted start-up fault is a slip
 that removes both paths, the three long PMOS of the weak reference with their
 gates on the supply. It leaves the reference at about 1 mV at every corner.
+
+15. Gain margin lost to the path through Y
+==========================================
+
+With the extracted core the first build's loop had three unity crossings and a
+gain margin of 5.9 dB at fast_hot (signoff sim of the stability bench). The
+drawn collectors carry about 0.5 pF each, with 0.22 pF from C1 to E1 and
+0.19 pF from C2 to VREF, so the base node reaches X and Y through the wiring as
+well as through the npn units. Taking 0.5 pF off each collector in a copy of the
+AC deck lowered the loop gain at 7 MHz from -1.8 dB to -8.9 dB.
+
+The mirror was then degenerated with 45 kOhm (0.25 V) a side, for the spread of
+the trimmed tempco over mismatch. That raised the swing of Y to about 1.4 times
+that of VREF, and Y reaches Z through the sense pair without passing the Miller
+capacitor. The loop gain stayed near +3 dB from 1 to 4 MHz, and the gain margin
+read 9.1, 9.1 and 9.3 dB at typical, slow_cold and fast_hot. Holding the sense
+pair's Y input at its DC level through a 1 MOhm, 2 pF filter removed that path
+but left the resonance near 5 MHz, with 2.9 dB at fast_hot and an oscillating
+start-up at slow_cold. Half the degeneration (22.8 kOhm, 0.12 V) gave 11.8 to
+11.9 dB.
+
+16. Follower sink and gain margin
+=================================
+
+The follower's 15 uA sink, mirrored from NB, set the follower's output pole with
+the 5 pF load above the resonance near 5 MHz. In copies of the fast_hot AC deck
+the gain margin read 11.9 dB with 15 uA, 15.7 dB with 7.5 uA and 18.3 dB with
+5 uA, and 12.0 dB with 15 uA from a fixed gate voltage, so most of the gain
+comes from the follower's gm and not from the load on NB. The sink is now 5 uA.
+At fast_hot a 2 uA load step then dips the output by 7.7 mV, overshoots by
+0.23 mV and recovers within 0.1 mV in 1.0 us (step bench).
+
+17. Supply rejection and the Miller capacitor
+=============================================
+
+With Cc at 2 pF the PSRR at 1 kHz read 58.2 dB at slow_cold, no better than the
+first build. Below the crossover the loop gain is set by the core's
+transconductance over Cc, and the rejection follows it, so Cc of 1.4 pF gave
+61.4 dB at slow_cold with the gain margin unchanged at 18.4 dB at fast_hot.
+
+18. A second operating point in one run
+=======================================
+
+Each ac command of ngspice solves its operating point again. In the single deck
+of note 11, the first point converged by source stepping and the second, for
+the current injection, failed gmin and source stepping and fell back to the
+transient method at typical with the extracted core. Each AC run of the loop
+bench is now a deck of its own with one ac command and no op command, and the
+output at its operating point is read from the follower's sink. Newton's method
+from the nodeset does not converge directly with the extracted core, even with
+every net seeded, and source stepping then takes about a minute a run. Nodesets
+on the nets that the extraction leaves unnamed made it slower, so those nets
+and the ports driven by sources are left out.

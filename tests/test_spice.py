@@ -2,37 +2,10 @@
 # test_spice.py  Tests of the ngspice output readers
 # ----------------------------------------------------------------------------
 
-from pathlib import Path
-
 import pytest
 
 from cairn_vref.measure import MeasurementError
-from cairn_vref.spice import FALLBACK, check_newton, circuit_nodes, measures, nodesets, subcircuits, sweep_table
-
-CASES = Path(__file__).parent / "cases"
-
-
-# ----------------------------------------------------------------------------
-# DC sweep table
-# ----------------------------------------------------------------------------
-
-def test_sweep_table_reads_every_row():
-    table = sweep_table((CASES / "sweep_hot.log").read_text(), "sweep_hot")
-    assert table.shape == (11, 2)
-    assert table[0, 0] == 27 and table[-1, 0] == 125
-    assert table[0, 1] == pytest.approx(1.0418592157)
-    assert table[7, 1] == pytest.approx(1.0413579728)
-
-
-def test_sweep_table_without_rows_fails():
-    with pytest.raises(MeasurementError, match="no rows"):
-        sweep_table("Note: Simulation executed from .control section\n", "empty")
-
-
-def test_sweep_table_garbled_row_fails():
-    text = (CASES / "sweep_hot.log").read_text().replace("1.0417991353e+00", "1.04179x1353e+00")
-    with pytest.raises(MeasurementError, match="not a number"):
-        sweep_table(text, "garbled")
+from cairn_vref.spice import FALLBACK, check_newton, circuit_nodes, measures, nodesets, subcircuits
 
 
 # ----------------------------------------------------------------------------
@@ -65,6 +38,11 @@ def test_transient_fallback_is_rejected():
 def test_nodesets_are_one_line_a_node():
     text = nodesets({"vref": 1.0421, "xdut.xcore.e": 0.4234}, lambda node: node.upper())
     assert text.splitlines() == [".nodeset v(VREF)=1.0421", ".nodeset v(XDUT.XCORE.E)=0.4234"]
+
+
+def test_nodesets_leave_out_unnamed_nets():
+    text = nodesets({"vref": 1.0421, "xdut.xcore.net_41_n11_8": 0.3, "xdut.xcore.e": 0.4234})
+    assert text.splitlines() == [".nodeset v(vref)=1.0421", ".nodeset v(xdut.xcore.e)=0.4234"]
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------------
+# test_tempco.py  Tests of the tempco bench's curve record
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from cairn_vref.measure import MeasurementError
+from cairn_vref.tempco import TEMPS_C, read_curve, write_curve
+
+
+def test_curve_round_trip(tmp_path):
+    volts = 1.0421 + 1e-6 * (np.array(TEMPS_C) - 40) ** 2
+    write_curve(tmp_path / "curve.txt", 17, TEMPS_C, volts)
+    code, temps, read = read_curve(tmp_path / "curve.txt")
+    assert code == 17
+    assert temps.tolist() == list(TEMPS_C)
+    assert read == pytest.approx(volts, abs=1e-9)
+
+
+def test_curve_temperatures_run_from_cold_to_hot():
+    assert TEMPS_C[0] == -40 and TEMPS_C[-1] == 125 and 27 in TEMPS_C
+    assert list(TEMPS_C) == sorted(TEMPS_C)
+
+
+def test_curve_without_its_code_fails(tmp_path):
+    (tmp_path / "curve.txt").write_text("temp_c vref_v\n27 1.0421\n125 1.0422\n")
+    with pytest.raises(MeasurementError, match="code"):
+        read_curve(tmp_path / "curve.txt")
+
+
+def test_curve_with_a_garbled_value_fails(tmp_path):
+    (tmp_path / "curve.txt").write_text("code 16\ntemp_c vref_v\n27 1.0421\n125 1.04x2\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        read_curve(tmp_path / "curve.txt")
+
+
+def test_curve_of_one_point_fails(tmp_path):
+    (tmp_path / "curve.txt").write_text("code 16\ntemp_c vref_v\n27 1.0421\n")
+    with pytest.raises(MeasurementError, match="no curve"):
+        read_curve(tmp_path / "curve.txt")
+
+
+def test_missing_curve_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        read_curve(tmp_path / "curve.txt")
