@@ -41,15 +41,19 @@ test: netlist extracted
 # ---- Crossings ------------------------------------------------------------------------
 # Each block's shortest bench at every crossing of the specification's ranges, four
 # runs at a time, outside CI. The lines of every run are gathered in one file.
+# signoff sim judges every row of a bench at the forced corner, typical-only rows
+# too, and exits with 1 on such a miss, so its exit status is not used. A run
+# that printed no figures fails the target.
 CROSSINGS        := slow_cold fast_hot_low slow_fast_passives_low slow_fast_passives_high fast_slow_passives_low fast_slow_passives_high
 CROSSING_BENCHES := output headroom restart stability psrr switches
 
 crossings: netlist extracted
 	rm -rf build/crossings && mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
-	  xargs -P 4 -n 2 sh -c '$(SIGNOFF) sim benches/crossings/crossings.toml $$1 --corner $$0 --samples 0 --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.txt 2>&1'
+	  xargs -P 4 -n 2 sh -c '$(SIGNOFF) sim benches/crossings/crossings.toml $$1 --corner $$0 --samples 0 --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.txt 2>&1; true'
 	cat build/crossings/*.txt | grep -v '^Not a sign-off' > build/crossings/results.txt
 	cat build/crossings/results.txt
+	! grep -E 'exited with|not measured|no line' build/crossings/results.txt
 
 # ---- Datasheet plots ----------------------------------------------------------------
 # Drawn from the records of a whole run: make test, then make plots.

@@ -200,7 +200,7 @@ def measures(output, names):
 # Settled transient
 # ----------------------------------------------------------------------------
 
-def _state(tag, title, temp_c, code, supply, trim, initial, stop, window):
+def _state(tag, title, temp_c, code, supply, trim, initial, stop, window, start_mode):
     """Runs one transient of the whole reference and returns its settled state."""
     start = stop - window
     top = (ROOT / "circuits" / f"{TOP_CELL}.spice").read_text()
@@ -221,7 +221,7 @@ cload vref 0 5p
 
 {initial}
 .save {saves}
-.tran 0.5u {stop:g} 0 0.5u uic
+.tran 0.5u {stop:g} 0 0.5u {start_mode}
 {lines}
 .meas tran spread pp v(vref) from={start:g} to={stop:g}
 .end
@@ -241,19 +241,23 @@ def settled(temp_c, code, tag):
     """
     where = "the corner's temperature" if temp_c is None else f"{temp_c:g} C"
     return _state(tag, f"cairn-vref settled output at {where}, code {code}", temp_c, code,
-                  f"pwl(0 0 {RAMP_S:g} {{vdd}})", "trim_edges.inc", "", STOP_S, WINDOW_S)
+                  f"pwl(0 0 {RAMP_S:g} {{vdd}})", "trim_edges.inc", "", STOP_S, WINDOW_S, "uic")
 
 
 def moved(state, temp_c, code, tag, target):
     """The settled state of the same code at temp_c, reached from state.
 
     Every net starts at its value in state and the supply is up from the start,
-    so the run never passes through start-up at the new temperature. A state
-    that ends outside the trim range has left the working state and fails.
+    so the run never passes through start-up at the new temperature. The
+    initial conditions hold the nets while ngspice solves the inner nodes of the
+    devices, and the transient then releases them. Started with uic instead,
+    those inner nodes began at 0 V and 8 of 14 mismatch samples stopped with
+    "timestep too small". A state that ends outside the trim range has left the
+    working state and fails.
     """
     initial = "\n".join(f".ic v({node})={volts:.9g}" for node, volts in state["nodes"].items())
     new = _state(tag, f"cairn-vref output at {temp_c:g} C from a settled state, code {code}", temp_c, code,
-                 "", "trim_static.inc", initial, MOVE_STOP_S, MOVE_WINDOW_S)
+                 "", "trim_static.inc", initial, MOVE_STOP_S, MOVE_WINDOW_S, "")
     if abs(new["vref"] - target) > TRIM_RANGE_V:
         raise MeasurementError(f"{tag}: the output reads {new['vref']:.4f} V at {temp_c:g} C, "
                                "outside the trim range, so the run left the working state")

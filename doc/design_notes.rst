@@ -249,3 +249,22 @@ from the nodeset does not converge directly with the extracted core, even with
 every net seeded, and source stepping then takes about a minute a run. Nodesets
 on the nets that the extraction leaves unnamed made it slower, so those nets
 and the ports driven by sources are left out.
+
+19. Temperature sweeps land on a wrong point with mismatch
+==========================================================
+
+Sample 17 of the tempco bench (typical, 30 samples, the sweeps of note 12) read
+155.9 ppm/C. Its sweep from 27 C read 1.04274 V at 27 C and then 1.02719 V at
+13.6 C and 1.05397 V at 36.8 C, while transients from rest at those
+temperatures read 1.04273, 1.04275 and 1.04272 V. With 1 C steps the sweep
+still settled about 0.9 mV below the transients after its first step. The
+sweeps in samples without such a jump looked plausible, so no check on the
+curve's shape could be trusted to catch it. The tempco command now reaches each
+of its 16 temperatures by a transient of 60 us that starts from the settled
+state of the chosen code at 27 C, with the supply already up. Every net is held
+at its settled value by an initial condition while ngspice solves the inner
+nodes of the devices, and then released. The output is the mean of the last
+10 us, which must not move by more than 50 uV. For sample 17 this gave
+1.042732 V at 13.6 C, the transient from rest's value to the microvolt. A first
+version started those runs with uic, which left the devices' inner nodes at
+0 V, and 8 of the first 14 samples stopped with "timestep too small".

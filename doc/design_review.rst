@@ -19,39 +19,39 @@ cairn_vref and rows of the specification or of the project.
 =====  ==========================================================  ========  ==========================================================  =============================================================
 Item   Failing case                                                Severity  Fix                                                         Covered by
 =====  ==========================================================  ========  ==========================================================  =============================================================
-R1     An NMOS input pair on X and Y has its tail near 1.9 V at     serious   The amplifier senses X and Y with two sg13_hv_pmos from     headroom bench, amplifier margins at slow_cold and fast_hot;
-       3.6 V while Z must sit near 1.8 V, so the loop latches                 VDD into an NMOS mirror, so Z swings from near ground       output_every_corner at fast_hot
+R1     An NMOS input pair on X and Y has its tail near 1.9 V at    serious   The amplifier senses X and Y with two sg13_hv_pmos from     headroom bench, amplifier margins at slow_cold and fast_hot;
+       3.6 V while Z must sit near 1.8 V, so the loop latches                VDD into an NMOS mirror, so Z swings from near ground       output_every_corner at fast_hot
        high at fast_hot
-R2     A Vcb window down to -0.3 V lets Q1 saturate at 125 C and    serious   VCAS is VREF plus the Vgs of a diode-connected replica of   headroom bench, vcb_min_v, held by the row npn_vcb (at least
-       moves VREF by -24 to -30 mV                                            the cascode, so Vcb stays between 0 and +0.4 V              0 V) at every corner
-R3     Without the kit's TNF the zero-tempco R2 is 48 kOhm and the  serious   R2/R1 set in simulation with the kit's NF and TNF; the      tempco_trimmed, tempco_typical; model_agreement once the
-       output slope is +0.21 mV/K                                             model must carry NF(T) in both terms                        model exists (pending)
-R4     Two single-unit diodes barely conduct below 110 C, so the    serious   Stacks of 32 units each; knee near 60 C, lift of about      tempco bench, icorr_27c_na, icorr_60c_na, icorr_125c_na;
-       correction lifts only 0.5 mV at 125 C                                  2 mV at 125 C                                               tempco_typical
-R5     A constant trim step misses the PTAT step by 8.5 mV at code  serious   The model's step is PTAT and it is compared at codes 0,     model_agreement (pending with the model)
-       0 and 125 C                                                            16 and 31
-R6     Q1's 256 collectors against Q2's 32 leak 19 nA apart at      serious   224 balance units with collectors on Q2's collector and     tempco_trimmed at fast_hot; the fault that removes them is
-       125 C, lifting VREF by 2 mV                                            base and emitter on E                                       pending with the planted faults
-R7     A trickle released at a VREF threshold hands over at a few   serious   The trickle stops when a copy of the core current exceeds   startup_settle at slow_cold; startup bench, handover_us and
-       hundred pA at slow_cold and settles in 70 to 90 us                     a weak reference current                                    release_core_ua
-R8     The supply ramp kicks the loop through the mirror gates, so  serious   The restart bench imposes the zero-current state with the   startup_zero_state; the fault that disables the trickle is
-       both ramp rows pass with a dead start-up circuit                       supply up                                                   pending with the planted faults
-R9     200 um2 mirror devices put a pole and a right-half-plane     serious   Mirror devices of 100 um2 (20 um by 5 um)                   phase_margin at every corner; stability bench, unity_gain_mhz
+R2     A Vcb window down to -0.3 V lets Q1 saturate at 125 C and   serious   VCAS is VREF plus the Vgs of a diode-connected replica of   headroom bench, vcb_min_v, held by the row npn_vcb (at least
+       moves VREF by -24 to -30 mV                                           the cascode, so Vcb stays between 0 and +0.4 V              0 V) at every corner
+R3     Without the kit's TNF the zero-tempco R2 is 48 kOhm and     serious   R2/R1 set in simulation with the kit's NF and TNF; the      tempco_trimmed, tempco_typical; model_agreement once the
+       the output slope is +0.21 mV/K                                        model must carry NF(T) in both terms                        model exists (pending)
+R4     Two single-unit diodes barely conduct below 110 C, so the   serious   Stacks of 32 units each; knee near 60 C, lift of about 2    tempco bench, icorr_27c_na, icorr_60c_na, icorr_125c_na;
+       correction lifts only 0.5 mV at 125 C                                 mV at 125 C                                                 tempco_typical
+R5     A constant trim step misses the PTAT step by 8.5 mV at      serious   The model's step is PTAT and it is compared at codes 0, 16  model_agreement (pending with the model)
+       code 0 and 125 C                                                      and 31
+R6     Q1's 256 collectors against Q2's 32 leak 19 nA apart at     serious   224 balance units with collectors on Q2's collector and     tempco_trimmed at fast_hot; the fault that removes them is
+       125 C, lifting VREF by 2 mV                                           base and emitter on E                                       pending with the planted faults
+R7     A trickle released at a VREF threshold hands over at a few  serious   The trickle stops when a copy of the core current exceeds   startup_settle at slow_cold; startup bench, handover_us and
+       hundred pA at slow_cold and settles in 70 to 90 us                    a weak reference current                                    release_core_ua
+R8     The supply ramp kicks the loop through the mirror gates,    serious   The restart bench imposes the zero-current state with the   startup_zero_state; the fault that disables the trickle is
+       so both ramp rows pass with a dead start-up circuit                   supply up                                                   pending with the planted faults
+R9     200 um2 mirror devices put a pole and a right-half-plane    serious   Mirror devices of 100 um2 (20 um by 5 um)                   phase_margin at every corner; stability bench, unity_gain_mhz
        zero near 2.5 MHz, leaving 31 to 55 degrees
-R10    A 150 Ohm LSB with 20 Ohm switches reaches only -21.5 mV,    minor     An LSB of 165 Ohm, switches of 8.8 Ohm at worst, and a      trim_residual; trim bench, range_low_mv and range_high_mv
-       and the carry step can leave 1.4 mV after trim                         search that tries the chosen code and its neighbours
-R11    The segments are 39% of a 12 kOhm R2b, so the correction     minor     R2b of 20.1 kOhm above the segments                         model_agreement at codes 0 and 31 (pending with the model)
+R10    A 150 Ohm LSB with 20 Ohm switches reaches only -21.5 mV,   minor     An LSB of 165 Ohm, switches of 8.8 Ohm at worst, and a      trim_residual; trim bench, range_low_mv and range_high_mv
+       and the carry step can leave 1.4 mV after trim                        search that tries the chosen code and its neighbours
+R11    The segments are 39% of a 12 kOhm R2b, so the correction    minor     R2b of 20.1 kOhm above the segments                         model_agreement at codes 0 and 31 (pending with the model)
        lift varies widely with code
-R12    A target computed in the same run makes output_typical read  minor     The target is one number in circuits/target.spice, read     output_typical
-       zero                                                                   by every bench and by the Python measurements
-R13    The 1 ms ramp has no step limit and the run time is          minor     The startup bench sets a 1 us maximum step, and each        startup_settle at ramp 1m; CI time in the README
-       unbudgeted                                                             bench's time is recorded
-S1     VCAS fed only by a copy of the core current: from VREF, Z    serious   A third always-on long PMOS in the start-up block feeds     restart bench with VCAS at 0 V; the row restart_output
-       and VCAS at 0 V with X and Y at 3.0 V and -40 C the                    the VCAS replica, so the cascodes conduct before any core   (inside the trim range) at every corner
-       trickle drives VREF to a false state near 1.73 V                       current flows
-S2     No planned run puts the extracted core into the tempco and   serious   A configuration of kind analog for brokaw_core that runs    pending (drawn_core) until the core is drawn
-       PSRR benches, so a layout that spoils either row ships                 both benches with the extracted core in the whole circuit
-       unmeasured                                                             at every corner, whose figures alone satisfy the two rows
+R12    A target computed in the same run makes output_typical      minor     The target is one number in circuits/target.spice, read by  output_typical
+       read zero                                                             every bench and by the Python measurements
+R13    The 1 ms ramp has no step limit and the run time is         minor     The startup bench sets a 1 us maximum step, and each        startup_settle at ramp 1m; CI time in the README
+       unbudgeted                                                            bench's time is recorded
+S1     VCAS fed only by a copy of the core current: from VREF, Z   serious   A third always-on long PMOS in the start-up block feeds     restart bench with VCAS at 0 V; the row restart_output
+       and VCAS at 0 V with X and Y at 3.0 V and -40 C the                   the VCAS replica, so the cascodes conduct before any core   (inside the trim range) at every corner
+       trickle drives VREF to a false state near 1.73 V                      current flows
+S2     No planned run puts the extracted core into the tempco and  serious   A configuration of kind analog for brokaw_core that runs    pending (drawn_core) until the core is drawn
+       PSRR benches, so a layout that spoils either row ships                both benches with the extracted core in the whole circuit
+       unmeasured                                                            at every corner, whose figures alone satisfy the two rows
 =====  ==========================================================  ========  ==========================================================  =============================================================
 
 2. How S1 was shown
@@ -77,24 +77,26 @@ slow_cold and fast_hot) unless the row says otherwise.
 =====  ==========================================================  ========  ==========================================================  =============================================================
 Item   Failing case                                                Severity  Fix                                                         Covered by
 =====  ==========================================================  ========  ==========================================================  =============================================================
-V1     At slow_cold the loop bench's operating point came from      serious   A command bench settles the reference at the corner and     stability bench at every corner, which fails on a transient
-       ngspice's transient fallback, whose AC response is wrong,              seeds every net of the project's cells as a nodeset. Each   fallback or on a point more than 0.1 mV from the settled
-       and read 50.7 degrees where a Newton point reads 103                   AC run of Tian's method is a deck with one operating point  output; design notes 11 and 18
-V2     Gain margin of 8.0 dB at slow_cold and 6.5 dB at fast_hot,   serious   Sense pair of three units a side on one tail resistor, Rz   row gain_margin (at least 10 dB) and phase_margin at every
-       and 5.9 dB with three unity crossings at fast_hot once the             in rppd (26.7 kOhm), Cc of 1.4 pF and a 5 uA follower       corner; crossings table; step bench at every corner and its
-       extracted core was in the loop                                         sink. Gain margin 17.9 to 18.4 dB, phase margin 88.8 to     plot at fast_hot; design notes 15 to 17
-                                                                              99.3 degrees, PSRR at 1 kHz 61.4 dB or more
-V3     One trim at 27 C left 16.8 ppm/C on one of 16 samples of     serious   MP1 and MP2 degenerated by 22.8 kOhm of rppd each, so part  row tempco_over_mismatch (30 samples at typical, at most
-       another seed, because the mirror's threshold mismatch adds             of the mirror's ratio error tracks the PTAT trim step;      20 ppm/C); design note 19
-       a nearly constant error that the PTAT trim step turns into             sensitivity runs in design note 19
+V1     At slow_cold the loop bench's operating point came from     serious   A command bench settles the reference at the corner and     stability bench at every corner, which fails on a transient
+       ngspice's transient fallback, whose AC response is wrong,             seeds every net of the project's cells as a nodeset. Each   fallback or on a point more than 0.1 mV from the settled
+       and read 50.7 degrees where a Newton point reads 103                  AC run of Tian's method is a deck with one operating point  output; design notes 11 and 18
+V2     Gain margin of 8.0 dB at slow_cold and 6.5 dB at fast_hot,  serious   Sense pair of three units a side on one tail resistor, Rz   row gain_margin (at least 10 dB) and phase_margin at every
+       and 5.9 dB with three unity crossings at fast_hot once the            in rppd (26.7 kOhm), Cc of 1.4 pF and a 5 uA follower       corner; crossings table; step bench at every corner and its
+       extracted core was in the loop                                        sink. Gain margin 17.9 to 18.4 dB, phase margin 88.8 to     plot at fast_hot; design notes 15 to 17
+                                                                             99.3 degrees, PSRR at 1 kHz 61.4 dB or more
+V3     One trim at 27 C left 16.8 ppm/C on one of 16 samples of    serious   MP1 and MP2 degenerated by 22.8 kOhm of rppd each, so part  row tempco_over_mismatch (30 samples at typical, at most 20
+       another seed, because the mirror's threshold mismatch adds            of the mirror's ratio error tracks the PTAT trim step;      ppm/C); design note 20
+       a nearly constant error that the PTAT trim step turns into            sensitivity runs in design note 20
        slope
-V4     A mismatch sample stopped with "timestep too small" in the   serious   Transients at 27 C only, other temperatures by DC sweeps    tempco and trim benches at every corner and the 30 samples
-       settled-output deck of the tempco command at -25 C                     from a Newton point; a failed run fails and is not rerun    of tempco_over_mismatch, extracted core; design note 12
-V5     The untrimmed sigma reads 4.35 mV on the sign-off seed and   minor     The array is decided from each group's share of the         row sigma_untrimmed (30 samples); design note 20
-       5.10 mV on 60 samples of another seed, above the 5 mV                  untrimmed sigma, measured by sensitivity runs, before it
-       stretch goal                                                           is drawn
-V6     The pending row on switch leakage compared it with a budget  minor     The effect was measured on the output, -0.33 mV at 125 C    design note 13; switch bench at the crossings
-       outside the project                                                    with code 0, and the row was dropped
+V4     A mismatch sample stopped with "timestep too small" in the  serious   Start-up transients at 27 C only. Other temperatures are    tempco and trim benches at every corner and the 30 samples of
+       settled-output deck of the tempco command at -25 C                    reached by transients from the settled state, since DC      tempco_over_mismatch, extracted core; design notes 12 and 19
+                                                                             sweeps of the temperature landed on wrong points with
+                                                                             mismatch. A failed run fails and is not rerun
+V5     The untrimmed sigma reads 4.35 mV on the sign-off seed and  minor     The array is decided from each group's share of the         row sigma_untrimmed (30 samples); design note 21
+       5.10 mV on 60 samples of another seed, above the 5 mV                 untrimmed sigma, measured by sensitivity runs, before it
+       stretch goal                                                          is drawn
+V6     The pending row on switch leakage compared it with a        minor     The effect was measured on the output, -0.33 mV at 125 C    design note 13; switch bench at the crossings
+       budget outside the project                                            with code 0, and the row was dropped
 =====  ==========================================================  ========  ==========================================================  =============================================================
 
 4. Review of the degenerated mirror
@@ -108,15 +110,15 @@ MA2. Its findings are listed in the following table.
 =====  ==========================================================  ========  ==========================================================  =============================================================
 Item   Failing case                                                Severity  Fix                                                         Covered by
 =====  ==========================================================  ========  ==========================================================  =============================================================
-C1     Separate resistors on MA1 and MA2 lower the pair's gm about  serious   MA1 and MA2 share one tail resistor, so the tail is a        stability bench at every corner, rows phase_margin and
-       2.5 times, so Rz falls below 1/gm and the zero of Cc moves             virtual ground for the difference of X and Y                gain_margin
-       into the right half-plane below the crossover
-C2     Rz in rhigh falls to about 72 kOhm at fast_hot, below the    serious   Rz in rppd, which follows 1/gm of the pair; three units a   stability bench at fast_hot and at the crossings
-       pair's 1/gm of about 115 kOhm                                          side lower 1/gm, so Rz is 26.7 kOhm
-C3     The degeneration lowers the mirror's pole at Y from about    minor     None. The mirror keeps 100 um2 a device, because the        stability bench; row sigma_untrimmed
-       8.3 to 7.4 MHz                                                         degeneration partly bootstraps its gate capacitance, and a
-                                                                              smaller mirror would raise its mismatch
-C4     With gm Rs near 2 the ratio error is only partly PTAT, so    minor     Accepted; the spread is judged on the population            row tempco_over_mismatch
+C1     Separate resistors on MA1 and MA2 lower the pair's gm       serious   MA1 and MA2 share one tail resistor, so the tail is a       stability bench at every corner, rows phase_margin and
+       about 2.5 times, so Rz falls below 1/gm and the zero of Cc            virtual ground for the difference of X and Y                gain_margin
+       moves into the right half-plane below the crossover
+C2     Rz in rhigh falls to about 72 kOhm at fast_hot, below the   serious   Rz in rppd, which follows 1/gm of the pair; three units a   stability bench at fast_hot and at the crossings
+       pair's 1/gm of about 115 kOhm                                         side lower 1/gm, so Rz is 26.7 kOhm
+C3     The degeneration lowers the mirror's pole at Y from about   minor     None. The mirror keeps 100 um2 a device, because the        stability bench; row sigma_untrimmed
+       8.3 to 7.4 MHz                                                        degeneration partly bootstraps its gate capacitance, and a
+                                                                             smaller mirror would raise its mismatch
+C4     With gm Rs near 2 the ratio error is only partly PTAT, so   minor     Accepted; the spread is judged on the population            row tempco_over_mismatch
        about 30% of the mirror's slope error remains
 =====  ==========================================================  ========  ==========================================================  =============================================================
 
@@ -125,9 +127,9 @@ Building the change found two more faults, listed in the following table.
 =====  ==========================================================  ========  ==========================================================  =============================================================
 Item   Failing case                                                Severity  Fix                                                         Covered by
 =====  ==========================================================  ========  ==========================================================  =============================================================
-C5     With 45 kOhm a side, Y swings 1.4 times as far as VREF and   serious   22.8 kOhm a side (0.12 V)                                   row gain_margin; design note 15
+C5     With 45 kOhm a side, Y swings 1.4 times as far as VREF and  serious   22.8 kOhm a side (0.12 V)                                   row gain_margin; design note 15
        reaches Z through the sense pair, so the loop gain stays
        near +3 dB up to 4 MHz and the gain margin reads 9.1 dB
-C6     The 15 uA follower sink leaves 11.9 dB of gain margin at     minor     A 5 uA sink                                                 row gain_margin; step bench; design note 16
+C6     The 15 uA follower sink leaves 11.9 dB of gain margin at    minor     A 5 uA sink                                                 row gain_margin; step bench; design note 16
        fast_hot, close to the row's 10 dB
 =====  ==========================================================  ========  ==========================================================  =============================================================

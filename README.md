@@ -14,7 +14,7 @@ on the R2 tap brings every part to the datasheet target at 27 C.
                        |
    +-------------------+--------+  X, Y  +-----------+  Z  +-----------+
    | load_mirror                +------->| error     +---->| follower  +--+-- VREF
-   | MP2 (diode), MP1 on        |<-- Cc -+ amplifier |     | (15 uA)   |  |   5 pF
+   | MP2 (diode), MP1 on rppd   |<-- Cc -+ amplifier |     | (5 uA)    |  |   5 pF
    | cascodes MC2, MC1 (VCAS)   |        +-----------+     +-----------+  |
    +------+--------------+------+                                         |
           | C2           | C1                                  base node  |
