@@ -76,6 +76,20 @@ def plot_loop(spec):
     figure.savefig(FIGURES / "loop.png")
 
 
+def plot_step(spec):
+    record = read_wrdata(spec / "step" / "fast_hot" / "step.txt", ["v(vref)"])
+    t, vref = record["time"], record["v(vref)"]
+    keep = (t >= 59e-6) & (t <= 65e-6)
+    figure, axes = plt.subplots(**STYLE)
+    axes.plot((t[keep] - 60e-6) * 1e6, vref[keep] * 1e3, marker=".", markersize=2, linewidth=0.8)
+    axes.set_xlabel("Time from the load step (us)")
+    axes.set_ylabel("VREF (mV)")
+    axes.set_title("2 uA load step at fast_hot, 5 pF, extracted core")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "step.png")
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: python3 -m cairn_vref.plots RUN_FOLDER", file=sys.stderr)
@@ -86,6 +100,7 @@ def main(argv):
         plot_tempco(spec)
         plot_startup(spec)
         plot_loop(spec)
+        plot_step(spec)
     except MeasurementError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

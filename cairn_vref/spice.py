@@ -200,7 +200,7 @@ def measures(output, names):
 # Settled transient
 # ----------------------------------------------------------------------------
 
-def _state(tag, title, temp_c, code, supply, trim, initial, stop, window, start_mode):
+def _state(tag, title, temp_c, code, supply, trim, initial, stop, window, start_mode, options=""):
     """Runs one transient of the whole reference and returns its settled state."""
     start = stop - window
     top = (ROOT / "circuits" / f"{TOP_CELL}.spice").read_text()
@@ -210,6 +210,7 @@ def _state(tag, title, temp_c, code, supply, trim, initial, stop, window, start_
                       for node in every)
     text = f"""{title}
 {header(temp_c)}
+{options}
 {netlist()}
 .include {ROOT}/circuits/cairn_vref.spice
 .include {ROOT}/benches/{trim}
@@ -252,12 +253,14 @@ def moved(state, temp_c, code, tag, target):
     initial conditions hold the nets while ngspice solves the inner nodes of the
     devices, and the transient then releases them. Started with uic instead,
     those inner nodes began at 0 V and 8 of 14 mismatch samples stopped with
-    "timestep too small". A state that ends outside the trim range has left the
-    working state and fails.
+    "timestep too small". Above 27 C that first point needed two minutes of
+    source stepping with the sign-off options alone, and gmin stepping finds it
+    in seconds. A state that ends outside the trim range has left the working
+    state and fails.
     """
     initial = "\n".join(f".ic v({node})={volts:.9g}" for node, volts in state["nodes"].items())
     new = _state(tag, f"cairn-vref output at {temp_c:g} C from a settled state, code {code}", temp_c, code,
-                 "", "trim_static.inc", initial, MOVE_STOP_S, MOVE_WINDOW_S, "")
+                 "", "trim_static.inc", initial, MOVE_STOP_S, MOVE_WINDOW_S, "", NEWTON_OPTIONS)
     if abs(new["vref"] - target) > TRIM_RANGE_V:
         raise MeasurementError(f"{tag}: the output reads {new['vref']:.4f} V at {temp_c:g} C, "
                                "outside the trim range, so the run left the working state")

@@ -7,7 +7,9 @@ Design notes
 ============
 
 Each note gives a failure met in simulation, its cause and the fix. The runs are
-on the schematic with the kit's models at the named corner.
+on the schematic with the kit's models at the named corner up to note 14, and
+with the extracted core in the whole reference from note 15 on, unless the note
+says otherwise.
 
 1. Output rose with temperature at the plan's resistor ratio
 =============================================================
@@ -268,3 +270,70 @@ nodes of the devices, and then released. The output is the mean of the last
 1.042732 V at 13.6 C, the transient from rest's value to the microvolt. A first
 version started those runs with uic, which left the devices' inner nodes at
 0 V, and 8 of the first 14 samples stopped with "timestep too small".
+
+20. Trimmed tempco over mismatch and the mirror
+===============================================
+
+The tempco command (trim at 27 C, then the transients of note 19) was run on
+the seeds with the largest trimmed tempco of the first build at typical, on the
+schematic core, with every device's mismatch and then with the mismatch of one
+group alone. The other devices were set to mm_ok=0, and a copy of each of them
+on ground took its random draws, so that the kept group drew the same values as
+in the run with every device's mismatch. The box tempcos in ppm/C are given in
+the following table. The nominal part reads 4.33 ppm/C.
+
+=====  ============  ============  ============  ============  ============  ============
+Seed   Every device  MP1, MP2      npn units     Every device  Mirror with   npn units
+       before        alone before  alone before  with the      resistors     alone with
+       degeneration                              degenerated   alone         the
+                                                 mirror                      degenerated
+                                                                             mirror
+=====  ============  ============  ============  ============  ============  ============
+9      17.47         14.29         5.50          7.22          10.38         5.54
+6      15.44         16.81         4.66          9.66          11.11         4.66
+16     10.69         5.84          4.90          6.97          3.99          4.88
+=====  ============  ============  ============  ============  ============  ============
+
+The mirror alone makes the large figures. Its threshold mismatch gives a ratio
+error that hardly changes with temperature, and the PTAT trim step that cancels
+it at 27 C turns it into slope (2.9 mV from -40 to 125 C for seed 6). The npn
+units alone stay within 1.2 ppm/C of the nominal part. With 22.8 kOhm under
+each mirror device the same seeds read 7.2, 9.7 and 7.0 ppm/C. The row of the
+project's own on 30 samples at typical reads 3.59 to 10.61 ppm/C with the
+extracted core (signoff sim of the tempco bench, 30 samples, sigma 1.65 ppm/C).
+
+21. Shares of the untrimmed sigma and the npn array
+===================================================
+
+The untrimmed output (code 16, 27 C, typical, schematic core) was run over the
+seeds 1 to 30 with every device's mismatch and then with the mismatch of one
+group of devices alone, the others set to mm_ok=0. The sigmas are given in the
+following table, with each group's share of the variance.
+
+=====================================  =============  =============
+Group                                  Before         With the
+                                       degeneration   degenerated
+                                                      mirror
+=====================================  =============  =============
+npn units of the core and correction   4.44 mV, 80%   4.44 mV, 85%
+MP1 and MP2 with their resistors       2.05 mV, 17%   1.00 mV, 4%
+R1, R2 and the trim segments           0.69 mV, 2%    0.69 mV, 2%
+every other device                     0.01 mV        0.01 mV
+every device                           4.98 mV        4.83 mV
+=====================================  =============  =============
+
+A device with mm_ok=0 takes no random numbers, so the devices after it draw
+other values than in the run with every device's mismatch. Each group's sigma
+still describes that group. Runs that keep the draws in place, with a copy of
+each switched-off device on ground taking its draws, read 4.44 mV for the npn
+units, 1.21 mV for the degenerated mirror and 0.61 mV for the resistors.
+
+The npn term is the one expected from the kit's 10% area draw per unit with 32
+and 256 units and a gain near 8. Halving its variance would take twice the
+units in both arrays and about twice the core's 43,240 um2, with more collector
+capacitance, which already costs loop gain margin (note 15). The binding limit
+of 8 mV is met with about 3 mV to spare on every set of samples seen so far
+(4.83 mV here, and before the degeneration 4.35 mV on the sign-off run's 30
+samples and 5.10 mV on 60 samples of another seed). The stretch
+goal of 5 mV gates nothing and rests on these 30 samples. The arrays keep 32
+and 256 units.
