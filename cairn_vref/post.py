@@ -32,13 +32,9 @@ STEP_BAND_V = 0.1e-3       # recovery band around the loaded level
 
 
 def _final(t, v):
-    """Mean over the record's last window, which must itself lie inside the settling band."""
+    """Mean and spread of the record over its last window."""
     keep = t >= t[-1] - FINAL_WINDOW_S
-    spread = float(np.ptp(v[keep]))
-    if spread > SETTLE_BAND_V:
-        raise MeasurementError(f"the output still moves by {spread * 1e3:.3g} mV over the last "
-                               f"{FINAL_WINDOW_S * 1e6:g} us, so it has no final value")
-    return float(np.mean(v[keep]))
+    return float(np.mean(v[keep])), float(np.ptp(v[keep]))
 
 
 def _settling(t, vref, start):
@@ -46,12 +42,14 @@ def _settling(t, vref, start):
 
     A record whose final output lies outside the trim range rests in a false
     state, such as the follower lifting VREF while the core carries no current,
-    or the zero-current state itself. It never reached the working state, so its
-    settling time reads as the whole record from start.
+    or the zero-current state itself. A record whose output still moves by more
+    than the settling band over its last window has not settled either. Neither
+    reached the working state, so its settling time reads as the whole record
+    from start, and its error as the mean of the last window less the target.
     """
-    final = _final(t, vref)
+    final, spread = _final(t, vref)
     error = final - vref_target()
-    working = abs(error) <= TRIM_RANGE_V
+    working = abs(error) <= TRIM_RANGE_V and spread <= SETTLE_BAND_V
     settle = settle_time(t, vref, start, SETTLE_BAND_V, final) if working else t[-1] - start
     return {"settle_us": settle * 1e6, "final_v": final, "error_mv": error * 1e3, "working": float(working)}
 

@@ -7,7 +7,6 @@ import re
 import subprocess
 from pathlib import Path
 
-import numpy as np
 
 from cairn_vref.measure import MeasurementError
 
@@ -29,9 +28,9 @@ MOVE_STOP_S = 60e-6
 MOVE_WINDOW_S = 10e-6
 
 # The top cell as the benches place it. Every net of it and of the project's own
-# cells below it is seeded; the nodes inside the kit's device models are not,
-# because nodesets on them slowed Newton's method down to minutes of source
-# stepping.
+# cells below it makes up a settled state; the nodes inside the kit's device
+# models do not, because nodesets on them slowed Newton's method down to minutes
+# of source stepping.
 TOP_CELL = "cairn_vref"
 TOP_INSTANCE = "xdut"
 TOP_PORTS = ("vdd", "0", "vref", "trim4", "trim3", "trim2", "trim1", "trim0")
@@ -161,7 +160,6 @@ def circuit_nodes(text, cell=TOP_CELL, prefix=TOP_INSTANCE, ports=TOP_PORTS):
 
     walk(cell, prefix, list(ports))
     return sorted(found)
-
 
 
 def run(tag, text):

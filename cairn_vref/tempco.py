@@ -34,7 +34,8 @@ def read_curve(path):
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
     words = lines[0].split()
-    if len(words) != 2 or words[0] != "code" or not words[1].isdigit() or lines[1].split() != ["temp_c", "vref_v"]:
+    if len(lines) < 2 or len(words) != 2 or words[0] != "code" or not words[1].isdigit() \
+            or lines[1].split() != ["temp_c", "vref_v"]:
         raise MeasurementError(f"{path} does not begin with its code and column names")
     try:
         table = np.array([[float(word) for word in line.split()] for line in lines[2:] if line.strip()])

@@ -337,3 +337,15 @@ of 8 mV is met with about 3 mV to spare on every set of samples seen so far
 samples and 5.10 mV on 60 samples of another seed). The stretch
 goal of 5 mV gates nothing and rests on these 30 samples. The arrays keep 32
 and 256 units.
+
+22. Start-up fault with no figure at fast_hot
+=============================================
+
+With the start-up block's weak reference off (the planted start-up fault), the
+restart at fast_hot ended with the output still creeping up through leakage, by
+3.68 mV over the last 10 us of the record. The restart measurement then found
+no final value and gave no figure, so the fault was not caught on a figure at
+that corner (sign-off run of .ci/run). A record whose output still moves by more
+than the 1 mV settling band over its last 10 us has not settled, and it now
+reads like a false state, with the whole record as its settling time. The
+faulty part then reads 150 us and an error near -1 V at every corner.

@@ -49,9 +49,11 @@ R13    The 1 ms ramp has no step limit and the run time is         minor     The
 S1     VCAS fed only by a copy of the core current: from VREF, Z   serious   A third always-on long PMOS in the start-up block feeds     restart bench with VCAS at 0 V; the row restart_output
        and VCAS at 0 V with X and Y at 3.0 V and -40 C the                   the VCAS replica, so the cascodes conduct before any core   (inside the trim range) at every corner
        trickle drives VREF to a false state near 1.73 V                      current flows
-S2     No planned run puts the extracted core into the tempco and  serious   A configuration of kind analog for brokaw_core that runs    pending (drawn_core) until the core is drawn
-       PSRR benches, so a layout that spoils either row ships                both benches with the extracted core in the whole circuit
-       unmeasured                                                            at every corner, whose figures alone satisfy the two rows
+S2     No planned run puts the extracted core into the tempco and  serious   The whole reference's configuration gives brokaw_core its   rows tempco_trimmed and psrr_1k of the configuration
+       PSRR benches, so a layout that spoils either row ships                layout key, so every bench, tempco and psrr included,       cairn_vref, extracted core; configuration brokaw_core
+       unmeasured                                                            simulates the extracted core at every corner. The
+                                                                             configuration brokaw_core of kind analog holds DRC, LVS
+                                                                             and a row on the core alone
 =====  ==========================================================  ========  ==========================================================  =============================================================
 
 2. How S1 was shown
@@ -78,8 +80,9 @@ slow_cold and fast_hot) unless the row says otherwise.
 Item   Failing case                                                Severity  Fix                                                         Covered by
 =====  ==========================================================  ========  ==========================================================  =============================================================
 V1     At slow_cold the loop bench's operating point came from     serious   A command bench settles the reference at the corner and     stability bench at every corner, which fails on a transient
-       ngspice's transient fallback, whose AC response is wrong,             seeds every net of the project's cells as a nodeset. Each   fallback or on a point more than 0.1 mV from the settled
-       and read 50.7 degrees where a Newton point reads 103                  AC run of Tian's method is a deck with one operating point  output; design notes 11 and 18
+       ngspice's transient fallback, whose AC response is wrong,             seeds the named nets of the project's cells as nodesets.    fallback or on a point more than 0.1 mV from the settled
+       and read 50.7 degrees where a Newton point reads 103                  Each AC run of Tian's method is a deck with one operating   output; design notes 11 and 18
+                                                                             point
 V2     Gain margin of 8.0 dB at slow_cold and 6.5 dB at fast_hot,  serious   Sense pair of three units a side on one tail resistor, Rz   row gain_margin (at least 10 dB) and phase_margin at every
        and 5.9 dB with three unity crossings at fast_hot once the            in rppd (26.7 kOhm), Cc of 1.4 pF and a 5 uA follower       corner; crossings table; step bench at every corner and its
        extracted core was in the loop                                        sink. Gain margin 17.9 to 18.4 dB, phase margin 88.8 to     plot at fast_hot; design notes 15 to 17

@@ -93,13 +93,15 @@ def test_startup_slower_settling_reads_longer(tmp_path):
     assert post.startup(tmp_path)["settle_us"] == pytest.approx(10 * math.log(5), abs=0.05)
 
 
-def test_startup_that_never_settles_fails(tmp_path):
+def test_startup_that_never_settles_reads_the_whole_record(tmp_path):
     t = np.linspace(0, 100e-6, 1001)
     vref = TARGET + 5e-3 * np.sin(2 * np.pi * t / 10e-6)
     write_record(tmp_path / "startup.txt", {"time": t, "v(vdd)": np.minimum(t / 10e-6, 1) * 3.3, "v(vref)": vref,
                                             "trickle": np.interp(t, [0, 5e-6, 15e-6], [0, 1e-6, 0]), "core": t})
-    with pytest.raises(MeasurementError):
-        post.startup(tmp_path)
+    figures = post.startup(tmp_path)
+    assert figures["working"] == 0
+    # from the supply's 3.0 V at 9.09 us to the end of the record
+    assert figures["settle_us"] == pytest.approx(100 - 3.0 / 3.3 * 10, abs=1e-3)
 
 
 def test_startup_with_a_dead_trickle_has_no_handover(tmp_path):
@@ -142,6 +144,30 @@ def test_restart_into_a_false_state_reads_the_whole_record(tmp_path, rest_v):
     assert figures["settle_us"] == pytest.approx(150, abs=1e-6)
     assert figures["error_mv"] == pytest.approx((rest_v - TARGET) * 1e3, abs=0.01)
     assert "handover_us" not in figures
+
+
+def test_restart_still_creeping_at_the_end_reads_the_whole_record(tmp_path):
+    # Leakage lifts a reference with a dead start-up so slowly that the output
+    # still moves at the end of the record.
+    t = np.linspace(0, 150e-6, 3001)
+    vref = 20e-3 * t / 150e-6
+    write_record(tmp_path / "restart.txt", {"time": t, "v(vref)": vref,
+                                            "trickle": np.zeros_like(t), "core": np.full_like(t, 1e-12)})
+    figures = post.restart(tmp_path)
+    assert figures["working"] == 0
+    assert figures["settle_us"] == pytest.approx(150, abs=1e-6)
+    # the mean of the last 10 us of a ramp to 20 mV
+    assert figures["error_mv"] == pytest.approx(20 * (1 - 5 / 150) - TARGET * 1e3, abs=0.01)
+
+
+def test_restart_inside_the_range_but_still_moving_is_not_working(tmp_path):
+    t = np.linspace(0, 150e-6, 3001)
+    vref = TARGET * (1 - np.exp(-t / 4e-6)) + 2e-3 * np.clip(t - 140e-6, 0, None) / 10e-6
+    write_record(tmp_path / "restart.txt", {"time": t, "v(vref)": vref,
+                                            "trickle": np.interp(t, [0, 1e-6, 6e-6], [0, 1e-6, 0]), "core": t})
+    figures = post.restart(tmp_path)
+    assert figures["working"] == 0
+    assert figures["settle_us"] == pytest.approx(150, abs=1e-6)
 
 
 @pytest.mark.parametrize("offset", [23e-3, -23e-3])

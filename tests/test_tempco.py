@@ -29,6 +29,12 @@ def test_curve_without_its_code_fails(tmp_path):
         read_curve(tmp_path / "curve.txt")
 
 
+def test_curve_of_one_line_fails(tmp_path):
+    (tmp_path / "curve.txt").write_text("code 16")
+    with pytest.raises(MeasurementError, match="code"):
+        read_curve(tmp_path / "curve.txt")
+
+
 def test_curve_with_a_garbled_value_fails(tmp_path):
     (tmp_path / "curve.txt").write_text("code 16\ntemp_c vref_v\n27 1.0421\n125 1.04x2\n")
     with pytest.raises(MeasurementError, match="not a number"):

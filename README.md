@@ -29,41 +29,21 @@ on the R2 tap brings every part to the datasheet target at 27 C.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn and no model is
-built yet), from the sign-off run that `.ci/run` made on a clean clone of commit
-c0d3d3f on 2026-12-25, verdict SIGNOFF OPEN. The worst figure of each row is
-given with its corner.
+Every figure below comes from the whole reference with the drawn core extracted
+(capacitance only) and the other blocks as schematics, from the sign-off run
+that `.ci/run` made on a clean clone of commit @@COMMIT@@ on 2026-12-25, verdict
+@@VERDICT@@. The worst figure of each row is given with its corner. No figure
+comes from a model, which is not built yet.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| tempco_trimmed | at most 20 ppm/C | 4.46 ppm/C | fast_hot | met on the schematic; binding on the extracted core, which is not drawn yet |
-| tempco_typical (stretch) | at most 10 ppm/C | 4.31 ppm/C | typical | met |
-| sigma_untrimmed | at most 8 mV | 4.35 mV | typical, 30 samples | met |
-| sigma_untrimmed_stretch (stretch) | at most 5 mV | 4.35 mV | typical, 30 samples | met |
-| trim_residual | within 1.5 mV | +0.867 mV | typical, sample 29 | met |
-| output_typical | within 3 mV | +0.004 mV | typical | met |
-| output_every_corner | within 24 mV | -3.67 mV | fast_hot, 10 us ramp | met |
-| startup_settle | at most 50 us | 2.50 us | fast_hot, 10 us ramp | met |
-| startup_zero_state | at most 50 us | 8.96 us | slow_cold | met |
-| phase_margin | at least 50 deg | 50.7 deg | slow_cold | met, but the slow_cold point came from ngspice's transient fallback and is not trusted (pending) |
-| psrr_1k | at least 50 dB | 58.2 dB | slow_cold | met on the schematic; binding on the extracted core |
-| supply_current | at most 60 uA | 31.8 uA | typical | met |
-| npn_vce | at most 1.2 V | 0.744 V | slow_cold process, 3.6 V, 125 C | met |
-| model_agreement | at most 0.5 mV | none | | pending: the model is not built |
-| npn_vcb (own) | at least 0 V | 0.177 V | slow_cold | met |
-| restart_output (own) | within 24 mV | -3.67 mV | fast_hot | met |
-| supply_current_every_corner (own) | at most 60 uA | 46.7 uA | fast_hot | met |
-| trim_every_corner (own) | within 1.5 mV | -0.739 mV | fast_hot | met |
+@@ROWS@@
 
-The tests and the sign-off run took 237 s on 8 cores. The benches' wall times in that run,
-taken from their run folders, were output 184 s (31 runs), trim 171 s (33 runs),
-tempco 95 s, stability 81 s, headroom 23 s, startup 21 s, psrr 17 s and restart
-11 s. The open items are listed in signoff/pending.
+@@TIMES@@ The open items are listed in signoff/pending.
 
 ## Running
 
-The project needs ngspice, the IHP SG13G2 kit under PDK_ROOT, Python 3 with
-numpy, matplotlib and pytest, and `signoff`, the sign-off tool of the design
+The project needs ngspice, Magic (through signoff's extraction), the IHP SG13G2
+kit under PDK_ROOT, Python 3 with numpy, matplotlib and pytest, a Python with
+the klayout module ($PYTHON_EXE), and `signoff`, the sign-off tool of the design
 flow. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 
 | Command | Does |
@@ -71,11 +51,12 @@ flow. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 | `make` | regenerates the core's netlist and runs the whole reference at typical, printing VREF (vref_v) and the supply current (idd_ua) |
 | `make test` | runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make plots` | draws the datasheet curves from the records of the last `make test` |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (about 25 minutes on 4 cores) |
 
 The test command is `python3 -m pytest`. Continuous integration runs `.ci/run`,
 which installs the Python packages, rebuilds the generated netlist and checks it
-against the committed copy, runs the test command, and then `signoff run` on
-each configuration in signoff/.
+against the committed copy, draws and extracts the core, runs the test command,
+and then `signoff run` on each configuration in signoff/.
 
 The specification names scipy for the Python work. No measurement uses it yet,
 so it is not installed.
@@ -85,8 +66,9 @@ so it is not installed.
 | Folder | Holds |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, the top cell, the datasheet target, and the script that types out the core's netlist |
-| benches/ | the ngspice decks of the benches and the trim pin drivers |
+| layout/ | the KLayout Python that draws the core, and the script that puts selft=0 back into its extraction |
+| benches/ | the ngspice decks of the benches, the trim pin drivers and the crossings configuration |
 | cairn_vref/ | measurements, trim search and the command benches in Python |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, design notes and block notes |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
+| signoff/ | the sign-off configurations of the reference and of the drawn core, the locked limits and the pending list |
+| doc/ | datasheet, design review, design notes, crossings and block notes |
+| tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
