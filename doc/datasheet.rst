@@ -63,7 +63,7 @@ The crossings document gives that run.
 =============================
 
 The figures of the following table come from the sign-off run that `.ci/run`
-made on a clean clone of commit @@COMMIT@@, with the extracted core. Each gives
+made on a clean clone of commit 491e24a, with the extracted core. Each gives
 the least and the greatest value over the three corners, or over the 30
 mismatch samples where noted.
 
@@ -83,7 +83,7 @@ Same, 30 samples at slow_cold          5.97           6.84           us         
 Phase margin, 5 pF                     88.8           99.3           deg         at least 50
 Gain margin, 5 pF                      17.9           18.4           dB          at least 10 (own row)
 Unity-gain frequency                   1.13           1.43           MHz
-Recovery from a 2 uA load step         @@STEPLO@@           @@STEPHI@@           us          at most 5 (own row)
+Recovery from a 2 uA load step         0.70           1.00           us          at most 5 (own row)
 PSRR at 1 kHz                          61.4           64.5           dB          at least 50
 Line regulation, 3.0 to 3.6 V          -0.0031        -0.0011        mV/V
 Supply current                         17.0           34.9           uA          at most 60 (own row)
