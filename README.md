@@ -90,7 +90,7 @@ flow. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 | `make` | regenerates the core's netlist and runs the whole reference at typical, printing VREF (vref_v) and the supply current (idd_ua) |
 | `make test` | runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make plots` | draws the datasheet curves from the records of the last `make test` |
-| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (about 25 minutes on 4 cores) |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (about 18 minutes when held to 2 cores) |
 
 The test command is `python3 -m pytest`. Continuous integration runs `.ci/run`,
 which installs the Python packages, rebuilds the generated netlist and checks it
