@@ -4,7 +4,6 @@
 """python3 -m cairn_vref.plots RUN_FOLDER writes the datasheet's PNG curves into
 doc/figures from the records that a signoff run left in RUN_FOLDER/spec."""
 
-import re
 import sys
 from pathlib import Path
 

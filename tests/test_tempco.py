@@ -23,27 +23,15 @@ def test_curve_temperatures_run_from_cold_to_hot():
     assert list(TEMPS_C) == sorted(TEMPS_C)
 
 
-def test_curve_without_its_code_fails(tmp_path):
-    (tmp_path / "curve.txt").write_text("temp_c vref_v\n27 1.0421\n125 1.0422\n")
-    with pytest.raises(MeasurementError, match="code"):
-        read_curve(tmp_path / "curve.txt")
-
-
-def test_curve_of_one_line_fails(tmp_path):
-    (tmp_path / "curve.txt").write_text("code 16")
-    with pytest.raises(MeasurementError, match="code"):
-        read_curve(tmp_path / "curve.txt")
-
-
-def test_curve_with_a_garbled_value_fails(tmp_path):
-    (tmp_path / "curve.txt").write_text("code 16\ntemp_c vref_v\n27 1.0421\n125 1.04x2\n")
-    with pytest.raises(MeasurementError, match="not a number"):
-        read_curve(tmp_path / "curve.txt")
-
-
-def test_curve_of_one_point_fails(tmp_path):
-    (tmp_path / "curve.txt").write_text("code 16\ntemp_c vref_v\n27 1.0421\n")
-    with pytest.raises(MeasurementError, match="no curve"):
+@pytest.mark.parametrize("text, match", [
+    ("temp_c vref_v\n27 1.0421\n125 1.0422\n", "code"),
+    ("code 16", "code"),
+    ("code 16\ntemp_c vref_v\n27 1.0421\n125 1.04x2\n", "not a number"),
+    ("code 16\ntemp_c vref_v\n27 1.0421\n", "no curve"),
+], ids=["without_its_code", "of_one_line", "with_a_garbled_value", "of_one_point"])
+def test_garbled_curve_fails(tmp_path, text, match):
+    (tmp_path / "curve.txt").write_text(text)
+    with pytest.raises(MeasurementError, match=match):
         read_curve(tmp_path / "curve.txt")
 
 
