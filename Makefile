@@ -7,7 +7,9 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist gds extracted typical test crossings plots clean
+OPENVAF ?= openvaf
+
+.PHONY: all netlist gds extracted model typical test crossings long sigma draws plots clean
 
 all: typical
 
@@ -28,13 +30,20 @@ extracted: gds
 	$(SIGNOFF) extract signoff/brokaw_core.toml brokaw_core
 	$(PYTHON) layout/restore_selft.py
 
+# ---- Verilog-A model ----------------------------------------------------------
+model: build/model/cairn_vref.osdi
+
+build/model/cairn_vref.osdi: model/cairn_vref.va
+	mkdir -p build/model
+	$(OPENVAF) $< -o $@
+
 # ---- Whole reference at typical ------------------------------------------------
 # One run of the output bench with no mismatch sample; the line holds vref_v and idd_ua.
 typical: netlist extracted
 	$(SIGNOFF) sim signoff/cairn_vref.toml output --corner typical --samples 0 | grep '^output typical:'
 
 # ---- Tests and sign-off -----------------------------------------------------------
-test: netlist extracted
+test: netlist extracted model
 	$(PYTHON) -m pytest
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
@@ -54,6 +63,29 @@ crossings: netlist extracted
 	cat build/crossings/*.txt | grep -v '^Not a sign-off' > build/crossings/results.txt
 	cat build/crossings/results.txt
 	! grep -E 'exited with|not measured|no line' build/crossings/results.txt
+
+# ---- Records too long for CI -------------------------------------------------------
+# sigma runs the output bench on 200 mismatch samples at typical, eight at a
+# time. signoff sim exits with 1 when a row misses, the stretch sigma among
+# them, so its status is not used; the script fails unless every sample printed.
+# draws needs the records of a whole run (make test) and runs the compiled model.
+SIGMA_SAMPLES := 200
+
+long: sigma draws
+
+sigma: netlist extracted model
+	mkdir -p build/long
+	-$(SIGNOFF) sim signoff/cairn_vref.toml output --corner typical --samples $(SIGMA_SAMPLES) -j 8 \
+	  --out build/long/sigma > build/long/sigma.log 2>&1
+	$(PYTHON) -m cairn_vref.longruns sigma build/long/sigma $(SIGMA_SAMPLES) > build/long/sigma.txt
+	cat build/long/sigma.txt
+
+draws: model
+	rm -rf build/long/draws && mkdir -p build/long/draws
+	printf 'set num_threads=1\nosdi %s\n' "$(CURDIR)/build/model/cairn_vref.osdi" > build/long/draws/.spiceinit
+	SIGNOFF_DIR=$(CURDIR)/build/long/draws SPICE_USERINIT_DIR=$(CURDIR)/build/long/draws \
+	  $(PYTHON) -m cairn_vref.longruns draws build/signoff/cairn_vref > build/long/draws.txt
+	cat build/long/draws.txt
 
 # ---- Datasheet plots ----------------------------------------------------------------
 # Drawn from the records of a whole run: make test, then make plots.

@@ -2,9 +2,8 @@ cairn-vref supply rejection and line regulation
 * ----------------------------------------------------------------------------
 * psrr.sp  Supply ripple at 1 kHz and line steps, in a transient
 * ----------------------------------------------------------------------------
-* An AC analysis needs an operating point, and the ones that converge at every
-* corner come from ngspice's transient method, whose AC response did not match
-* the DC line regulation. So the rejection is measured on a 10 mV ripple.
+* The rejection is measured on a 10 mV ripple, which needs no operating point.
+* The psrr_ac bench gives the same figure from an AC analysis at a Newton point.
 
 .include ../circuits/blocks.spice
 .include ../circuits/cairn_vref.spice

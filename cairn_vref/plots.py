@@ -39,17 +39,22 @@ def plot_tempco(spec):
 
 
 def plot_startup(spec):
-    figure, axes = plt.subplots(**STYLE)
-    for corner in CORNERS:
-        record = read_wrdata(spec / "startup" / f"{corner}_ramp_10u" / "startup.txt", ["v(vdd)", "v(vref)"])
-        axes.plot(record["time"] * 1e6, record["v(vref)"], label=f"VREF, {corner}")
-    axes.plot(record["time"] * 1e6, record["v(vdd)"], color="grey", linewidth=0.8, label="VDD, fast_hot")
-    axes.set_xlabel("Time (us)")
-    axes.set_ylabel("Voltage (V)")
-    axes.set_xlim(0, 60)
-    axes.set_title("Start-up from a 10 us supply ramp, extracted core")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
+    figure, panels = plt.subplots(3, 1, figsize=(5.6, 6.6), dpi=110)
+    runs = (("10 us supply ramp", "startup", "_ramp_10u", "startup.txt", 1e6, "us", (0, 60)),
+            ("1 ms supply ramp", "startup", "_ramp_1m", "startup.txt", 1e3, "ms", (0, 1.2)),
+            ("zero-current state, supply up", "restart", "", "restart.txt", 1e6, "us", (0, 30)))
+    for axes, (title, bench, suffix, name, scale, unit, limits) in zip(panels, runs):
+        for corner in CORNERS:
+            record = read_wrdata(spec / bench / f"{corner}{suffix}" / name, ["v(vdd)", "v(vref)"])
+            axes.plot(record["time"] * scale, record["v(vref)"], label=f"VREF, {corner}")
+        axes.plot(record["time"] * scale, record["v(vdd)"], color="grey", linewidth=0.8, label="VDD, fast_hot")
+        axes.set_xlim(*limits)
+        axes.set_xlabel(f"Time ({unit})")
+        axes.set_ylabel("Voltage (V)")
+        axes.set_title(f"Start-up from a {title}, extracted core" if bench == "startup" else
+                       f"Start-up from the {title}, extracted core", fontsize=9)
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(FIGURES / "startup.png")
 
@@ -89,6 +94,78 @@ def plot_step(spec):
     figure.savefig(FIGURES / "step.png")
 
 
+def plot_code(spec):
+    from cairn_vref.model import COMPARE_FILE, MODEL_FILE
+
+    folder = spec / "model" / "typical"
+    model = np.loadtxt(folder / MODEL_FILE, skiprows=1, ndmin=2)
+    compare = np.loadtxt(folder / COMPARE_FILE, skiprows=1, ndmin=2)
+    figure, axes = plt.subplots(**STYLE)
+    for temp in (-40, 27, 125):
+        rows = model[model[:, 1] == temp]
+        line, = axes.plot(rows[:, 0], rows[:, 2] * 1e3, label=f"model, {temp} C")
+        points = compare[compare[:, 1] == temp]
+        axes.plot(points[:, 0], points[:, 2] * 1e3, "o", color=line.get_color(), markersize=4,
+                  label=f"transistors, {temp} C")
+    axes.axhline(vref_target() * 1e3, color="grey", linewidth=0.8, linestyle="--", label="target")
+    axes.set_xlabel("Trim code")
+    axes.set_ylabel("VREF (mV)")
+    axes.set_title("Output against trim code at typical", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "code.png")
+
+
+def plot_mismatch(spec):
+    from cairn_vref.measure import box_tempco_ppm
+
+    tempcos = []
+    for folder in sorted((spec / "tempco").glob("typical_sample_*")):
+        _, temps, volts = read_curve(folder / CURVE_FILE)
+        tempcos.append(box_tempco_ppm(temps, volts))
+    if not tempcos:
+        raise MeasurementError("the run holds no mismatch sample of the tempco bench")
+    figure, axes = plt.subplots(**STYLE)
+    axes.hist(tempcos, bins=np.arange(0, 22, 1), edgecolor="black", linewidth=0.5)
+    axes.axvline(20, color="red", linewidth=0.8, linestyle="--", label="limit")
+    axes.set_xlabel("Box tempco after trim at 27 C (ppm/C)")
+    axes.set_ylabel("Samples")
+    axes.set_title(f"Trimmed tempco of {len(tempcos)} mismatch samples at typical, extracted core", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "mismatch.png")
+
+
+def plot_psrr(spec):
+    figure, axes = plt.subplots(**STYLE)
+    for corner in CORNERS:
+        record = read_wrdata(spec / "psrr_ac" / corner / "psrr_ac.txt", ["psrr_db"])
+        axes.semilogx(record["frequency"], record["psrr_db"], label=corner)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("PSRR (dB)")
+    axes.set_title("Supply rejection with 5 pF, extracted core", fontsize=9)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "psrr.png")
+
+
+def plot_noise(spec):
+    figure, axes = plt.subplots(**STYLE)
+    for corner in CORNERS:
+        record = read_wrdata(spec / "noise" / corner / "noise.txt", ["onoise_spectrum"])
+        axes.loglog(record["frequency"], record["onoise_spectrum"] * 1e9, label=corner)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Output noise (nV/rtHz)")
+    axes.set_title("Output noise density at mid code, extracted core", fontsize=9)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "noise.png")
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: python3 -m cairn_vref.plots RUN_FOLDER", file=sys.stderr)
@@ -100,7 +177,11 @@ def main(argv):
         plot_startup(spec)
         plot_loop(spec)
         plot_step(spec)
-    except MeasurementError as error:
+        plot_code(spec)
+        plot_mismatch(spec)
+        plot_psrr(spec)
+        plot_noise(spec)
+    except (MeasurementError, OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

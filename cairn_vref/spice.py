@@ -22,6 +22,11 @@ STOP_S = 150e-6
 WINDOW_S = 20e-6
 STEADY_V = 50e-6           # the output may move by no more than this in the window
 
+# The line step of settled_line: the supply moves to the corner's in 5 us and
+# the output settles again.
+LINE_EDGE_S = 5e-6
+LINE_SETTLE_S = 60e-6
+
 # A state at another temperature starts from a settled state at the supply, with
 # every net set by an initial condition, and settles within this time.
 MOVE_STOP_S = 60e-6
@@ -198,12 +203,15 @@ def measures(output, names):
 # Settled transient
 # ----------------------------------------------------------------------------
 
-def _state(tag, title, temp_c, code, supply, trim, initial, stop, window, start_mode, options=""):
-    """Runs one transient of the whole reference and returns its settled state."""
+def _state(tag, title, temp_c, code, supply, trim, initial, stop, window, start_mode, options="", extra=()):
+    """Runs one transient of the whole reference and returns its settled state.
+
+    extra holds (name, .meas line) pairs whose values come back under 'extra'.
+    """
     start = stop - window
     top = (ROOT / "circuits" / f"{TOP_CELL}.spice").read_text()
     every = [node for node in circuit_nodes(netlist() + "\n" + top) if node not in DRIVEN]
-    saves = " ".join(f"v({node})" for node in every)
+    saves = " ".join([f"v({node})" for node in every] + ["i(vsupply)"])
     lines = "\n".join(f".meas tran node_{node_key(node)} avg v({node}) from={start:g} to={stop:g}"
                       for node in every)
     text = f"""{title}
@@ -223,14 +231,15 @@ cload vref 0 5p
 .tran 0.5u {stop:g} 0 0.5u {start_mode}
 {lines}
 .meas tran spread pp v(vref) from={start:g} to={stop:g}
+{chr(10).join(line for _, line in extra)}
 .end
 """
     names = [f"node_{node_key(node)}" for node in every]
-    values = measures(run(tag, text), names + ["spread"])
+    values = measures(run(tag, text), names + ["spread"] + [name for name, _ in extra])
     if values["spread"] > STEADY_V:
         raise MeasurementError(f"{tag}: the output still moves by {values['spread'] * 1e3:.3g} mV at the end of the run")
     nodes = {node: values[f"node_{node_key(node)}"] for node in every}
-    return {"vref": nodes["vref"], "nodes": nodes}
+    return {"vref": nodes["vref"], "nodes": nodes, "extra": {name: values[name] for name, _ in extra}}
 
 
 def settled(temp_c, code, tag):
@@ -241,6 +250,27 @@ def settled(temp_c, code, tag):
     where = "the corner's temperature" if temp_c is None else f"{temp_c:g} C"
     return _state(tag, f"cairn-vref settled output at {where}, code {code}", temp_c, code,
                   f"pwl(0 0 {RAMP_S:g} {{vdd}})", "trim_edges.inc", "", STOP_S, WINDOW_S, "uic")
+
+
+def settled_line(temp_c, code, tag, other_vdd):
+    """As settled, but the supply first settles at other_vdd and then steps to the corner's.
+
+    The extra figures are the output at other_vdd (vref_other) and the supply
+    current in the final window (idd, in amperes).
+    """
+    first = STOP_S
+    step_end = first + LINE_EDGE_S
+    stop = step_end + LINE_SETTLE_S
+    supply = f"pwl(0 0 {RAMP_S:g} {other_vdd:g} {first:g} {other_vdd:g} {step_end:g} {{vdd}})"
+    extra = [("vref_other", f".meas tran vref_other avg v(vref) from={first - WINDOW_S:g} to={first:g}"),
+             ("spread_other", f".meas tran spread_other pp v(vref) from={first - WINDOW_S:g} to={first:g}"),
+             ("idd", f".meas tran idd avg par('-i(vsupply)') from={stop - WINDOW_S:g} to={stop:g}")]
+    state = _state(tag, f"cairn-vref settled output and line step at {temp_c:g} C, code {code}", temp_c, code,
+                   supply, "trim_edges.inc", "", stop, WINDOW_S, "uic", extra=extra)
+    if state["extra"]["spread_other"] > STEADY_V:
+        raise MeasurementError(f"{tag}: the output still moves by {state['extra']['spread_other'] * 1e3:.3g} mV "
+                               f"at the end of the {other_vdd:g} V window")
+    return state
 
 
 def moved(state, temp_c, code, tag, target):
@@ -279,3 +309,53 @@ def check_newton(output, tag):
     if FALLBACK.search(output):
         raise MeasurementError(f"{tag}: ngspice fell back to its transient method for the operating point, "
                                "whose small-signal response is not valid")
+
+
+# The output at a Newton point, read from the follower's sink, whose drain is the
+# base node and whose source is ground. Printed from the point itself, it shows
+# that the point is the settled state and not another solution.
+OUTPUT_AT_POINT = "@n.xdut.xamp.xmns.nsg13_hv_nmos[vds]"
+
+
+def newton_deck(title, state, control):
+    """The whole reference at mid code with the supply as the AC input, and one analysis.
+
+    Newton's method finds the operating point from a nodeset of state. control
+    holds the lines of the .control block, which must run one analysis only,
+    since each analysis solves its operating point again.
+    """
+    lines = "\n".join(control)
+    return f"""{title}
+{header()}
+{NEWTON_OPTIONS}
+{netlist()}
+.include {ROOT}/circuits/cairn_vref.spice
+.include {ROOT}/benches/trim_static.inc
+.param code = 16
+
+* The supply's ac 1 is the input of an AC analysis and names that of a noise analysis.
+vsupply vdd 0 dc {{vdd}} ac 1
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cairn_vref
+cload vref 0 5p
+
+{nodesets(state["nodes"])}
+
+.control
+set wr_singlescale
+set wr_vecnames
+{lines}
+print {OUTPUT_AT_POINT}
+.endc
+.end
+"""
+
+
+def run_at_point(tag, text, state):
+    """Runs a deck that prints OUTPUT_AT_POINT, and fails unless its point came from Newton's method at state."""
+    output = run(tag, text)
+    check_newton(output, tag)
+    volts = measures(output.replace(OUTPUT_AT_POINT, "vref"), ["vref"])["vref"]
+    if abs(volts - state["vref"]) > SAME_STATE_V:
+        raise MeasurementError(f"{tag}: the Newton point reads {volts:.6f} V against {state['vref']:.6f} V settled, "
+                               "so it is not the same state")
+    return output

@@ -17,13 +17,12 @@ from pathlib import Path
 from cairn_vref import post
 from cairn_vref.measure import MeasurementError
 from cairn_vref.spice import (
-    NEWTON_OPTIONS, ROOT, SAME_STATE_V, check_newton, header, measures, netlist, nodesets, run, settled,
+    NEWTON_OPTIONS, OUTPUT_AT_POINT, ROOT, header, netlist, nodesets, run_at_point, settled,
 )
 from cairn_vref.trimsearch import CODE_CENTRE
 
 # probe and injection magnitudes of each run
 RUNS = {1: (1, 0), 2: (0, 1)}
-OUTPUT_AT_POINT = "@n.xdut.xamp.xmns.nsg13_hv_nmos[vds]"
 
 
 def deck(state, number):
@@ -57,12 +56,7 @@ def main():
     state = settled(None, CODE_CENTRE, "settle")
     for number in RUNS:
         tag = f"loop_run{number}"
-        output = run(tag, deck(state, number))
-        check_newton(output, tag)
-        volts = measures(output.replace(OUTPUT_AT_POINT, "vref"), ["vref"])["vref"]
-        if abs(volts - state["vref"]) > SAME_STATE_V:
-            raise MeasurementError(f"{tag}: the Newton point reads {volts:.6f} V against {state['vref']:.6f} V settled, "
-                                   "so it is not the same state")
+        run_at_point(tag, deck(state, number), state)
     figures = post.stability(Path(os.environ["SIGNOFF_DIR"]))
     figures["vref_v"] = state["vref"]
     return figures

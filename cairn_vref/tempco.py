@@ -2,9 +2,10 @@
 # tempco.py  Trim at 27 C, then the box tempco from -40 to 125 C
 # ----------------------------------------------------------------------------
 """Command bench, run by signoff once for each corner and mismatch sample at the
-corner's supply. The trim search settles the reference from rest at 27 C. Every
-other temperature is reached by a transient that starts from the settled state
-of the chosen code, so no run passes through start-up away from 27 C."""
+corner's supply. The trim is the model's: fitted from the core at 27 C and
+pinned on the output at mid code, it gives the code, which is settled from rest
+at 27 C. Every other temperature is reached by a transient that starts from the
+settled state of that code, so no run passes through start-up away from 27 C."""
 
 import os
 import sys
@@ -15,7 +16,7 @@ import numpy as np
 from cairn_vref.measure import MeasurementError, box_tempco_ppm
 from cairn_vref.spice import moved, settled
 from cairn_vref.target import vref_target
-from cairn_vref.trimsearch import TRIM_TEMP_C, search
+from cairn_vref.trimsearch import CODE_CENTRE, TRIM_TEMP_C
 
 # five steps down to -40 C and ten up to 125 C
 TEMPS_C = (-40, -26.6, -13.2, 0.2, 13.6, 27, 36.8, 46.6, 56.4, 66.2, 76, 85.8, 95.6, 105.4, 115.2, 125)
@@ -47,17 +48,17 @@ def read_curve(path):
 
 
 def main():
+    from cairn_vref.model import TRIM_PAIRS, corner_vdd, fitted, predictor
+
     target = vref_target()
-    states = {}
-
-    def at(code):
-        if code not in states:
-            states[code] = settled(TRIM_TEMP_C, code, f"settle_code{code}")
-        return states[code]["vref"]
-
-    code, error, _ = search(at, target)
-    curve = np.array([states[code]["vref"] if temp == TRIM_TEMP_C else
-                      moved(states[code], temp, code, f"at_{temp:g}c".replace("-", "minus_"), target)["vref"]
+    parameters, _, _ = fitted((TRIM_TEMP_C,), TRIM_PAIRS, target)
+    predict = predictor(parameters, target, corner_vdd(), Path(os.environ["SIGNOFF_DIR"]))
+    centre = settled(TRIM_TEMP_C, CODE_CENTRE, f"settle_code{CODE_CENTRE}")
+    code = predict(centre["vref"])
+    state = centre if code == CODE_CENTRE else settled(TRIM_TEMP_C, code, f"settle_code{code}")
+    error = state["vref"] - target
+    curve = np.array([state["vref"] if temp == TRIM_TEMP_C else
+                      moved(state, temp, code, f"at_{temp:g}c".replace("-", "minus_"), target)["vref"]
                       for temp in TEMPS_C])
     write_curve(Path(os.environ["SIGNOFF_DIR"]) / CURVE_FILE, code, TEMPS_C, curve)
 

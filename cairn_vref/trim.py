@@ -1,27 +1,37 @@
 # ----------------------------------------------------------------------------
 # trim.py  Trim search on one mismatch sample at 27 C
 # ----------------------------------------------------------------------------
-"""Command bench, run by signoff once for each mismatch sample. Until the model
-exists the search runs on the transistors: the end codes, then the predicted code
-and its neighbours. The trim is made at 27 C, as in production test, whatever
-the corner's temperature."""
+"""Command bench, run by signoff once for each corner and mismatch sample. The
+model is fitted from the core's balance states at 27 C and pinned on the
+sample's own output at mid code. The code that it predicts and that code's
+neighbours are then measured on the transistors. The trim is made at 27 C, as in
+production test, whatever the corner's temperature."""
 
+import os
 import sys
+from pathlib import Path
 
 from cairn_vref.measure import MeasurementError
+from cairn_vref.model import TRIM_PAIRS, corner_vdd, fitted, predictor
 from cairn_vref.spice import settled
 from cairn_vref.target import vref_target
-from cairn_vref.trimsearch import CODE_MAX, CODE_MIN, TRIM_TEMP_C, search
+from cairn_vref.trimsearch import TRIM_TEMP_C, model_search
 
 
 def main():
     target = vref_target()
-    code, error, measured = search(lambda code: settled(TRIM_TEMP_C, code, f"settle_code{code}")["vref"], target)
+    parameters, _, _ = fitted((TRIM_TEMP_C,), TRIM_PAIRS, target)
+    predict = predictor(parameters, target, corner_vdd(), Path(os.environ["SIGNOFF_DIR"]))
+
+    def measure(code):
+        return settled(TRIM_TEMP_C, code, f"settle_code{code}")["vref"]
+
+    code, error, measured, predicted = model_search(measure, predict, target)
     return {
-        "error_mv":      error * 1e3,
-        "code":          code,
-        "range_high_mv": (measured[CODE_MIN] - target) * 1e3,
-        "range_low_mv":  (measured[CODE_MAX] - target) * 1e3,
+        "error_mv":        error * 1e3,
+        "code":            code,
+        "predicted_code":  predicted,
+        "transistor_runs": len(measured),
     }
 
 

@@ -97,3 +97,30 @@ def search(measure, target, ends=(CODE_MIN, CODE_MAX)):
             measured[code] = measure(code)
     code, error = best_code(measured, target)
     return code, error, measured
+
+
+def model_search(measure, predict, target):
+    """Trim driven by the model: one measured output at mid code pins the model,
+    which predicts a code, and that code and its neighbours are measured.
+
+    predict(vref_at_centre) returns the model's code. Where the best measured
+    code lies at an end of the measured run, the next code out is measured too,
+    so a model that is off by more than one code still ends on the best one.
+    Returns the chosen code, its error in volts, every measured output by code
+    and the predicted code.
+    """
+    measured = {CODE_CENTRE: measure(CODE_CENTRE)}
+    predicted = _code(predict(measured[CODE_CENTRE]))
+    for code in neighbours(predicted):
+        if code not in measured:
+            measured[code] = measure(code)
+    while True:
+        code, error = best_code(measured, target)
+        further = [step for step in (code - 1, code + 1)
+                   if CODE_MIN <= step <= CODE_MAX and step not in measured]
+        if not further or abs(error) <= STEP_FLOOR:
+            return code, error, measured, predicted
+        outward = [step for step in further if (measured[code] - target) * (step - code) > 0]
+        if not outward:
+            return code, error, measured, predicted
+        measured[outward[0]] = measure(outward[0])

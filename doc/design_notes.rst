@@ -349,3 +349,63 @@ that corner (sign-off run of .ci/run). A record whose output still moves by more
 than the 1 mV settling band over its last 10 us has not settled, and it now
 reads like a false state, with the whole record as its settling time. The
 faulty part then reads 150 us and an error near -1 V at every corner.
+
+23. Core sweeps that ran for minutes at a new temperature
+=========================================================
+
+The model's block fit first ran one DC sweep of the base for every code and
+temperature in one ngspice run, with the sign-off options (no gmin steps). Each
+new temperature cost a fresh operating point of 6 to 14 s, and the sweep at
+115 C ran for more than eight minutes after the one at 100 C, until the run
+timed out. Every sweep also starts from a new operating point after a change of
+the trim pins. A nested sweep with temperature outside fell back to source
+stepping at every point, took nine minutes for three codes, and stopped with
+"timestep too small" at code 31. The sweeps now run in order of temperature
+with ten gmin steps, and the wide sweep that finds the balance at 27 C also
+serves as code 16 at 27 C. The model bench's sixteen sweeps take 86 s at
+typical (run of the model bench at typical, extracted core).
+
+24. Q2's VBE law fitted before the emission coefficient
+=======================================================
+
+The first fit of Q2's VBE against temperature used the kit's NF of 1.018, and
+the fit of delta VBE then set NF to 1.023 with a larger TNF. Since the VBE law
+carries NF in its XTI term, the law left residuals of up to 165 uV and the
+output up to 188 uV off the core's balance points at 100 C. Delta VBE is now
+fitted first, and the VBE law with the emission coefficient it gives. The
+residuals of VBE fell to 41 uV.
+
+25. Correction branch fitted to a negative feed resistor
+========================================================
+
+Fitted by Levenberg-Marquardt from the typical start, the feed resistor's
+tempco ran to values that made Rfb negative at 40 C, and the fit stopped. With
+bounds on Rfb, its two tempcos, the stacks' offset and their emission factor,
+a trust-region fit converged, but the stacks' law and the tap voltage were
+weighted alike and the model ended 0.30 mV off the core at 125 C and 0.31 mV
+off the transistors at code 0 and 125 C. The tap voltage sets the output, so
+the stacks' law now only steers the fit at a tenth of the weight. The core's
+balance points are then met within 56 uV and the whole reference on transistors
+within 0.06 mV at typical (model bench, extracted core).
+
+26. Block fit that cost what the model saved in the trim search
+===============================================================
+
+The trim bench first fitted its model at 27 C from four sweeps of the core
+(codes 0, 15, 16 and 31), which took 23 s, as long as the two transistor runs
+that the model saves. The trim at 27 C needs only the core at code 16, since
+the segments and switches of a sample differ from the typical fit's by far less
+than one step, and the check of the predicted code's neighbours on the
+transistors catches what remains. The fit at 27 C now comes from the wide sweep
+alone (7 s), with the string's values taken from the typical fit. The trim
+bench takes three transistor runs where the predicted code is 15, 16 or 17, and
+four otherwise, against five for the search on the end codes.
+
+27. Model draws that stalled ngspice
+====================================
+
+The first run of the model draws put 32,000 instances of the model (1000 draws
+at 32 codes) in one deck. ngspice refused the print of all outputs ("too many
+args"), and printed in groups of 50 it ran past ten minutes. The draws now run
+one deck per code, 1000 instances each, and the whole record takes under a
+minute.

@@ -5,7 +5,6 @@
 import importlib.util
 from pathlib import Path
 
-import pytest
 
 SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "restore_selft.py"
 SPEC = importlib.util.spec_from_file_location("restore_selft", SCRIPT)

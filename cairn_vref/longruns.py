@@ -1,0 +1,230 @@
+# ----------------------------------------------------------------------------
+# longruns.py  Records too long for CI: sigma and model draws
+# ----------------------------------------------------------------------------
+"""Run by make sigma and make draws, never by signoff.
+
+sigma reads the untrimmed output of every mismatch sample of an output bench run
+and gives its sigma with a 95 % interval. draws fits each transistor sample of a
+tempco bench run with the model's two mismatch terms (the pair's ratio, which
+adds a PTAT part to delta VBE, and vos, a constant part), draws 1000 pairs from
+their spread, trims every draw at 27 C with the model and runs it from -40 to
+125 C in ngspice."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+from scipy.stats import chi2
+
+from cairn_vref import fit
+from cairn_vref.blocks import bits
+from cairn_vref.measure import MeasurementError, box_tempco_ppm
+from cairn_vref.spice import run
+from cairn_vref.target import vref_target
+from cairn_vref.tempco import CURVE_FILE, TEMPS_C, read_curve
+from cairn_vref.trimsearch import CODE_CENTRE, CODE_MAX, CODE_MIN, TRIM_TEMP_C
+
+SAMPLE_FOLDER = re.compile(r"^typical_sample_(\d+)$")
+VREF_LINE = re.compile(r"(?m)^vref_mv\s*=\s*(\S+)")
+DRAWS = 1000
+DRAW_SEED = 1
+CONFIDENCE = 0.95
+LOGIC_HIGH = 1.2
+PRINT_GROUP = 50
+
+
+def _samples(folder):
+    """Sample folders of one bench run, by sample number."""
+    found = {}
+    for path in Path(folder).iterdir():
+        match = SAMPLE_FOLDER.match(path.name)
+        if match and path.is_dir():
+            found[int(match[1])] = path
+    if not found:
+        raise MeasurementError(f"{folder} holds no typical_sample_N folder")
+    return dict(sorted(found.items()))
+
+
+# ----------------------------------------------------------------------------
+# Untrimmed sigma
+# ----------------------------------------------------------------------------
+
+def sample_outputs(folder):
+    """The untrimmed output in mV of every sample folder of an output bench run."""
+    outputs = {}
+    for number, path in _samples(folder).items():
+        try:
+            text = (path / "run.log").read_text()
+        except OSError as error:
+            raise MeasurementError(f"cannot read the log of sample {number}: {error.strerror}") from None
+        found = VREF_LINE.findall(text)
+        if len(found) != 1:
+            raise MeasurementError(f"sample {number} printed vref_mv {len(found)} times")
+        try:
+            outputs[number] = float(found[0])
+        except ValueError:
+            raise MeasurementError(f"sample {number}: vref_mv {found[0]!r} is not a number") from None
+    return outputs
+
+
+def sigma_interval(values, confidence=CONFIDENCE):
+    """Sample sigma and its confidence interval, from the chi-square law of the variance."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 3 or not np.all(np.isfinite(values)):
+        raise MeasurementError("a sigma needs at least three finite values")
+    count = values.size
+    sigma = float(values.std(ddof=1))
+    tail = (1 - confidence) / 2
+    low = sigma * np.sqrt((count - 1) / chi2.ppf(1 - tail, count - 1))
+    high = sigma * np.sqrt((count - 1) / chi2.ppf(tail, count - 1))
+    return sigma, float(low), float(high)
+
+
+def sigma_main(folder, expected):
+    outputs = sample_outputs(Path(folder) / "spec" / "output")
+    if len(outputs) != expected:
+        raise MeasurementError(f"the run holds {len(outputs)} samples, {expected} were asked for")
+    values = np.array(list(outputs.values()))
+    sigma, low, high = sigma_interval(values)
+    target = vref_target() * 1e3
+    return {
+        "samples":         len(values),
+        "mean_error_mv":   float(values.mean() - target),
+        "sigma_mv":        sigma,
+        "sigma_low_mv":    low,
+        "sigma_high_mv":   high,
+        "worst_error_mv":  float(values[np.argmax(np.abs(values - target))] - target),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Model draws
+# ----------------------------------------------------------------------------
+
+def sample_terms(typical, curves):
+    """Each sample's ratio and vos that put the model on its trimmed curve on transistors."""
+    terms = []
+    for code, temps, volts in curves:
+        def error(x):
+            p = dict(typical, ratio=x[0], vos=x[1])
+            return [fit.vref(p, temp, code) - volt for temp, volt in zip(temps, volts)]
+
+        result = least_squares(error, [1.0, 0.0], x_scale=[1e-2, 1e-4], method="lm")
+        if not result.success:
+            raise MeasurementError(f"the mismatch terms of a sample did not converge: {result.message}")
+        terms.append((result.x[0], result.x[1], float(np.max(np.abs(result.fun)))))
+    return np.array(terms)
+
+
+def draw_terms(terms, count=DRAWS, seed=DRAW_SEED):
+    """Pairs of ratio and vos from a normal law with the samples' mean and covariance."""
+    if len(terms) < 3:
+        raise MeasurementError("the spread of the mismatch terms needs at least three samples")
+    generator = np.random.default_rng(seed)
+    return generator.multivariate_normal(terms[:, :2].mean(axis=0), np.cov(terms[:, :2].T), size=count)
+
+
+def _draw_deck(cards, instances, temps_c, vdd, title):
+    lines = [title, *cards, f"vsupply vdd 0 {vdd:g}", f"vhigh high 0 {LOGIC_HIGH:g}"]
+    for name, card, code in instances:
+        pins = " ".join("high" if bit else "0" for bit in bits(code))
+        lines.append(f"n{name} vdd 0 out_{name} {pins} {card}")
+    probes = [f"v(out_{name})" for name, _, _ in instances]
+    control = []
+    for number, temp in enumerate(temps_c):
+        control += [f"set temp = {temp:g}", "op"]
+        # ngspice's print takes a limited number of vectors, so they go in groups
+        for start in range(0, len(probes), PRINT_GROUP):
+            redirect = ">" if start == 0 else ">>"
+            control.append(f"print {' '.join(probes[start:start + PRINT_GROUP])} {redirect} draw_point{number}.txt")
+    return "\n".join(lines + [".control", *control, ".endc", ".end"]) + "\n"
+
+
+def _read_points(folder, temps_c, names):
+    found = {}
+    for number, temp in enumerate(temps_c):
+        text = (Path(folder) / f"draw_point{number}.txt").read_text()
+        values = dict(re.findall(r"(?m)^v\(out_(\w+)\)\s*=\s*(\S+)", text))
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise MeasurementError(f"the model printed no output for {len(missing)} draws at {temp:g} C")
+        for name in names:
+            found[(name, temp)] = float(values[name])
+    return found
+
+
+def model_draws(typical, drawn, target, vdd):
+    """Trim code, trimmed error at 27 C and trimmed box tempco of every draw, from the compiled model."""
+    cards = [fit.card(dict(typical, ratio=ratio, vos=vos), f"draw{index}") for index, (ratio, vos) in enumerate(drawn)]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    names = [f"d{index}" for index in range(len(drawn))]
+
+    # One deck per code, because ngspice slowed down badly with 32,000 instances in one deck
+    trim = {}
+    for code in range(CODE_MIN, CODE_MAX + 1):
+        instances = [(name, f"draw{index}", code) for index, name in enumerate(names)]
+        run(f"draws_code{code}", _draw_deck(cards, instances, [TRIM_TEMP_C], vdd, f"cairn-vref model draws at code {code}"))
+        points = _read_points(folder, [TRIM_TEMP_C], names)
+        for name in names:
+            trim[(name, code)] = points[(name, TRIM_TEMP_C)]
+    codes = range(CODE_MIN, CODE_MAX + 1)
+    chosen = [min(codes, key=lambda c: (abs(trim[(name, c)] - target), abs(c - CODE_CENTRE)))
+              for name in names]
+    instances = [(f"d{index}", f"draw{index}", code) for index, code in enumerate(chosen)]
+    run("draws_curve", _draw_deck(cards, instances, TEMPS_C, vdd, "cairn-vref model draws, trimmed curves"))
+    curves = _read_points(folder, TEMPS_C, [name for name, _, _ in instances])
+    results = []
+    for index, code in enumerate(chosen):
+        volts = np.array([curves[(f"d{index}", temp)] for temp in TEMPS_C])
+        results.append((code, (volts[TEMPS_C.index(TRIM_TEMP_C)] - target) * 1e3,
+                        box_tempco_ppm(np.array(TEMPS_C), volts)))
+    return np.array(results)
+
+
+def draws_main(records):
+    records = Path(records)
+    typical = fit.read_parameters(records / "spec" / "model" / "typical" / "parameters.txt")
+    curves = [read_curve(path / CURVE_FILE) for path in _samples(records / "spec" / "tempco").values()]
+    terms = sample_terms(typical, curves)
+    drawn = draw_terms(terms)
+    results = model_draws(typical, drawn, vref_target(), typical["vdd0"])
+    codes, errors, tempcos = results[:, 0], results[:, 1], results[:, 2]
+    return {
+        "samples":                len(terms),
+        "sample_fit_worst_mv":    float(terms[:, 2].max() * 1e3),
+        "ratio_mean":             float(terms[:, 0].mean()),
+        "ratio_sigma":            float(terms[:, 0].std(ddof=1)),
+        "vos_mean_uv":            float(terms[:, 1].mean() * 1e6),
+        "vos_sigma_uv":           float(terms[:, 1].std(ddof=1) * 1e6),
+        "draws":                  len(results),
+        "code_min":               int(codes.min()),
+        "code_max":               int(codes.max()),
+        "trimmed_error_worst_mv": float(errors[np.argmax(np.abs(errors))]),
+        "trimmed_error_sigma_mv": float(errors.std(ddof=1)),
+        "tempco_median_ppm":      float(np.median(tempcos)),
+        "tempco_p99_ppm":         float(np.percentile(tempcos, 99)),
+        "tempco_worst_ppm":       float(tempcos.max()),
+        "tempco_over_20":         int(np.sum(tempcos > 20)),
+    }
+
+
+def main(argv):
+    if len(argv) >= 2 and argv[0] == "sigma":
+        expected = int(argv[2]) if len(argv) > 2 else 200
+        return sigma_main(argv[1], expected)
+    if len(argv) == 2 and argv[0] == "draws":
+        return draws_main(argv[1])
+    raise MeasurementError("usage: python3 -m cairn_vref.longruns sigma RUN_FOLDER [SAMPLES] | draws RECORDS_FOLDER")
+
+
+if __name__ == "__main__":
+    try:
+        figures = main(sys.argv[1:])
+    except MeasurementError as error:
+        print(f"longruns: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------------
+# test_longruns.py  Sigma interval, sample records and model draws
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from cairn_vref import fit, longruns
+from cairn_vref.measure import MeasurementError
+
+TYPICAL = dict(fit.DEFAULTS, vg=0.98757, vbe0=0.618727, xti=2.8805, nf=1.023268, tnf=1.6735e-4, gain=3.199465,
+               r2b=1.250089, rfb=36.08, tfb1=-3.29e-3, tfb2=2.0e-5, vstack=0.0356, nstack=1.123)
+
+
+# ---- Sigma -------------------------------------------------------------------------
+
+def test_sigma_interval_brackets_the_sigma():
+    values = np.random.default_rng(3).normal(1042.1, 5.0, 200)
+    sigma, low, high = longruns.sigma_interval(values)
+    assert low < sigma < high
+    assert sigma == pytest.approx(values.std(ddof=1))
+    # chi-square bounds for 199 degrees of freedom
+    assert low / sigma == pytest.approx(0.9107, abs=2e-3)
+    assert high / sigma == pytest.approx(1.1089, abs=2e-3)
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0], [1.0, np.nan, 2.0, 3.0]])
+def test_sigma_of_too_few_or_bad_values_raises(values):
+    with pytest.raises(MeasurementError, match="three finite"):
+        longruns.sigma_interval(values)
+
+
+def write_sample(folder, number, text):
+    path = folder / f"typical_sample_{number}"
+    path.mkdir(parents=True)
+    (path / "run.log").write_text(text)
+
+
+def test_sample_outputs_read_every_sample(tmp_path):
+    write_sample(tmp_path, 1, "vref_mv             =  1.04210e+03\nidd_ua = 23.8\n")
+    write_sample(tmp_path, 2, "vref_mv = 1.03660e+03\n")
+    (tmp_path / "typical").mkdir()
+    assert longruns.sample_outputs(tmp_path) == {1: 1042.1, 2: 1036.6}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("idd_ua = 23.8\n", "0 times"),
+    ("vref_mv = 1\nvref_mv = 2\n", "2 times"),
+    ("vref_mv = nothing\n", "not a number"),
+])
+def test_bad_sample_log_raises(tmp_path, text, message):
+    write_sample(tmp_path, 1, text)
+    with pytest.raises(MeasurementError, match=message):
+        longruns.sample_outputs(tmp_path)
+
+
+def test_run_without_samples_raises(tmp_path):
+    (tmp_path / "typical").mkdir()
+    with pytest.raises(MeasurementError, match="no typical_sample_N"):
+        longruns.sample_outputs(tmp_path)
+
+
+def test_sample_without_log_raises(tmp_path):
+    (tmp_path / "typical_sample_4").mkdir()
+    with pytest.raises(MeasurementError, match="sample 4"):
+        longruns.sample_outputs(tmp_path)
+
+
+# ---- Mismatch terms and draws ----------------------------------------------------------
+
+def test_sample_terms_recover_ratio_and_offset():
+    temps = [-40, 0, 27, 60, 95, 125]
+    truth = [(1.01, 50e-6, 14), (0.99, -80e-6, 18)]
+    curves = [(code, temps, [fit.vref(dict(TYPICAL, ratio=ratio, vos=vos), temp, code) for temp in temps])
+              for ratio, vos, code in truth]
+    terms = longruns.sample_terms(TYPICAL, curves)
+    for (ratio, vos, _), found in zip(truth, terms):
+        assert found[0] == pytest.approx(ratio, abs=1e-5)
+        assert found[1] == pytest.approx(vos, abs=1e-6)
+        assert found[2] < 1e-6
+
+
+def test_draws_follow_the_samples_spread():
+    rng = np.random.default_rng(5)
+    terms = np.column_stack([rng.normal(1.0, 0.02, 30), rng.normal(0, 1e-4, 30), np.zeros(30)])
+    drawn = longruns.draw_terms(terms)
+    assert drawn.shape == (1000, 2)
+    assert drawn[:, 0].std() == pytest.approx(terms[:, 0].std(ddof=1), rel=0.15)
+    assert np.array_equal(drawn, longruns.draw_terms(terms))
+
+
+def test_draws_from_two_samples_raise():
+    with pytest.raises(MeasurementError, match="three samples"):
+        longruns.draw_terms(np.zeros((2, 3)))
+
+
+def test_unknown_command_raises():
+    with pytest.raises(MeasurementError, match="usage"):
+        longruns.main(["plot"])
