@@ -17,9 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from cairn_vref.measure import MeasurementError
-from cairn_vref.spice import (
-    newton_deck, run_at_point, settled,
-)
+from cairn_vref.spice import newton_deck, run_at_point, settled
 from cairn_vref.trimsearch import CODE_CENTRE
 from cairn_vref.waveform import read_wrdata
 
@@ -34,7 +32,6 @@ SPOTS_HZ = {"psrr_1k_db": 1e3, "psrr_10k_db": 10e3, "psrr_100k_db": 100e3, "psrr
 # ---- Files -------------------------------------------------------------------------
 RESPONSE_FILE = "psrr_ac_response.txt"
 CURVE_FILE = "psrr_ac.txt"
-
 
 
 # ----------------------------------------------------------------------------

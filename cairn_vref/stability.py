@@ -16,9 +16,7 @@ from pathlib import Path
 
 from cairn_vref import post
 from cairn_vref.measure import MeasurementError
-from cairn_vref.spice import (
-    NEWTON_OPTIONS, OUTPUT_AT_POINT, ROOT, header, netlist, nodesets, run_at_point, settled,
-)
+from cairn_vref.spice import NEWTON_OPTIONS, OUTPUT_AT_POINT, ROOT, header, netlist, nodesets, run_at_point, settled
 from cairn_vref.trimsearch import CODE_CENTRE
 
 # probe and injection magnitudes of each run

@@ -24,23 +24,23 @@ R1     An NMOS input pair on X and Y has its tail near 1.9 V at    serious   The
        high at fast_hot
 R2     A Vcb window down to -0.3 V lets Q1 saturate at 125 C and   serious   VCAS is VREF plus the Vgs of a diode-connected replica of   headroom bench, vcb_min_v, held by the row npn_vcb (at least
        moves VREF by -24 to -30 mV                                           the cascode, so Vcb stays between 0 and +0.4 V              0 V) at every corner
-R3     Without the kit's TNF the zero-tempco R2 is 48 kOhm and     serious   R2/R1 set in simulation with the kit's NF and TNF; the      tempco_trimmed, tempco_typical; model_agreement once the
-       the output slope is +0.21 mV/K                                        model must carry NF(T) in both terms                        model exists (pending)
+R3     Without the kit's TNF the zero-tempco R2 is 48 kOhm and     serious   R2/R1 set in simulation with the kit's NF and TNF; the      tempco_trimmed, tempco_typical; model_agreement, with
+       the output slope is +0.21 mV/K                                        model must carry NF(T) in both terms                        NF(T) fitted in the model bench at every corner
 R4     Two single-unit diodes barely conduct below 110 C, so the   serious   Stacks of 32 units each; knee near 60 C, lift of about 2    tempco bench, icorr_27c_na, icorr_60c_na, icorr_125c_na;
        correction lifts only 0.5 mV at 125 C                                 mV at 125 C                                                 tempco_typical
-R5     A constant trim step misses the PTAT step by 8.5 mV at      serious   The model's step is PTAT and it is compared at codes 0, 16  model_agreement (pending with the model)
+R5     A constant trim step misses the PTAT step by 8.5 mV at      serious   The model's step is PTAT and it is compared at codes 0, 16  model_agreement, model bench at codes 0, 16 and 31
        code 0 and 125 C                                                      and 31
-R6     Q1's 256 collectors against Q2's 32 leak 19 nA apart at     serious   224 balance units with collectors on Q2's collector and     tempco_trimmed at fast_hot; the fault that removes them is
-       125 C, lifting VREF by 2 mV                                           base and emitter on E                                       pending with the planted faults
+R6     Q1's 256 collectors against Q2's 32 leak 19 nA apart at     serious   224 balance units with collectors on Q2's collector and     tempco_trimmed at fast_hot
+       125 C, lifting VREF by 2 mV                                           base and emitter on E
 R7     A trickle released at a VREF threshold hands over at a few  serious   The trickle stops when a copy of the core current exceeds   startup_settle at slow_cold; startup bench, handover_us and
        hundred pA at slow_cold and settles in 70 to 90 us                    a weak reference current                                    release_core_ua
-R8     The supply ramp kicks the loop through the mirror gates,    serious   The restart bench imposes the zero-current state with the   startup_zero_state; the fault that disables the trickle is
-       so both ramp rows pass with a dead start-up circuit                   supply up                                                   pending with the planted faults
+R8     The supply ramp kicks the loop through the mirror gates,    serious   The restart bench imposes the zero-current state with the   startup_zero_state, which catches the planted fault that
+       so both ramp rows pass with a dead start-up circuit                   supply up                                                   turns the start-up's weak reference off
 R9     200 um2 mirror devices put a pole and a right-half-plane    serious   Mirror devices of 100 um2 (20 um by 5 um)                   phase_margin at every corner; stability bench, unity_gain_mhz
        zero near 2.5 MHz, leaving 31 to 55 degrees
 R10    A 150 Ohm LSB with 20 Ohm switches reaches only -21.5 mV,   minor     An LSB of 165 Ohm, switches of 8.8 Ohm at worst, and a      trim_residual; trim bench, range_low_mv and range_high_mv
        and the carry step can leave 1.4 mV after trim                        search that tries the chosen code and its neighbours
-R11    The segments are 39% of a 12 kOhm R2b, so the correction    minor     R2b of 20.1 kOhm above the segments                         model_agreement at codes 0 and 31 (pending with the model)
+R11    The segments are 39% of a 12 kOhm R2b, so the correction    minor     R2b of 20.1 kOhm above the segments                         model_agreement at codes 0 and 31
        lift varies widely with code
 R12    A target computed in the same run makes output_typical      minor     The target is one number in circuits/target.spice, read by  output_typical
        read zero                                                             every bench and by the Python measurements

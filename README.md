@@ -30,11 +30,10 @@ on the R2 tap brings every part to the datasheet target at 27 C.
 ## Results
 
 Every figure below comes from the whole reference with the drawn core extracted
-(capacitance only) and the other blocks as schematics, from the sign-off run
-that `.ci/run` made on a clean clone of commit 491e24a on 2026-12-25, verdicts
-SIGNOFF OPEN for cairn_vref (model_agreement alone is open) and SIGNOFF PASS for
-brokaw_core. The worst figure of each row is given with its corner. No figure
-comes from a model, which is not built yet.
+(capacitance only) and the other blocks as schematics, unless it is marked as
+coming from the model, from the sign-off run that `.ci/run` made on a clean
+clone of commit eea7800, verdicts SIGNOFF PASS for cairn_vref and for
+brokaw_core. The worst figure of each row is given with its corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -42,7 +41,7 @@ comes from a model, which is not built yet.
 | tempco_typical (stretch) | at most 10 ppm/C | 4.33 ppm/C | typical | met |
 | sigma_untrimmed | at most 8 mV | 5.30 mV | typical, 30 samples | met |
 | sigma_untrimmed_stretch (stretch) | at most 5 mV | 5.30 mV | typical, 30 samples | missed; a stretch row gates nothing (design notes, section 21) |
-| trim_residual | within 1.5 mV | -0.912 mV | typical, sample 14 | met |
+| trim_residual | within 1.5 mV | -0.912 mV | typical, sample 14 | met, with the model-driven search |
 | output_typical | within 3 mV | +0.009 mV | typical | met |
 | output_every_corner | within 24 mV | -3.66 mV | fast_hot, 10 us ramp | met |
 | startup_settle | at most 50 us | 2.06 us | fast_hot, 10 us ramp | met |
@@ -51,63 +50,103 @@ comes from a model, which is not built yet.
 | psrr_1k | at least 50 dB | 61.4 dB | slow_cold | met, extracted core |
 | supply_current | at most 60 uA | 23.8 uA | typical | met |
 | npn_vce | at most 1.2 V | 0.741 V | slow_cold process, 3.6 V, 125 C | met |
-| model_agreement | at most 0.5 mV | none | | pending: the model is not built |
+| model_agreement | at most 0.5 mV | 0.059 mV | typical, code 31 at -40 C | met, model against transistors |
 | npn_vcb (own) | at least 0 V | 0.175 V | slow_cold | met |
 | restart_output (own) | within 24 mV | -3.66 mV | fast_hot | met |
-| gain_margin (own) | at least 10 dB | 17.9 dB | slow_cold | met |
 | load_step_recovery (own) | at most 5 us | 1.00 us | fast_hot | met |
+| psrr_ac_1k (own) | at least 50 dB | 61.4 dB | slow_cold | met, AC analysis at a Newton point |
+| noise_resistors (own) | at most 0 | 0 | every corner | met, all 70 poly resistors make noise |
+| gain_margin (own) | at least 10 dB | 17.9 dB | slow_cold | met |
 | tempco_over_mismatch (own) | at most 20 ppm/C | 10.6 ppm/C | typical, sample 16 | met |
 | restart_over_mismatch (own) | at most 50 us | 6.84 us | slow_cold, sample 1 | met |
 | supply_current_every_corner (own) | at most 60 uA | 34.9 uA | fast_hot | met |
 | trim_every_corner (own) | within 1.5 mV | -0.734 mV | fast_hot | met |
 
+The row model_agreement_every_corner (own) holds the model to 0.5 mV at every
+corner as well. It was added after that run, and its figures are given in the
+datasheet, section 8.
+
+The model's own figures at typical (model bench, from the model): box tempco
+92.5, 4.71 and 84.3 ppm/C at codes 0, 16 and 31, a trim step of 1.40, 1.80 and
+2.39 mV per code at -40, 27 and 125 C, and a range of +28.8 to -26.9 mV at
+27 C. Over 1000 model draws trimmed at 27 C by the model (make draws), the
+trimmed tempco had a median of 5.0 ppm/C and a worst of 12.4 ppm/C, and none
+passed 20 ppm/C (datasheet, section 9).
+
 The configuration brokaw_core signs off the drawn core alone: zero DRC errors,
 an LVS match of 743 devices and 9 ports, 1966 fF of extracted wiring, a core
-area of 43,240 um2, and the ratio of the two collector currents from 0.994 to
-1.009 over the corners (limits 0.95 to 1.05). The planted start-up fault is
-caught at every corner by startup_zero_state, and the planted layout fault by
-LVS. signoff labels the whole reference's rows "on the schematic", although
+area of 43,240 um2, the ratio of the two collector currents from 0.994 to 1.009
+over the corners (limits 0.95 to 1.05), and the project's own measure of two of
+the kit's rules (layout/rules.py): LU.b met with 17.9 um to spare, and no space
+beside a wide line under its limit, the smallest margins being 0.66 um on Metal4
+and 0.56 um on Metal5. The planted faults are caught: the start-up fault by
+startup_zero_state at every corner, the crossed trim bits by output_typical
+(14.5 mV), and the layout fault by LVS. With the crossed trim bits the model
+bench also moves, its pinned ratio from 0.9999 to 1.0735 and its disagreement
+with the transistors from 0.06 to 21.0 mV (model bench at typical on a patched
+copy). signoff labels the whole reference's rows "on the schematic", although
 every bench there simulates the extracted core (signoff/pending, row
 extracted_label).
 
-`.ci/run` took 23.6 minutes on 8 cores, of which the tests and the two sign-off
-runs took 1395 s. The benches' run times, from the first to the last file of
-each run folder and summed over the runs, were tempco 120 min (33 runs, 219 s a
-run), trim 27 min (33 runs), restart 8.5 min (33 runs), output 6.5 min (33 runs),
-stability 2.8 min (3 runs), headroom 1.8 min (6 runs), psrr 1.5 min (3 runs),
-startup 1.5 min (6 runs) and step 0.6 min (3 runs). The configuration
-brokaw_core took about 40 s. The open items are listed in signoff/pending.
+`.ci/run` took 24.6 minutes on 8 cores, of which the tests and the two sign-off
+runs took 1456 s. The open items are listed in signoff/pending. None of them is
+a row of the specification.
+
+## Model
+
+model/cairn_vref.va is the reference's behavioural model in Verilog-A, with the
+pins of the top cell. It gives VREF from Q2's VBE at the core current, the
+pair's delta VBE with the kit's NF(T), the gain of R2a over R1, the code's
+segments and switches below the tap, the correction current above its knee
+into that lower part of R2, and the line sensitivity. The trim code is read
+from the pin levels. It uses continuous-time operators only and is compiled by
+OpenVAF (`make model`) and loaded by ngspice through signoff's `[spice] osdi`.
+
+The model bench fits its parameters at the corner of the run from DC sweeps of
+the core and the trim switches at their balance point, pins the pair's ratio,
+the line sensitivity and the supply current on one transient of the whole
+reference at 27 C, runs the model in ngspice, and compares it with the whole
+reference on transistors from -40 to 125 C at codes 0, 16 and 31. The trim
+bench pins the model on each sample's output at mid code, lets it predict the
+code, and checks that code and its neighbours on the transistors. Every figure
+that comes from the model says so, here, in the bench output and in the
+datasheet.
+
+The reference has no logic, since the trim code comes from pins, so there is no
+logic bench and no OpenROAD flow.
 
 ## Running
 
-The project needs ngspice, Magic (through signoff's extraction), the IHP SG13G2
-kit under PDK_ROOT, Python 3 with numpy, matplotlib and pytest, a Python with
-the klayout module ($PYTHON_EXE), and `signoff`, the sign-off tool of the design
-flow. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
+The project needs ngspice, OpenVAF, Magic (through signoff's extraction), the
+IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy, scipy, matplotlib, pytest
+and the klayout module, a Python with the klayout module ($PYTHON_EXE) for the
+kit's PCells, and `signoff`, the sign-off tool of the design flow. Only SIGNOFF
+PASS, the last line of `signoff run`, is signed off.
 
 | Command | Does |
 |---|---|
 | `make` | regenerates the core's netlist and runs the whole reference at typical, printing VREF (vref_v) and the supply current (idd_ua) |
+| `make model` | compiles the Verilog-A model with OpenVAF |
 | `make test` | runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make sigma` | runs the output bench on 200 mismatch samples at typical and gives the untrimmed sigma with its 95 % interval (about 8 minutes on 8 cores) |
+| `make draws` | fits each mismatch sample of the last `make test` with the model's two mismatch terms and runs 1000 model draws through the trim and over temperature (about a minute) |
 | `make plots` | draws the datasheet curves from the records of the last `make test` |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (about 18 minutes when held to 2 cores) |
 
 The test command is `python3 -m pytest`. Continuous integration runs `.ci/run`,
 which installs the Python packages, rebuilds the generated netlist and checks it
-against the committed copy, draws and extracts the core, runs the test command,
-and then `signoff run` on each configuration in signoff/.
-
-The specification names scipy for the Python work. No measurement uses it yet,
-so it is not installed.
+against the committed copy, draws and extracts the core, compiles the model,
+runs the test command, and then `signoff run` on each configuration in signoff/.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, the top cell, the datasheet target, and the script that types out the core's netlist |
-| layout/ | the KLayout Python that draws the core, and the script that puts selft=0 back into its extraction |
+| layout/ | the KLayout Python that draws the core, the script that puts selft=0 back into its extraction, and the project's own measure of the kit's rules LU.b and wide-line spacing |
+| model/ | the Verilog-A model |
 | benches/ | the ngspice decks of the benches, the trim pin drivers and the crossings configuration |
-| cairn_vref/ | measurements, trim search and the command benches in Python |
+| cairn_vref/ | measurements, the model's fit, the trim search, the command benches and the long runs in Python |
 | signoff/ | the sign-off configurations of the reference and of the drawn core, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, crossings and block notes |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
