@@ -21,11 +21,33 @@ which lifts the falling hot end of the curve. A 5-bit trim of binary-weighted
 rppd segments at the grounded end of R2 brings every part to the target at 27 C.
 
 The Brokaw core (the npn arrays with their dummies, R1, R2 with the trim
-segments, and the correction branch) is drawn, and every figure of this
-datasheet comes from the whole reference with the extracted core in ngspice,
-with the other blocks as schematics with estimated wire loads and junction
-areas. The runs are named with each table. The Verilog-A model is not built
-yet, so no figure comes from a model.
+segments, and the correction branch) is drawn. Every figure of this datasheet
+comes from the whole reference with the extracted core in ngspice, with the
+other blocks as schematics with estimated wire loads and junction areas, unless
+it is marked as coming from the Verilog-A model. The runs are named with each
+table.
+
+The block diagram below shows the five blocks and their nets.
+
+.. code-block:: text
+
+                         VDD
+                          |
+      +-------------------+--------+  X, Y  +-----------+  Z  +-----------+
+      | load_mirror                +------->| error     +---->| follower  +--+-- VREF
+      | MP2 (diode), MP1 on rppd   |<-- Cc -+ amplifier |     | (5 uA)    |  |   5 pF
+      | cascodes MC2, MC1 (VCAS)   |        +-----------+     +-----------+  |
+      +------+--------------+------+                                         |
+             | C2           | C1                                  base node  |
+      +------+--------------+------------------------------------------+     |
+      | brokaw_core: Q2 (32) Q1 (256) R1 R2a TAP R2b, 224 balance units |<----+
+      | correction: VREF - Rfb - 32 diodes - 32 diodes - TAP            |
+      | trim segments 16 8 4 2 1 at the grounded end of R2b             |<-- trim_switches <-- TRIM4..0
+      +-----------------------------------------------------------------+
+      startup: trickle on X until a copy of the core current passes a weak
+      reference; an always-on copy of that reference also feeds the VCAS replica
+
+
 
 2. Pins
 =======
@@ -63,73 +85,127 @@ The crossings document gives that run.
 =============================
 
 The figures of the following table come from the sign-off run that `.ci/run`
-made on a clean clone of commit 491e24a, with the extracted core. Each gives
-the least and the greatest value over the three corners, or over the 30
-mismatch samples where noted.
+made on a clean clone of commit c077ba9 (verdicts SIGNOFF PASS for both
+configurations). Each gives the least and the greatest value over the three
+corners, or over the 30 mismatch samples where noted. The source column says
+whether a figure comes from the whole reference with the extracted core (ext)
+or from the Verilog-A model (model).
 
-=====================================  =============  =============  ==========  ==================
-Parameter                              Least          Greatest       Unit        Limit
-=====================================  =============  =============  ==========  ==================
-Output at mid code, typical            1042.11        1042.11        mV          target 1042.1
-Output at mid code, corners            1038.44        1045.19        mV          within 24 of target
-Output sigma before trim, 30 samples   5.30                          mV          at most 8
-Residual after trim, 30 samples        -0.912         +0.829         mV          within 1.5
-Chosen code, 30 samples                11             22
-Box tempco after trim                  4.33           4.42           ppm/C       at most 20
-Box tempco after trim, 30 samples      3.59           10.61          ppm/C       at most 20 (own row)
-Settling from a 10 us or 1 ms ramp     0              2.06           us          at most 50
-Settling from the zero-current state   4.47           6.46           us          at most 50
-Same, 30 samples at slow_cold          5.97           6.84           us          at most 50 (own row)
-Phase margin, 5 pF                     88.8           99.3           deg         at least 50
-Gain margin, 5 pF                      17.9           18.4           dB          at least 10 (own row)
-Unity-gain frequency                   1.13           1.43           MHz
-Recovery from a 2 uA load step         0.70           1.00           us          at most 5 (own row)
-PSRR at 1 kHz                          61.4           64.5           dB          at least 50
-Line regulation, 3.0 to 3.6 V          -0.0031        -0.0011        mV/V
-Supply current                         17.0           34.9           uA          at most 60 (own row)
-Supply current, typical                23.8                          uA          at most 60
-Largest npn Vce, 3.6 V and 125 C       0.739          0.741          V           at most 1.2
-Smallest npn Vcb                       0.175          0.275          V           at least 0
-=====================================  =============  =============  ==========  ==================
+=====================================  =========  =========  =======  ======  ==========================
+Parameter                              Least      Greatest   Unit     Source  Limit
+=====================================  =========  =========  =======  ======  ==========================
+Output at mid code, typical            1042.11    1042.11    mV       ext     target 1042.1
+Output at mid code, corners            1038.44    1045.19    mV       ext     within 24 of target
+Output sigma before trim, 30 samples   5.30                  mV       ext     at most 8
+Residual after trim, 30 samples        -0.912     +0.829     mV       ext     within 1.5
+Chosen code, 30 samples                11         22                  ext
+Box tempco after trim                  4.33       4.42       ppm/C    ext     at most 20
+Box tempco after trim, 30 samples      3.59       10.61      ppm/C    ext     at most 20 (own row)
+Model less transistors, -40 to 125 C   -0.071     +0.097     mV       both    at most 0.5
+Settling from a 10 us or 1 ms ramp     0          2.06       us       ext     at most 50
+Settling from the zero-current state   4.47       6.46       us       ext     at most 50
+Same, 30 samples at slow_cold          5.97       6.84       us       ext     at most 50 (own row)
+Phase margin, 5 pF                     88.8       99.3       deg      ext     at least 50
+Gain margin, 5 pF                      17.9       18.4       dB       ext     at least 10 (own row)
+Unity-gain frequency                   1.13       1.43       MHz      ext
+Recovery from a 2 uA load step         0.70       1.00       us       ext     at most 5 (own row)
+PSRR at 1 kHz, supply ripple           61.4       64.5       dB       ext     at least 50
+PSRR at 1 kHz, AC analysis             61.4       64.5       dB       ext     at least 50 (own row)
+PSRR at 1 Hz, AC analysis              109.9      119.8      dB       ext
+Line regulation, 3.0 to 3.6 V          -0.0031    -0.0011    mV/V     ext
+Supply current                         17.0       34.9       uA       ext     at most 60 (own row)
+Supply current, typical                23.8                  uA       ext     at most 60
+Largest npn Vce, 3.6 V and 125 C       0.739      0.741      V        ext     at most 1.2
+Smallest npn Vcb                       0.175      0.275      V        ext     at least 0
+Noise density at 1 kHz                 168        224        nV/rtHz  ext
+Noise from 0.1 to 10 Hz, rms           11.1       17.2       uV       ext
+Noise from 10 Hz to 100 kHz, rms       44.4       54.8       uV       ext
+=====================================  =========  =========  =======  ======  ==========================
 
 The stretch goal of 5 mV on the untrimmed sigma is missed on these 30 samples
 (5.30 mV), and the stretch goal of 10 ppm/C at typical is met (4.33 ppm/C). The
 rows marked as the project's own are held by the sign-off configuration in
-addition to the specification's.
+addition to the specification's. The agreement of the model is held at typical
+by the specification and at every corner by a row of the project's own. The
+untrimmed sigma over 200 samples is given in section 9.
 
 5. Trim
 =======
 
 A high trim bit shorts its segment, so code 0 gives the highest output and code
-31 the lowest. Mid code 16 is the untrimmed setting. The trim is made at 27 C and
-tries the code predicted from codes 0 and 31 and its two neighbours on the
-transistors.
+31 the lowest. Mid code 16 is the untrimmed setting. The trim is made at 27 C.
+The model is fitted from the core at 27 C and pinned on the part's own output
+at mid code, it predicts the code, and that code and its two neighbours are
+measured on the transistors. Where the best measured code lies at an end of the
+measured run, the next code out is measured too.
 
-The range and the chosen code of the nominal circuit at each corner are given in
-the following table, from the same run. The range is the output at codes 0 and
-31 less the target.
+The range, the step and the chosen code at each corner are given in the
+following table, from the same run. The range is the output at codes 0 and 31
+less the target, and the step is the mean of one code at 27 C.
 
-==========  ============  ============  ===========  ===============
-Corner      Code 0        Code 31       Chosen code  Residual
-==========  ============  ============  ===========  ===============
-typical     +28.9 mV      -26.9 mV      16           +0.009 mV
-slow_cold   +33.3 mV      -21.4 mV      19           -0.236 mV
-fast_hot    +26.7 mV      -30.2 mV      15           -0.734 mV
-==========  ============  ============  ===========  ===============
+==========  ============  ============  ==========  ===========  ===============  ======
+Corner      Code 0        Code 31       Step        Chosen code  Residual         Runs
+==========  ============  ============  ==========  ===========  ===============  ======
+typical     +28.85 mV     -26.86 mV     1.797 mV    16           +0.009 mV        3
+slow_cold   +33.28 mV     -21.40 mV     1.764 mV    19           -0.236 mV        4
+fast_hot    +26.70 mV     -30.17 mV     1.835 mV    15           -0.734 mV        3
+==========  ============  ============  ==========  ===========  ===============  ======
 
-Over the 30 mismatch samples at typical the chosen codes run from 11 to 22.
+The range and the step come from the model and the residual from the
+transistors. Over the 30 mismatch samples at typical the model predicted the
+chosen code in every sample, the codes ran from 11 to 22, and each sample took
+three transistor runs (11 samples) or four (19 samples).
 
-6. Typical curves
+6. Output noise
+===============
+
+The noise bench finds the operating point of the whole reference at mid code
+by Newton's method from a nodeset of its settled state, fails when ngspice falls
+back to its transient method, and runs one noise analysis from 0.05 Hz to 1 MHz
+at 20 points a decade. The density is integrated in Python over the
+per-frequency curves, because ngspice 45's integrated summary gives wrong
+per-device totals for the kit's resistors. Every one of the 70 poly resistors
+with its two ends on different nets makes noise at every corner (the 4 dummy
+resistors of the core have both ends on VSS). The figures of the following
+table come from the sign-off run of section 4. The peak-to-peak value is taken
+as 6.6 times rms.
+
+==========  ==============  ===================  ===================  ======================
+Corner      At 1 kHz        0.1 to 10 Hz, rms    0.1 to 10 Hz, p-p    10 Hz to 100 kHz, rms
+==========  ==============  ===================  ===================  ======================
+typical     190 nV/rtHz     13.4 uV              88.6 uV              48.6 uV
+slow_cold   168 nV/rtHz     11.1 uV              73.4 uV              44.4 uV
+fast_hot    224 nV/rtHz     17.2 uV              113.6 uV             54.8 uV
+==========  ==============  ===================  ===================  ======================
+
+From 0.1 to 10 Hz the flicker noise of the mirror devices MP1 and MP2 makes 98 %
+of the power at typical. At 1 kHz R1 makes 32 %, MP1 and MP2 21 % each, and
+the Q2 and Q1 arrays 10 % and 8 % (noise bench at typical, extracted core).
+
+7. Typical curves
 =================
 
 The curves are drawn by the generator cairn_vref/plots.py (make plots) from the
-records of the sign-off run named in section 4, all with the extracted core.
+records of the sign-off run that `.ci/run` made on a clean clone of commit
+eea7800, all with the extracted core. Its figures equal those of section 4, where
+that run has them.
 
 The output after the trim at 27 C is shown against temperature at each corner.
 
 .. image:: figures/tempco.png
 
-The start-up from a 10 us supply ramp is shown at each corner.
+The trimmed tempco of the 30 mismatch samples at typical is shown below, each
+sample trimmed alone at 27 C.
+
+.. image:: figures/mismatch.png
+
+The output against the trim code at -40, 27 and 125 C is shown at typical. The
+lines come from the model and the points from the transistors.
+
+.. image:: figures/code.png
+
+The start-up from a 10 us and a 1 ms supply ramp and from the imposed
+zero-current state with the supply up is shown at each corner.
 
 .. image:: figures/startup.png
 
@@ -138,13 +214,179 @@ is shown at each corner.
 
 .. image:: figures/loop.png
 
+The supply rejection from the AC analysis at a Newton point is shown at each
+corner. The 5 pF load alone sets it above about 1 MHz.
+
+.. image:: figures/psrr.png
+
 The output's answer to a 2 uA load step with 100 ns edges at fast_hot is shown
 below. It dips, overshoots once and settles within 0.1 mV in about 1 us.
 
 .. image:: figures/step.png
 
-7. Layout
-=========
+The output noise density at mid code is shown at each corner.
+
+.. image:: figures/noise.png
+
+8. Behavioural model
+====================
+
+model/cairn_vref.va gives VREF against temperature, supply and trim code with
+the pins of the top cell. It is static, uses continuous-time operators only, and
+is compiled by OpenVAF. Resistances are in units of R2a, the string above the
+tap, so the correction current appears as the voltage u that it would drop
+across R2a. With T0 = 27 C, t = T/T0 and dT = T - T0, the model reads:
+
+.. code-block:: text
+
+   n(T)     = NF (1 + TNF dT)
+   VBE2(T)  = VG - (VG - VBE0) t - XTI n(T) Vt ln t                  Q2 at the core current
+   dVBE(T)  = n(T) Vt ln(8 RATIO) + VOS                              the 1:8 pair
+   A(T)     = GAIN (1 + TGAIN dT) dVBE(T)                            drop across R2a
+   s_k(T)   = 2^k LSB (1 + TLSB dT),  Ron(T) = RON (1 + TRON dT)     segment k, its switch
+   R(code)  = R2B + sum over k of s_k (bit k low) or s_k Ron / (s_k + Ron) (bit k high)
+   u        = SHARE A exp((Vs - VSTACK - 2 VBE2) / (2 NSTACK n Vt))  diode stacks at Vs
+   u        = (VBE2 + A - Vs) / (RFB (1 + TFB1 dT + TFB2 dT^2))      feed resistor
+   VREF     = VBE2 + A + R(code) (A + u) + LINE (VDD - VDD0)
+
+The stack voltage Vs is an internal node that the simulator solves. A bit is
+high above 0.55 V on its pin, through a logistic of 10 mV. The trim step is
+A(T) times the segment, so it is PTAT, and the lift of the correction is u
+times R(code), so it depends on the code.
+
+The parameters are fitted at each corner by the model bench. The core and the
+trim switches alone are swept at their balance point, where the two collector
+currents are equal, at nine temperatures from -40 to 125 C (code 16) and at
+codes 0, 15 and 31 at -40, 27 and 125 C. NF and TNF come from delta VBE, then
+VG, VBE0 and XTI from VBE2, GAIN and TGAIN from the drop across R2a, the string's
+values from each code's tap voltage over code 16's, and the correction branch
+from the tap voltage and the drops across the feed resistor and the stacks.
+RATIO, LINE and IDD come from one transient of the whole reference at 27 C,
+which settles at a second supply 0.3 V away and then at the corner's. VOS is
+zero in the fitted model and only serves the model draws of section 9.
+The fitted parameters of each corner are given in the following table, from
+the model bench of the sign-off run of section 4. R2B, LSB, RON and RFB are in
+units of R2a.
+
+==========  ==============  ==============  ==============  ======
+Parameter   typical         slow_cold       fast_hot        Unit  
+==========  ==============  ==============  ==============  ======
+VG          0.987585        0.987796        0.987456        V
+VBE0        0.618726        0.62418         0.615368        V
+XTI         2.88006         2.86434         2.88942
+NF          1.02327         1.02329         1.02326
+TNF         0.000167262     0.000167273     0.00016727      1/K
+AREA        8               8               8
+RATIO       0.999911        0.999847        1.00013
+VOS         0               0               0               V
+GAIN        3.19951         3.19929         3.19964
+TGAIN       -1.67072e-07    -2.6173e-07     -1.14018e-07    1/K
+R2B         1.25013         1.25009         1.25064
+LSB         0.0102552       0.0100786       0.0104433
+TLSB        -0.000231162    -0.000206523    -0.000281802    1/K
+RON         0.000317376     0.000383604     0.000173268
+TRON        0.00139365      0.00141973      -0.000837237    1/K
+RFB         33.614          46.7895         16.2337
+TFB1        -0.00023182     -0.00347045     0.00982599      1/K
+TFB2        -1.20608e-06    1.49118e-05     -3.91019e-05    1/K2
+SHARE       0.5             0.5             0.5
+VSTACK      0.0243552       0.00400358      0.0824835       V
+NSTACK      1.08464         1.01296         1.3042
+VDD0        3.3             3               3.6             V
+LINE        -3.33333e-06    -3.33333e-06    -3.33333e-06    V/V
+IDD         2.38468e-05     2.15771e-05     2.65918e-05     A
+==========  ==============  ==============  ==============  ======
+
+The correction branch's parameters are effective values that put the lift on
+the core's balance points, not the devices' own. At fast_hot TFB1 ends at the
+bound of the fit (0.01 per K) and NSTACK at 1.30, and the model still meets the
+transistors within 0.1 mV there. LINE reads -3.3 uV/V at every corner because the
+transient's output is printed to 1 uV, so over the 0.3 V step it resolves only
+3.3 uV/V. The supply rejection of section 4 gives the line sensitivity better.
+
+The model's agreement with the whole reference on transistors and its own
+figures are given in the following table, from the same run. The agreement is
+the largest difference at codes 0, 16 and 31 at -40, -5, 27, 55, 80, 105 and
+125 C. The other figures come from the model alone. The trimmed tempco is that
+of the code the model chooses at 27 C.
+
+==============================  ===========  ===========  ===========
+Figure                          typical      slow_cold    fast_hot
+==============================  ===========  ===========  ===========
+Model less transistors, worst   -0.059 mV    -0.071 mV    +0.097 mV
+Where                           31, -40 C    31, -40 C    0, 125 C
+Fit less core balance, worst    0.056 mV     0.056 mV     0.080 mV
+Box tempco at code 0            92.5 ppm/C   105.9 ppm/C  85.6 ppm/C
+Box tempco at code 16           4.71 ppm/C   18.60 ppm/C  7.40 ppm/C
+Box tempco at code 31           84.3 ppm/C   66.9 ppm/C   94.0 ppm/C
+Step per code at -40 C          1.402 mV     1.374 mV     1.435 mV
+Step per code at 27 C           1.797 mV     1.764 mV     1.835 mV
+Step per code at 125 C          2.385 mV     2.344 mV     2.428 mV
+Code chosen at 27 C             16           19           15
+Box tempco after that trim      4.71 ppm/C   4.83 ppm/C   3.90 ppm/C
+==============================  ===========  ===========  ===========
+
+With the trim bits 3 and 4 crossed in the top cell (the planted circuit fault),
+the model bench at typical pins a ratio of 1.0735 in place of 0.9999 and
+disagrees with the transistors by 21.0 mV (a run on a patched copy). The sign-off
+configuration catches that fault through output_typical, which reads 14.5 mV.
+
+9. Records outside CI
+=====================
+
+The following records are too long for CI. Each is a make target, and its
+result is given with the command that made it.
+
+The untrimmed sigma over 200 mismatch samples at typical comes from
+`make sigma` (the output bench through `signoff sim` with 200 samples, on the
+whole reference with the extracted core).
+
+==========================================  ===========
+Figure over 200 mismatch samples            Value
+==========================================  ===========
+Untrimmed sigma                             4.56 mV
+95 % interval of the sigma                  4.15 to 5.05 mV
+Mean less the target                        +0.71 mV
+Worst output less the target                -12.94 mV
+==========================================  ===========
+
+The interval comes from the chi-square law of the sample variance with 199
+degrees of freedom. The 30 samples of the sign-off run read 5.30 mV, which lies
+above this interval's upper end, so those 30 draw high. The stretch row is
+judged on the sign-off run's 30 samples and stays missed. The mean includes the
++0.17 mV that the kit's resistor mismatch cards add (section 11). The run was
+made on commit eea7800, whose circuits are those of section 4.
+
+The trimmed tempco and the trimmed output over 1000 model draws come from
+`make draws`, run on the records of the sign-off run that `.ci/run` made on a
+clean clone of commit eea7800, whose circuits and tempco records are those of
+section 4. Each of the
+30 transistor samples of the tempco bench is fitted with the model's two
+mismatch terms, the pair's ratio (a PTAT part of delta VBE) and VOS (a constant
+part), which put the model within 0.114 mV of the sample's trimmed curve. The
+ratio came out at 1.0040 with a sigma of 0.025, and VOS at -14 uV with a sigma
+of 101 uV. 1000 pairs drawn from a normal law with that mean and covariance
+(seed 1) are each trimmed at 27 C by the model alone and run from -40 to 125 C
+in ngspice. All figures of the following table come from the model.
+
+==========================================  ===========
+Figure over 1000 model draws                Value
+==========================================  ===========
+Chosen codes                                4 to 25
+Residual after trim, worst                  -0.976 mV
+Residual after trim, sigma                  0.515 mV
+Box tempco after trim, median               5.00 ppm/C
+Box tempco after trim, 99th percentile      10.78 ppm/C
+Box tempco after trim, worst                12.35 ppm/C
+Draws above 20 ppm/C                        0
+==========================================  ===========
+
+The trim of the draws is the model's prediction alone, without the check of
+the neighbouring codes on the transistors, so their residual is up to half a
+step, where the transistor search leaves at most 0.91 mV on the 30 samples.
+
+10. Layout
+==========
 
 The Brokaw core is written as KLayout Python from the kit's PCells
 (layout/brokaw_core.py). Its 24 by 26 array of npn13G2 units holds Q1, Q2 and
@@ -155,10 +397,18 @@ segments are placed beside the array. The core measures 165.1 by
 the sign-off run of section 4 (configuration brokaw_core). The extraction is
 capacitance only.
 
+The project measures two of the kit's rules on the drawn core with its own
+script (layout/rules.py), in the same run. Every part of the 688 N+ areas
+outside a well lies within 2.1 um of a substrate tie, 17.9 um inside the 20 um
+of LU.b. No space beside a wide line is under its limit. The smallest margins
+are 0.66 um on Metal4 (0.9 um between the 0.6 um buses) and 0.56 um on Metal5
+(0.8 um between the 0.4 um risers), and no other pair lies within 1 um of its
+limit. The core draws no TopMetal2.
+
 .. image:: figures/layout.png
 
-8. Conditions and limitations
-=============================
+11. Conditions and limitations
+==============================
 
 * Self-heating of the npn13G2 units is off (selft=0) in every bench, because the
   kit's thermal nodes stall the operating point at -40 C. With it on, the output
@@ -173,3 +423,9 @@ capacitance only.
   above the nominal part's. The spread is not affected.
 * The stretch rows' figures at typical rest on the 30 fixed-seed mismatch
   samples of the sign-off run.
+* signoff labels every row of the whole reference "on the schematic", although
+  every bench simulates the extracted core. `.ci/run` checks that the tempco and
+  psrr netlists of every corner hold the extracted core.
+* The model draws of section 9 carry the spread of the pair's ratio and of a
+  constant offset in delta VBE, fitted to the 30 transistor samples. Their
+  other parameters are the typical fit's.

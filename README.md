@@ -32,7 +32,7 @@ on the R2 tap brings every part to the datasheet target at 27 C.
 Every figure below comes from the whole reference with the drawn core extracted
 (capacitance only) and the other blocks as schematics, unless it is marked as
 coming from the model, from the sign-off run that `.ci/run` made on a clean
-clone of commit eea7800, verdicts SIGNOFF PASS for cairn_vref and for
+clone of commit c077ba9, verdicts SIGNOFF PASS for cairn_vref and for
 brokaw_core. The worst figure of each row is given with its corner.
 
 | Row | Limit | Worst | Where | Status |
@@ -51,6 +51,7 @@ brokaw_core. The worst figure of each row is given with its corner.
 | supply_current | at most 60 uA | 23.8 uA | typical | met |
 | npn_vce | at most 1.2 V | 0.741 V | slow_cold process, 3.6 V, 125 C | met |
 | model_agreement | at most 0.5 mV | 0.059 mV | typical, code 31 at -40 C | met, model against transistors |
+| model_agreement_every_corner (own) | at most 0.5 mV | 0.097 mV | fast_hot, code 0 at 125 C | met, model against transistors |
 | npn_vcb (own) | at least 0 V | 0.175 V | slow_cold | met |
 | restart_output (own) | within 24 mV | -3.66 mV | fast_hot | met |
 | load_step_recovery (own) | at most 5 us | 1.00 us | fast_hot | met |
@@ -62,16 +63,14 @@ brokaw_core. The worst figure of each row is given with its corner.
 | supply_current_every_corner (own) | at most 60 uA | 34.9 uA | fast_hot | met |
 | trim_every_corner (own) | within 1.5 mV | -0.734 mV | fast_hot | met |
 
-The row model_agreement_every_corner (own) holds the model to 0.5 mV at every
-corner as well. It was added after that run, and its figures are given in the
-datasheet, section 8.
-
 The model's own figures at typical (model bench, from the model): box tempco
 92.5, 4.71 and 84.3 ppm/C at codes 0, 16 and 31, a trim step of 1.40, 1.80 and
 2.39 mV per code at -40, 27 and 125 C, and a range of +28.8 to -26.9 mV at
 27 C. Over 1000 model draws trimmed at 27 C by the model (make draws), the
 trimmed tempco had a median of 5.0 ppm/C and a worst of 12.4 ppm/C, and none
-passed 20 ppm/C (datasheet, section 9).
+passed 20 ppm/C. Over 200 transistor samples at typical (make sigma) the
+untrimmed sigma was 4.56 mV, with a 95 % interval of 4.15 to 5.05 mV
+(datasheet, section 9).
 
 The configuration brokaw_core signs off the drawn core alone: zero DRC errors,
 an LVS match of 743 devices and 9 ports, 1966 fF of extracted wiring, a core
@@ -88,8 +87,8 @@ copy). signoff labels the whole reference's rows "on the schematic", although
 every bench there simulates the extracted core (signoff/pending, row
 extracted_label).
 
-`.ci/run` took 24.6 minutes on 8 cores, of which the tests and the two sign-off
-runs took 1456 s. The open items are listed in signoff/pending. None of them is
+`.ci/run` took 23.3 minutes on 8 cores, of which the tests and the two sign-off
+runs took 1374 s. The open items are listed in signoff/pending. None of them is
 a row of the specification.
 
 ## Model
