@@ -429,3 +429,18 @@ limit. The core draws no TopMetal2.
 * The model draws of section 9 carry the spread of the pair's ratio and of a
   constant offset in delta VBE, fitted to the 30 transistor samples. Their
   other parameters are the typical fit's.
+
+No row of the specification is open. The open items of the project are kept in
+its pending list and are listed below.
+
+======================  ==================================================================
+Item                    State
+======================  ==================================================================
+extracted_label         the sign-off tool's label, above; checked by `.ci/run` instead
+kit_resistor_mismatch   the kit's resistor mismatch cards, above; not the project's to change
+kit_drc_wide_spacing    the kit's DRC deck measures wide-line spacing with shielding, so the
+                        space between two wide lines is never checked there; the project's
+                        own measure of section 10 finds no violation
+ngspice_noise_totals    ngspice's integrated noise summary is wrong for the kit's resistors;
+                        the noise bench integrates the curves itself (section 6)
+======================  ==================================================================
