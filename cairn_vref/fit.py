@@ -29,7 +29,6 @@ DEFAULTS = {
     "rfb": 36.0, "tfb1": 0.0, "tfb2": 0.0, "share": 0.5, "vstack": 0.0, "nstack": 1.0,
     "vdd0": 3.3, "line": 0.0, "idd": 0.0,
 }
-FIXED = ("area", "share", "vdd0")
 FEED_FLOOR_V = 1e-3        # drop across the feed resistor above which the stacks' law is fitted
 STACK_WEIGHT = 0.1         # the stacks' law only steers the fit, the tap voltage sets the output
 

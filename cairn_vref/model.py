@@ -19,12 +19,12 @@ from cairn_vref.measure import MeasurementError, box_tempco_ppm
 from cairn_vref.spice import header, moved, settled, settled_line
 from cairn_vref.target import vref_target
 from cairn_vref.tempco import TEMPS_C
+from cairn_vref.trimmodel import corner_vdd, fitted
 from cairn_vref.trimsearch import CODE_CENTRE, CODE_MAX, CODE_MIN, TRIM_TEMP_C
 
 # ---- Block fits -----------------------------------------------------------------
 FIT_TEMPS_C = (-40, -20, 0, 27, 45, 65, 85, 105, 125)
 STRING_PAIRS = ((0, -40), (31, -40), (0, 27), (15, 27), (31, 27), (0, 125), (31, 125))
-TRIM_PAIRS = ()
 
 # ---- Comparison on transistors -------------------------------------------------------
 COMPARE_TEMPS_C = (-40, -5, 27, 55, 80, 105, 125)
@@ -33,33 +33,6 @@ LINE_STEP_V = 0.3
 MODEL_FILE = "model_curves.txt"
 COMPARE_FILE = "compare.txt"
 HIGHEST_VDD = 3.6
-
-
-def corner_vdd():
-    try:
-        return float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise MeasurementError("SIGNOFF_VDD is not set to a number; run this bench through signoff") from None
-
-
-def fitted(temps_c, pairs, target):
-    """Model parameters from the core's balance states, and the states."""
-    states = blocks.measure(list(temps_c), list(pairs), target)
-    parameters, residuals = fit.fit(states)
-    return parameters, residuals, states
-
-
-def predictor(parameters, target, vdd, folder):
-    """The model's trim code from the output measured at mid code and 27 C."""
-    high = blocks.logic_level(header())
-    codes = list(range(CODE_MIN, CODE_MAX + 1))
-
-    def predict(vref_at_centre):
-        pinned = fit.pin(dict(parameters, vdd0=vdd), TRIM_TEMP_C, CODE_CENTRE, vref_at_centre)
-        volts = vamodel.outputs(pinned, [TRIM_TEMP_C], codes, vdd, high, folder, tag="model_trim")
-        return min(codes, key=lambda code: (abs(volts[(code, TRIM_TEMP_C)] - target), abs(code - CODE_CENTRE)))
-
-    return predict
 
 
 def main():

@@ -13,7 +13,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from cairn_vref.measure import MeasurementError, tian_loop_gain  # noqa: E402
+from cairn_vref.measure import MeasurementError, box_tempco_ppm, tian_loop_gain  # noqa: E402
+from cairn_vref.model import COMPARE_FILE, MODEL_FILE  # noqa: E402
 from cairn_vref.tempco import CURVE_FILE, read_curve  # noqa: E402
 from cairn_vref.target import vref_target  # noqa: E402
 from cairn_vref.waveform import read_wrdata  # noqa: E402
@@ -95,8 +96,6 @@ def plot_step(spec):
 
 
 def plot_code(spec):
-    from cairn_vref.model import COMPARE_FILE, MODEL_FILE
-
     folder = spec / "model" / "typical"
     model = np.loadtxt(folder / MODEL_FILE, skiprows=1, ndmin=2)
     compare = np.loadtxt(folder / COMPARE_FILE, skiprows=1, ndmin=2)
@@ -118,8 +117,6 @@ def plot_code(spec):
 
 
 def plot_mismatch(spec):
-    from cairn_vref.measure import box_tempco_ppm
-
     tempcos = []
     for folder in sorted((spec / "tempco").glob("typical_sample_*")):
         _, temps, volts = read_curve(folder / CURVE_FILE)

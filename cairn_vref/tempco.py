@@ -16,6 +16,7 @@ import numpy as np
 from cairn_vref.measure import MeasurementError, box_tempco_ppm
 from cairn_vref.spice import moved, settled
 from cairn_vref.target import vref_target
+from cairn_vref.trimmodel import TRIM_PAIRS, corner_vdd, fitted, predictor
 from cairn_vref.trimsearch import CODE_CENTRE, TRIM_TEMP_C
 
 # five steps down to -40 C and ten up to 125 C
@@ -48,8 +49,7 @@ def read_curve(path):
 
 
 def main():
-    from cairn_vref.model import TRIM_PAIRS, corner_vdd, fitted, predictor
-
+    
     target = vref_target()
     parameters, _, _ = fitted((TRIM_TEMP_C,), TRIM_PAIRS, target)
     predict = predictor(parameters, target, corner_vdd(), Path(os.environ["SIGNOFF_DIR"]))

@@ -12,9 +12,9 @@ import sys
 from pathlib import Path
 
 from cairn_vref.measure import MeasurementError
-from cairn_vref.model import TRIM_PAIRS, corner_vdd, fitted, predictor
 from cairn_vref.spice import settled
 from cairn_vref.target import vref_target
+from cairn_vref.trimmodel import TRIM_PAIRS, corner_vdd, fitted, predictor
 from cairn_vref.trimsearch import TRIM_TEMP_C, model_search
 
 

@@ -11,7 +11,7 @@ from cairn_vref.measure import MeasurementError
 CODE_MIN    = 0
 CODE_MAX    = 31
 CODE_CENTRE = 16
-STEP_FLOOR  = 0.1e-3
+CLOSE_V     = 0.1e-3         # a measured code this near the target ends the search
 TRIM_TEMP_C = 27            # production trim temperature
 
 
@@ -46,29 +46,6 @@ def _measured(vref_by_code, target):
     return measured, target
 
 
-def predict_code(vref_by_code, target):
-    """Code whose straight-line fit of vref against code lands nearest target."""
-    measured, target = _measured(vref_by_code, target)
-    if len(measured) < 2:
-        raise MeasurementError(
-            f"a trim fit needs at least two distinct codes, got {sorted(measured)}")
-
-    codes = np.array(sorted(measured), dtype=float)
-    volts = np.array([measured[code] for code in sorted(measured)])
-    slope, intercept = np.polyfit(codes, volts, 1)
-
-    # A higher code must lower the output, so a rising or flat fit means a
-    # broken or reversed tap. Slopes flatter than STEP_FLOOR per code count as
-    # flat, because the fit of a flat tap never comes out exactly zero.
-    if slope > -STEP_FLOOR:
-        raise MeasurementError(
-            f"trim slope is {slope * 1e3:+.3f} mV per code over codes {sorted(measured)}, "
-            "a higher code must give a lower output")
-
-    code = math.floor((target - intercept) / slope + 0.5)
-    return int(min(max(code, CODE_MIN), CODE_MAX))
-
-
 def neighbours(code):
     """code - 1, code and code + 1 within the trim range, in increasing order."""
     code = _code(code)
@@ -83,20 +60,6 @@ def best_code(vref_by_code, target):
     measured, target = _measured(vref_by_code, target)
     code = min(measured, key=lambda c: (abs(measured[c] - target), abs(c - CODE_CENTRE), c))
     return code, measured[code] - target
-
-
-def search(measure, target, ends=(CODE_MIN, CODE_MAX)):
-    """Trim by simulation: measure the end codes, predict, then measure the neighbours.
-
-    measure(code) returns the output in volts. Returns the chosen code, its error
-    in volts, and every measured output by code.
-    """
-    measured = {_code(code): measure(code) for code in ends}
-    for code in neighbours(predict_code(measured, target)):
-        if code not in measured:
-            measured[code] = measure(code)
-    code, error = best_code(measured, target)
-    return code, error, measured
 
 
 def model_search(measure, predict, target):
@@ -118,7 +81,7 @@ def model_search(measure, predict, target):
         code, error = best_code(measured, target)
         further = [step for step in (code - 1, code + 1)
                    if CODE_MIN <= step <= CODE_MAX and step not in measured]
-        if not further or abs(error) <= STEP_FLOOR:
+        if not further or abs(error) <= CLOSE_V:
             return code, error, measured, predicted
         outward = [step for step in further if (measured[code] - target) * (step - code) > 0]
         if not outward:
