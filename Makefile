@@ -39,8 +39,13 @@ build/model/cairn_vref.osdi: model/cairn_vref.va
 
 # ---- Whole reference at typical ------------------------------------------------
 # One run of the output bench with no mismatch sample; the line holds vref_v and idd_ua.
-typical: netlist extracted
-	$(SIGNOFF) sim signoff/cairn_vref.toml output --corner typical --samples 0 | grep '^output typical:'
+# Every run of the configuration loads the compiled model. The run's own folder
+# keeps the records of make test, and a failed run prints its log and fails.
+typical: netlist extracted model
+	mkdir -p build
+	$(SIGNOFF) sim signoff/cairn_vref.toml output --corner typical --samples 0 --out build/typical \
+	  > build/typical.txt 2>&1 || { cat build/typical.txt; exit 1; }
+	grep '^output typical:' build/typical.txt
 
 # ---- Tests and sign-off -----------------------------------------------------------
 test: netlist extracted model

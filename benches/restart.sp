@@ -23,15 +23,17 @@ cload vref 0 5p
 .ic v(vref)=0 v(xdut.z)=0 v(xdut.vcas)=0 v(xdut.x)={vdd} v(xdut.y)={vdd} v(xdut.c1)={vdd} v(xdut.c2)={vdd}
 
 * ---- Release -------------------------------------------------------------------------
-.save v(vdd) v(vref) v(xdut.vcas) @n.xdut.xstart.xmnsw.nsg13_hv_nmos[ids]
+.save v(vdd) v(vref) v(xdut.vcas) @n.xdut.xstart.xmnsw1.nsg13_hv_nmos[ids] @n.xdut.xstart.xmnsw2.nsg13_hv_nmos[ids]
 + @n.xdut.xmirror.xmc1.nsg13_hv_nmos[ids] @n.xdut.xmirror.xmc2.nsg13_hv_nmos[ids]
-.tran 0.1u 150u 0 1u uic
+* A 1 us step limit let two mismatch samples at slow_cold step into the npn
+* units' turn-on and stop with "timestep too small".
+.tran 0.1u 150u 0 0.5u uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-let trickle = @n.xdut.xstart.xmnsw.nsg13_hv_nmos[ids]
+let trickle = @n.xdut.xstart.xmnsw1.nsg13_hv_nmos[ids] + @n.xdut.xstart.xmnsw2.nsg13_hv_nmos[ids]
 let core = @n.xdut.xmirror.xmc1.nsg13_hv_nmos[ids] + @n.xdut.xmirror.xmc2.nsg13_hv_nmos[ids]
 wrdata restart.txt v(vdd) v(vref) trickle core v(xdut.vcas)
 .endc

@@ -7,9 +7,9 @@
 
 .subckt cairn_vref_broken vdd vss vref vb_drive trim4 trim3 trim2 trim1 trim0
 xcore c1 c2 vref g5 g4 g3 g2 g1 vss brokaw_core
-xmirror vdd vss x y c1 c2 vref vcas load_mirror
-xamp vdd vss x y z vb_drive nb error_amplifier
-xstart vdd vss x nb vcas startup
+xmirror vdd vss x y c1 c2 vref vcas vcg load_mirror
+xamp vdd vss x y z vb_drive nb c1 error_amplifier
+xstart vdd vss c1 c2 nb vcas vcg startup
 xtrim g5 g4 g3 g2 g1 vss trim4 trim3 trim2 trim1 trim0 trim_switches
 .ends cairn_vref_broken
 

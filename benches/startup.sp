@@ -21,7 +21,7 @@ cload vref 0 5p
 * operating point (uic). The kit's poly resistors can leave even that trivial
 * operating point with a singular matrix.
 * The 1 ms ramp needs the 1 us step limit, or the steps grow past the settling.
-.save v(vdd) v(vref) @n.xdut.xstart.xmnsw.nsg13_hv_nmos[ids]
+.save v(vdd) v(vref) @n.xdut.xstart.xmnsw1.nsg13_hv_nmos[ids] @n.xdut.xstart.xmnsw2.nsg13_hv_nmos[ids]
 + @n.xdut.xmirror.xmc1.nsg13_hv_nmos[ids] @n.xdut.xmirror.xmc2.nsg13_hv_nmos[ids]
 .tran 0.1u {ramp + 150u} 0 1u uic
 
@@ -29,7 +29,7 @@ cload vref 0 5p
 set wr_singlescale
 set wr_vecnames
 run
-let trickle = @n.xdut.xstart.xmnsw.nsg13_hv_nmos[ids]
+let trickle = @n.xdut.xstart.xmnsw1.nsg13_hv_nmos[ids] + @n.xdut.xstart.xmnsw2.nsg13_hv_nmos[ids]
 let core = @n.xdut.xmirror.xmc1.nsg13_hv_nmos[ids] + @n.xdut.xmirror.xmc2.nsg13_hv_nmos[ids]
 wrdata startup.txt v(vdd) v(vref) trickle core
 .endc

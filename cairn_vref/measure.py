@@ -273,6 +273,29 @@ def loop_margins(f, loop_gain):
     }
 
 
+def corner_frequency(f, response, reference_hz):
+    """First frequency above reference_hz where |response| falls 3 dB below its value there.
+
+    The reference value and the crossing are interpolated in log f. A response
+    that never falls that far within the record fails.
+    """
+    f = _log_frequency(f)
+    f, response = _pair("f", f, "response", response, complex_y=True)
+    if not f[0] <= reference_hz < f[-1]:
+        raise MeasurementError(f"{reference_hz:g} Hz lies outside the record ({f[0]:g} to {f[-1]:g} Hz)")
+    magnitude = np.abs(response)
+    if np.any(magnitude == 0):
+        raise MeasurementError("response is zero at some frequency")
+    log_f = np.log10(f)
+    level_db = 20 * np.log10(magnitude)
+    reference_db = float(np.interp(math.log10(reference_hz), log_f, level_db))
+    above = f > reference_hz
+    for point in _crossings(log_f[above], level_db[above], reference_db - 10 * math.log10(2)):
+        return float(10 ** point)
+    raise MeasurementError(f"|response| never falls 3 dB below its value at {reference_hz:g} Hz "
+                           f"up to {f[-1]:g} Hz")
+
+
 # ----------------------------------------------------------------------------
 # Transient small signal
 # ----------------------------------------------------------------------------

@@ -60,6 +60,23 @@ def plot_startup(spec):
     figure.savefig(FIGURES / "startup.png")
 
 
+def plot_dip(spec):
+    figure, panels = plt.subplots(2, 1, figsize=(5.6, 4.8), dpi=110)
+    for axes, hold in zip(panels, ("2u", "20u")):
+        for corner in CORNERS:
+            record = read_wrdata(spec / "dip" / f"{corner}_dip_{hold}" / "dip.txt", ["v(vdd)", "v(vref)"])
+            axes.plot(record["time"] * 1e6, record["v(vref)"], label=f"VREF, {corner}")
+        axes.plot(record["time"] * 1e6, record["v(vdd)"], color="grey", linewidth=0.8, label="VDD, fast_hot")
+        axes.set_xlim(55, 110)
+        axes.set_xlabel("Time (us)")
+        axes.set_ylabel("Voltage (V)")
+        axes.set_title(f"Supply dip to 1.0 V for {hold.replace('u', ' us')}, extracted core", fontsize=9)
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "dip.png")
+
+
 def plot_loop(spec):
     figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=(5.6, 4.6), dpi=110)
     for corner in CORNERS:
@@ -124,8 +141,8 @@ def plot_mismatch(spec):
     if not tempcos:
         raise MeasurementError("the run holds no mismatch sample of the tempco bench")
     figure, axes = plt.subplots(**STYLE)
-    axes.hist(tempcos, bins=np.arange(0, 22, 1), edgecolor="black", linewidth=0.5)
-    axes.axvline(20, color="red", linewidth=0.8, linestyle="--", label="limit")
+    axes.hist(tempcos, bins=np.arange(0, 12, 0.5), edgecolor="black", linewidth=0.5)
+    axes.axvline(10, color="red", linewidth=0.8, linestyle="--", label="limit")
     axes.set_xlabel("Box tempco after trim at 27 C (ppm/C)")
     axes.set_ylabel("Samples")
     axes.set_title(f"Trimmed tempco of {len(tempcos)} mismatch samples at typical, extracted core", fontsize=9)
@@ -172,6 +189,7 @@ def main(argv):
     try:
         plot_tempco(spec)
         plot_startup(spec)
+        plot_dip(spec)
         plot_loop(spec)
         plot_step(spec)
         plot_code(spec)

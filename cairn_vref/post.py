@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from cairn_vref.measure import MeasurementError, crossing_time, loop_margins, settle_time, tian_loop_gain, tone_amplitude
+from cairn_vref.measure import (MeasurementError, corner_frequency, crossing_time, loop_margins, settle_time,
+                                tian_loop_gain, tone_amplitude)
 from cairn_vref.target import vref_target
 from cairn_vref.waveform import read_wrdata
 
@@ -29,6 +30,10 @@ STEP_ON_S = 60e-6          # the load steps up here
 STEP_OFF_S = 80e-6         # and back down here
 STEP_LEVEL_S = 5e-6        # averaged before each edge for the levels
 STEP_BAND_V = 0.1e-3       # recovery band around the loaded level
+MIRROR_REFERENCE_HZ = 10e3  # the response of Y is flat here, far below its pole
+SUPPLY_RISING_SHARE = 0.01  # the supply has started to rise above this share of its top
+DIP_SHARE = 0.99           # the supply has started to fall below this share of its top
+DIP_LEVEL_S = 10e-6        # averaged before the fall for the output's level
 
 
 def _final(t, v):
@@ -54,6 +59,15 @@ def _settling(t, vref, start):
     return {"settle_us": settle * 1e6, "final_v": final, "error_mv": error * 1e3, "working": float(working)}
 
 
+def _overshoot(t, vref, start):
+    """Peak of the output after start above the mean of its last window, in mV."""
+    final, _ = _final(t, vref)
+    after = vref[t >= start]
+    if after.size == 0:
+        raise MeasurementError(f"the record ends before t = {start:g} s")
+    return float(after.max() - final) * 1e3
+
+
 def _handover(t, trickle, core, start):
     """Trickle peak, and the time and core current at which it fell below its release share.
 
@@ -75,8 +89,10 @@ def _handover(t, trickle, core, start):
 def startup(folder):
     record = read_wrdata(folder / "startup.txt", ["v(vdd)", "v(vref)", "trickle", "core"])
     t, vref = record["time"], record["v(vref)"]
-    valid = crossing_time(t, record["v(vdd)"], SUPPLY_VALID_V)
+    vdd = record["v(vdd)"]
+    valid = crossing_time(t, vdd, SUPPLY_VALID_V)
     figures = _settling(t, vref, valid)
+    figures["overshoot_mv"] = _overshoot(t, vref, crossing_time(t, vdd, SUPPLY_RISING_SHARE * vdd.max()))
     figures.update(_handover(t, record["trickle"], record["core"], valid))
     return figures
 
@@ -87,8 +103,36 @@ def restart(folder):
     if vref[0] > ZERO_STATE_V:
         raise MeasurementError(f"the restart starts with VREF at {vref[0]:.4g} V, so the zero-current state was not imposed")
     figures = _settling(t, vref, t[0])
+    figures["overshoot_mv"] = _overshoot(t, vref, t[0])
     figures["final_core_ua"] = float(np.mean(record["core"][t >= t[-1] - FINAL_WINDOW_S])) * 1e6
     figures.update(_handover(t, record["trickle"], record["core"], t[0]))
+    return figures
+
+
+def dip(folder):
+    """Settling and overshoot after the supply dips and returns.
+
+    Settling is timed from the supply passing 3.0 V on its way back. The output
+    must rest in the working state before the supply falls, or the record shows
+    nothing of the dip.
+    """
+    record = read_wrdata(folder / "dip.txt", ["v(vdd)", "v(vref)"])
+    t, vdd, vref = record["time"], record["v(vdd)"], record["v(vref)"]
+    top = vdd.max()
+    fall = crossing_time(t, vdd, DIP_SHARE * top, rising=False, after=t[int(np.argmax(vdd))])
+    before = (t >= fall - DIP_LEVEL_S) & (t < fall)
+    if not np.any(before):
+        raise MeasurementError(f"no samples in the {DIP_LEVEL_S * 1e6:g} us before the supply falls")
+    level = float(np.mean(vref[before]))
+    if abs(level - vref_target()) > TRIM_RANGE_V or np.ptp(vref[before]) > SETTLE_BAND_V:
+        raise MeasurementError(f"the output reads {level:.4f} V and moves by {np.ptp(vref[before]) * 1e3:.3g} mV "
+                               "before the dip, so it was not in the working state")
+    dipped = t >= fall
+    back = crossing_time(t, vdd, SUPPLY_VALID_V, after=t[dipped][int(np.argmin(vdd[dipped]))])
+    figures = _settling(t, vref, back)
+    figures["overshoot_mv"] = _overshoot(t, vref, fall)
+    figures["vdd_min_v"] = float(vdd[dipped].min())
+    figures["vref_min_v"] = float(vref[dipped].min())
     return figures
 
 
@@ -101,6 +145,12 @@ def stability(folder):
         raise MeasurementError("the two AC runs of the stability bench have different frequencies")
     loop = tian_loop_gain(first["v_run1"], first["i_run1"], second["v_run2"], second["i_run2"])
     margins = loop_margins(f.real, loop)
+    mirror = read_wrdata(folder / "stability_mirror.txt", ["v(vref)", "v(xdut.y)"])
+    if len(mirror["frequency"]) != len(f) or not np.allclose(mirror["frequency"].real, f.real, rtol=1e-9, atol=0):
+        raise MeasurementError("the record of Y has other frequencies than the loop's")
+    if np.any(mirror["v(vref)"] == 0):
+        raise MeasurementError("the base node is exactly zero in the record of Y")
+    y_pole = corner_frequency(f.real, mirror["v(xdut.y)"] / mirror["v(vref)"], MIRROR_REFERENCE_HZ)
     return {
         "phase_margin_deg":   margins["phase_margin_deg"],
         "gain_margin_db":     margins["gain_margin_db"],
@@ -108,6 +158,8 @@ def stability(folder):
         "unity_gain_mhz":     margins["unity_gain_hz"] / 1e6,
         "unity_crossings":    margins["unity_crossings"],
         "dc_loop_gain_db":    20 * math.log10(abs(loop[0])),
+        "y_pole_mhz":         y_pole / 1e6,
+        "y_pole_ratio":       y_pole / margins["unity_gain_hz"],
     }
 
 
@@ -161,7 +213,7 @@ def step(folder):
     }
 
 
-BENCHES = {"startup": startup, "restart": restart, "psrr": psrr, "step": step}
+BENCHES = {"startup": startup, "restart": restart, "dip": dip, "psrr": psrr, "step": step}
 
 
 def main(argv):

@@ -8,7 +8,8 @@ by Newton's method from a nodeset of that state. Every ac command solves its
 operating point again, and a second solution in one run fell back to ngspice's
 transient method at typical, so each run holds one ac command and nothing else
 that solves a point. The output at that point is read from the follower's sink,
-whose drain is the base node and whose source is ground."""
+whose drain is the base node and whose source is ground. The first run also
+records Y, for the pole of the mirror."""
 
 import os
 import sys
@@ -21,6 +22,10 @@ from cairn_vref.trimsearch import CODE_CENTRE
 
 # probe and injection magnitudes of each run
 RUNS = {1: (1, 0), 2: (0, 1)}
+
+# The first run drives the base node through the probe, so Y over the base node
+# is the core's and the mirror's forward response, whose corner is the pole at Y.
+MIRROR_RECORD = "wrdata stability_mirror.txt v(vref) v(xdut.y)"
 
 
 def deck(state, number):
@@ -45,6 +50,7 @@ print {OUTPUT_AT_POINT}
 let v_run{number} = vb_drive
 let i_run{number} = vprobe#branch
 wrdata stability_run{number}.txt v_run{number} i_run{number}
+{MIRROR_RECORD if number == 1 else ""}
 .endc
 .end
 """

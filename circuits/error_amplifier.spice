@@ -1,37 +1,43 @@
 * ----------------------------------------------------------------------------
-* error_amplifier.spice  Collector sense pair, Miller capacitor, follower
+* error_amplifier.spice  Collector sense pair, cascode compensation, follower
 * ----------------------------------------------------------------------------
 
-.subckt error_amplifier vdd vss x y z vref nb
+.subckt error_amplifier vdd vss x y z vref nb c1
 
 * ---- Sense pair ------------------------------------------------------------------
-* Three units a side at the mirror's density, so X sits at Y when Z balances.
-xma2_0 nb y sa vdd sg13_hv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 uA a unit, a fifth of the mirror
-xma2_1 nb y sa vdd sg13_hv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xma2_2 nb y sa vdd sg13_hv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xma1_0 z  x sa vdd sg13_hv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ three units for gm, so Rz and the pole it makes with X stay small
-xma1_1 z  x sa vdd sg13_hv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xma1_2 z  x sa vdd sg13_hv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Three units a side at the mirror's density, so X sits at Y when Z balances. Y
+* carries the gates of MA2, so small units keep the pole at Y high.
+xma2_0 nb y sa vdd sg13_hv_pmos w=2u l=2.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA a unit, a fifth of the mirror
+xma2_1 nb y sa vdd sg13_hv_pmos w=2u l=2.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xma2_2 nb y sa vdd sg13_hv_pmos w=2u l=2.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xma1_0 z  x sa vdd sg13_hv_pmos w=2u l=2.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units for gm, so Rz and the pole it makes with X stay small
+xma1_1 z  x sa vdd sg13_hv_pmos w=2u l=2.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xma1_2 z  x sa vdd sg13_hv_pmos w=2u l=2.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn2 nb nb vss vss sg13_hv_nmos w=6u l=4u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ long, for output resistance at Z
 xmn1 z  nb vss vss sg13_hv_nmos w=6u l=4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * ---- Tail resistor ------------------------------------------------------------
-* One resistor for both sides, about 0.12 V at 6 uA like the mirror's. Separate
-* resistors would lower the pair's gm by the degeneration and move the zero of
-* Cc and Rz into the right half-plane. Shared, the tail is a virtual ground for
-* the difference of X and Y.
-xrt_0 vdd   rt__1 vss rppd w=6u l=88u b=0 $ 3.8 kOhm units
-xrt_1 rt__1 rt__2 vss rppd w=6u l=88u b=0
-xrt_2 rt__2 rt__3 vss rppd w=6u l=88u b=0
-xrt_3 rt__3 rt__4 vss rppd w=6u l=88u b=0
-xrt_4 rt__4 sa    vss rppd w=6u l=88u b=0
+* One resistor for both sides. Separate resistors would lower the pair's gm by the
+* degeneration and move the zero of Cc and Rz into the right half-plane. Shared,
+* the tail is a virtual ground for the difference of X and Y. The pair is a
+* replica of the mirror, so the drop across this resistor equals the mirror's
+* 0.37 V, and the resistor scales with the mirror's to hold the tail near 6.6 uA.
+* At a third of this value the tail doubled and the gain margin fell to 1.8 dB.
+xrt_0 vdd   rt__1 vss rppd w=2u l=88u b=0 $ 57 kOhm in five 11.4 kOhm units
+xrt_1 rt__1 rt__2 vss rppd w=2u l=88u b=0
+xrt_2 rt__2 rt__3 vss rppd w=2u l=88u b=0
+xrt_3 rt__3 rt__4 vss rppd w=2u l=88u b=0
+xrt_4 rt__4 sa    vss rppd w=2u l=88u b=0
 
 * ---- Compensation -------------------------------------------------------------
-* Rz is rppd, so it follows 1/gm of the pair over temperature and corner.
-xrz_0 z    rz__1 vss rppd w=1u l=34.4u b=0 $ 8.9 kOhm units
+* Cc returns to Q1's collector, the source of the cascode MC1, which carries its
+* current into X. X follows the supply and C1 does not, so a supply slope no
+* longer draws Cc dV/dt from X. C1 is still only as quiet as the cascode gates,
+* which load_mirror filters for that reason.
+xrz_0 z    rz__1 vss rppd w=1u l=34.4u b=0 $ 8.9 kOhm units, a left-half-plane zero near 4 MHz with Cc
 xrz_1 rz__1 rz__2 vss rppd w=1u l=34.4u b=0
 xrz_2 rz__2 zc   vss rppd w=1u l=34.4u b=0
-xcc zc x cap_cmim w=30u l=30u $ about 1.4 pF. At 2 pF the loop gain at 1 kHz, and with it the supply rejection, was 3 dB lower
+xcc zc c1 cap_cmim w=30u l=30u $ about 1.4 pF. At 1 pF the phase margin fell to 53 degrees at fast_hot, and at 2.7 pF the start-up overshoot grew
 
 * ---- Follower -------------------------------------------------------------------
 xmnf vdd z vref vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ drives the base node and the 5 pF load

@@ -2,34 +2,49 @@
 * load_mirror.spice  Degenerated PMOS mirror, NMOS cascodes and their bias
 * ----------------------------------------------------------------------------
 
-.subckt load_mirror vdd vss x y c1 c2 vref vcas
+.subckt load_mirror vdd vss x y c1 c2 vref vcas vcg
 
 * ---- Mirror -----------------------------------------------------------------
-xmp2 y y s2 vdd sg13_hv_pmos w=20u l=5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 100 um2, so the pole at Y stays above 5 MHz
-xmp1 x y s1 vdd sg13_hv_pmos w=20u l=5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ copies Q2's current into X
+xmp2 y y s2 vdd sg13_hv_pmos w=14u l=3.5u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ 49 um2, small at Y, so its pole stays five times above crossover
+xmp1 x y s1 vdd sg13_hv_pmos w=14u l=3.5u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ copies Q2's current into X
 
 * ---- Source resistors ---------------------------------------------------------
-* About 0.12 V across each at 27 C. Part of the mirror's ratio error then comes
-* from these resistors and tracks the core's PTAT current, so one trim at 27 C
-* removes it over temperature. Threshold mismatch of MP1 and MP2 alone leaves a
-* nearly constant error, which the PTAT trim step turns into slope. Twice this
-* resistance raised Y's swing until the path from Y through the sense pair held
-* the loop gain near 0 dB up to 4 MHz, with 9 dB of gain margin.
-xrs2 vdd s2 vss rppd w=1u l=88u b=0 $ 22.8 kOhm
-xrs1 vdd s1 vss rppd w=1u l=88u b=0
+* About 0.37 V across each at 27 C. The threshold mismatch of MP1 and MP2 gives a
+* ratio error that hardly changes with temperature, which the PTAT trim step turns
+* into slope. The resistors divide it by 1 + gm Rs and add a ratio error of their
+* own that tracks the core's PTAT current, which the trim removes. With 22.8 kOhm
+* under 100 um2 devices the worst of 30 trimmed samples read 10.6 ppm/C, and
+* with 200 um2 devices the pole at Y fell to 2.5 times the crossover.
+xrs2_0 vdd    rs2__1 vss rppd w=1u l=88u b=0 $ 68.4 kOhm in three 22.8 kOhm strips
+xrs2_1 rs2__1 rs2__2 vss rppd w=1u l=88u b=0
+xrs2_2 rs2__2 s2     vss rppd w=1u l=88u b=0
+xrs1_0 vdd    rs1__1 vss rppd w=1u l=88u b=0
+xrs1_1 rs1__1 rs1__2 vss rppd w=1u l=88u b=0
+xrs1_2 rs1__2 s1     vss rppd w=1u l=88u b=0
 
 * ---- Cascodes -----------------------------------------------------------------
-xmc2 y vcas c2 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ takes the supply off Q2's collector
-xmc1 x vcas c1 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ takes the supply off Q1's collector
+xmc2 y vcg c2 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ takes the supply off Q2's collector
+xmc1 x vcg c1 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ takes the supply off Q1's collector
 
 * ---- Cascode bias -------------------------------------------------------------
-xmpc vcas y sc vdd sg13_hv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 uA copy of Q2's current
-xrsc_0 vdd    rsc__1 vss rppd w=1u l=88u b=0 $ five times the mirror's resistor, for the same density
-xrsc_1 rsc__1 rsc__2 vss rppd w=1u l=88u b=0
-xrsc_2 rsc__2 rsc__3 vss rppd w=1u l=88u b=0
-xrsc_3 rsc__3 rsc__4 vss rppd w=1u l=88u b=0
-xrsc_4 rsc__4 sc     vss rppd w=1u l=88u b=0
+xmpc vcas y sc vdd sg13_hv_pmos w=2.8u l=3.5u as=0.95p ad=0.95p ps=6.08u pd=6.08u $ 1 uA copy of Q2's current
+xrsc_0 vdd    rsc__1 vss rppd w=1u l=264u b=0 $ five times the mirror's resistor, for the same density
+xrsc_1 rsc__1 rsc__2 vss rppd w=1u l=264u b=0
+xrsc_2 rsc__2 rsc__3 vss rppd w=1u l=264u b=0
+xrsc_3 rsc__3 rsc__4 vss rppd w=1u l=264u b=0
+xrsc_4 rsc__4 sc     vss rppd w=1u l=264u b=0
 xmcr vcas vcas vref vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ten times the cascodes' density, so Vcb stays above 0
+
+* ---- Cascode gate filter -----------------------------------------------------------
+* VCAS follows the base node by 1.7 times its swing, and C1 with it, so Cc saw
+* nearly the base node's own signal and the phase margin fell to -2 degrees at
+* fast_hot. Filtered, the gates and C1 stay still at the crossover. No DC current
+* flows in the resistor, so Vcb is unchanged. The start-up charges vcg directly.
+* Whatever C1 still has to travel once the output is near its target, Cc passes
+* to Z as an error of Cc (dC1/dt) / gm of the core, so a slow filter also bounds
+* the overshoot.
+xrcg vcas vcg vss rhigh w=0.5u l=720u b=0 $ about 2 MOhm. With 0.5 MOhm and 1 pF the restart overshot by 59 to 89 mV
+xcg vcg vss cap_cmim w=37u l=37u $ about 2 pF. With 4 pF a 2 us supply dip overshot by up to 226 mV, with 1 pF a 20 us dip by 57 mV
 
 * ---- Wire loads ---------------------------------------------------------------
 xcw_x x vss cparasitic c=10f

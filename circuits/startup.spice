@@ -2,7 +2,7 @@
 * startup.spice  Trickle start-up released on core current
 * ----------------------------------------------------------------------------
 
-.subckt startup vdd vss x nb vcas
+.subckt startup vdd vss c1 c2 nb vcas vcg
 
 * ---- Weak reference ---------------------------------------------------------------
 * Long PMOS with their gates on ground give about 0.4 uA each with no core current.
@@ -11,9 +11,23 @@ xmpr2 sense vss vdd vdd sg13_hv_pmos w=0.5u l=150u as=0.17p ad=0.17p ps=1.68u pd
 xmpr3 vcas vss vdd vdd sg13_hv_pmos w=0.5u l=150u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ biases the cascodes before any core current flows
 
 * ---- Trickle ----------------------------------------------------------------------
+* Sunk from both collectors, 2 to 1, so the cascodes and the mirror already carry
+* current when the core turns on, and the net 0.4 uA pulls X down through MC1,
+* where Cc holds Z's rise to the trickle over Cc. Sunk from X alone, the trickle
+* left the cascodes without current, Cc then held nothing, and Z rose with the
+* sense pair's whole tail current.
 xmnr ref ref vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmnt tail ref vss vss sg13_hv_nmos w=3u l=4u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ three times the reference, about 1.2 uA
-xmnsw x sense tail vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnt1 tail1 ref vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the reference, about 0.8 uA
+xmnsw1 c1 sense tail1 vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnt2 tail2 ref vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the reference, about 0.4 uA
+xmnsw2 c2 sense tail2 vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- Cascode gate charge ------------------------------------------------------------
+* The cascode gates sit behind a slow filter in load_mirror. While the trickle
+* runs, this follower lifts them towards the supply less a threshold, so C1 and C2
+* reach their levels before the output does. Lifted only through the filter, C1
+* rose after the output and the restart overshot by 23 to 29 mV.
+xmnk vdd sense vcg vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- Release ----------------------------------------------------------------------
 xmnc sense nb vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA copy of the core, five times the reference

@@ -409,3 +409,84 @@ at 32 codes) in one deck. ngspice refused the print of all outputs ("too many
 args"), and printed in groups of 50 it ran past ten minutes. The draws now run
 one deck per code, 1000 instances each, and the whole record takes under a
 minute.
+
+28. Cascode compensation with a moving cascode gate
+===================================================
+
+With only the lower plate of Cc moved from X to C1, the loop read a phase margin
+of 9.0, 17.2 and -2.2 degrees and a gain margin of 0.9, 1.9 and -0.2 dB at
+typical, slow_cold and fast_hot (stability bench, extracted core), and without
+Rz the settling transient oscillated. An AC run at the Newton point showed VCAS at
+1.66 times and C1 at 1.19 times the base node's swing, because VCAS is VREF plus
+the Vgs of the replica MCR, whose current is a copy of Y. Cc then saw nearly the
+base node's own signal, and near the crossover its current into Z cancelled the
+Miller current. A 10 pF capacitor on VCAS restored 85 and 75 degrees at slow_cold
+and fast_hot, and the same quiet C1 now comes from an RC filter between VCAS and
+the cascode gates (vcg). With 0.5 MOhm and 0.5 pF the phase margin read 45
+degrees at fast_hot, and with 0.5 MOhm and 1 pF 73 degrees.
+
+29. Start-up with Cc on C1
+==========================
+
+With the trickle on X, the restart from the zero-current state overshot by 837,
+621 and 1228 mV at typical, slow_cold and fast_hot (restart bench). While the core
+carries no current, MC1 carries none either, so Cc passes nothing to X and Z rose
+with the sense pair's tail current, which grows without bound through the tail
+resistor as X falls. The trickle now sinks 0.8 uA from C1 and 0.4 uA from C2, so
+the cascodes and the mirror conduct before the core does and Cc holds Z to the
+net 0.4 uA. The restart then overshot by 59 to 89 mV.
+
+30. Overshoot from the travel of C1
+===================================
+
+Raising Cc to 2.7 and 4 pF raised the restart overshoot to 95 to 152 mV, raising
+Vcb by 0.25 V raised it by about 10 mV, and bypassing the gate filter's resistor
+raised it too. Once the output is near its target, whatever C1 still has to
+travel passes through Cc into Z, and the loop holds it only with an error of
+Cc (dC1/dt) / gm of the core, 38 mV for 0.33 V/us with 1.4 pF and 11.7 uS. A
+slower filter (2 MOhm and 1 pF) brought the restart to 20 to 29 mV, and a
+follower in the start-up block that lifts the cascode gates while the trickle
+runs brought it to 10 to 14 mV and the 10 us ramps to 23 to 29 mV.
+
+31. Mirror area against the pole at Y
+=====================================
+
+MP1 and MP2 of 200 um2 over 34.2 kOhm read a worst trimmed tempco of 8.14 ppm/C
+over 30 samples at typical, against 10.61 ppm/C before, but the pole at Y fell to
+2.9 MHz, 2.5 times the crossover. The phase margin then read 56 degrees at fast_hot
+and the restart overshot by 112 mV. Adding degeneration to the old devices
+raised the sense pair's tail instead, because the pair is a replica of the mirror:
+49 um2 devices over three times the resistance doubled the tail and left 10
+degrees and 1.8 dB at typical. With the same devices and a tail resistor three
+times larger the tail stays near 6.6 uA, and the loop read 77 to 83 degrees and
+21 to 22 dB, with a worst trimmed tempco of 7.60 ppm/C over 30 samples (tempco
+bench, typical). Smaller sense-pair units (2u by 2.5u, the same density) then
+raised the pole at Y above five times the crossover.
+
+32. Supply dips
+===============
+
+A dip to 1.0 V for 20 us first overshot by 957 mV at typical. During the dip the
+cascode gates discharged through their filter, and on the supply's return the
+npn units saturated with C1 below the base node, the core said "too low", and Z
+followed the supply, holding VREF near 2 V for 5 us. The larger tail resistor
+and the 2 pF filter capacitor bring the 20 us dips to 12 to 14 mV. The 2 us dips
+still overshoot by 83 to 200 mV. During the return the supply passes a band in
+which the sense pair can already lift Z to its working level but the mirror
+cannot yet carry its current: the mirror needs Vcb, the cascode's saturation, Vsg
+of MP2 and its degeneration above VREF, the amplifier the follower's Vgs, MA1's
+saturation and the same degeneration, so the mirror needs about 0.3 V more.
+Within that band X stays below Y and Z follows the supply. Tried and not kept:
+a 4 pF filter capacitor (20 us dips 6 to 27 mV, 2 us dips 127 to 226 mV), a
+capacitor from the supply to X, the filter capacitor returned to the supply (the
+output then did not settle before the dip), and a resistor in the follower's
+drain (the 2 uA load step then dropped the output by 9.8 mV at slow_cold). The
+row stays open in signoff/pending.
+
+33. Dip settling timed from the first ramp
+==========================================
+
+The first dip measurement read 58 to 87 us of settling. It looked for the
+supply's return through 3.0 V after the lowest supply of the whole record, which
+is the start of the first ramp, so it timed from the first ramp. It now looks
+after the fall, and the same records read 5 to 15 us.

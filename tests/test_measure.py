@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from cairn_vref.measure import (
-    MeasurementError, box_tempco_ppm, crossing_time, loop_margins, settle_time,
+    MeasurementError, box_tempco_ppm, corner_frequency, crossing_time, loop_margins, settle_time,
     tian_loop_gain, tone_amplitude, worst)
 from cairn_vref.waveform import read_wrdata
 
@@ -364,3 +364,37 @@ def test_tone_amplitude_rejects_bad_windows(start, stop, message):
     t = np.linspace(0, 3e-3, 301)
     with pytest.raises(MeasurementError, match=message):
         tone_amplitude(t, np.sin(2 * np.pi * 1e3 * t), 1e3, start, stop)
+
+
+# ----------------------------------------------------------------------------
+# Corner frequency
+# ----------------------------------------------------------------------------
+
+CORNER_F = np.logspace(3, 9, 241)
+
+
+@pytest.mark.parametrize("pole_hz", [2e6, 7e6])
+def test_corner_of_a_single_pole(pole_hz):
+    response = 3.0 / (1 + 1j * CORNER_F / pole_hz)
+    assert corner_frequency(CORNER_F, response, 1e4) == pytest.approx(pole_hz, rel=0.01)
+
+
+def test_corner_of_two_poles_lies_below_both():
+    response = 1 / ((1 + 1j * CORNER_F / 4e6) * (1 + 1j * CORNER_F / 4e6))
+    # each pole gives 1.5 dB where f = 4 MHz sqrt(sqrt(2) - 1)
+    assert corner_frequency(CORNER_F, response, 1e4) == pytest.approx(4e6 * math.sqrt(math.sqrt(2) - 1), rel=0.01)
+
+
+def test_corner_never_reached_fails():
+    with pytest.raises(MeasurementError, match="never falls"):
+        corner_frequency(CORNER_F, 1 / (1 + 1j * CORNER_F / 1e10), 1e4)
+
+
+def test_corner_reference_outside_the_record_fails():
+    with pytest.raises(MeasurementError, match="outside the record"):
+        corner_frequency(CORNER_F, np.ones(CORNER_F.shape, dtype=complex), 10.0)
+
+
+def test_corner_of_a_zero_response_fails():
+    with pytest.raises(MeasurementError, match="zero"):
+        corner_frequency(CORNER_F, np.zeros(CORNER_F.shape, dtype=complex), 1e4)

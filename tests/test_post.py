@@ -180,6 +180,87 @@ def test_startup_inside_the_trim_range_passes(tmp_path, offset):
     assert post.startup(tmp_path)["error_mv"] == pytest.approx(offset * 1e3, abs=1e-6)
 
 
+def test_startup_overshoot_is_the_peak_above_the_final_value(tmp_path):
+    # The output rises past the target by 30 mV and falls back with a 5 us time constant.
+    t = np.linspace(0, 200e-6, 4001)
+    rise = t >= 12e-6
+    vref = np.where(rise, TARGET + 30e-3 * np.exp(-(t - 12e-6) / 5e-6), 0.5 * t / 12e-6)
+    write_record(tmp_path / "startup.txt", {"time": t, "v(vdd)": np.minimum(t / 10e-6, 1) * 3.3, "v(vref)": vref,
+                                            "trickle": np.interp(t, [0, 5e-6, 15e-6], [0, 1e-6, 0]), "core": t})
+    assert post.startup(tmp_path)["overshoot_mv"] == pytest.approx(30.0, abs=0.01)
+
+
+def test_startup_without_an_overshoot_reads_zero(tmp_path):
+    startup_record(tmp_path, -5e-3)
+    assert post.startup(tmp_path)["overshoot_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("peak", [0.2, 0.6])
+def test_restart_overshoot_counts_from_the_record_start(tmp_path, peak):
+    t = np.linspace(0, 150e-6, 3001)
+    vref = TARGET * (1 - np.exp(-t / 0.5e-6)) + peak * np.exp(-((t - 5e-6) / 1e-6) ** 2)
+    write_record(tmp_path / "restart.txt", {"time": t, "v(vref)": vref,
+                                            "trickle": np.interp(t, [0, 1e-6, 6e-6], [0, 1e-6, 0]), "core": t})
+    assert post.restart(tmp_path)["overshoot_mv"] == pytest.approx(peak * 1e3, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Supply dip
+# ----------------------------------------------------------------------------
+
+def dip_record(folder, hold=2e-6, peak=40e-3, tau=4e-6, before=0.0):
+    """The dip bench's supply, and an output that sags in the dip and rings back.
+
+    The supply returns through 3.0 V at 62 us + hold - 1 us / 2.3 * 0.3.
+    """
+    t = np.linspace(0, 62e-6 + hold + 120e-6, 18001)
+    vdd = np.interp(t, [0, 10e-6, 60e-6, 61e-6, 61e-6 + hold, 62e-6 + hold, 1], [0, 3.3, 3.3, 1.0, 1.0, 3.3, 3.3])
+    back = 62e-6 + hold
+    after = np.clip(t - back, 0, None)
+    vref = np.where(t < 61e-6, TARGET + before * np.sin(2 * np.pi * t / 4e-6), TARGET - 0.4)
+    vref = np.where(t >= back, TARGET + peak * np.exp(-after / tau) * np.cos(2 * np.pi * after / (8 * tau)), vref)
+    write_record(folder / "dip.txt", {"time": t, "v(vdd)": vdd, "v(vref)": vref})
+    return back - 1e-6 * 0.3 / 2.3
+
+
+@pytest.mark.parametrize("hold", [2e-6, 20e-6])
+def test_dip_times_from_the_return_through_3v(tmp_path, hold):
+    valid = dip_record(tmp_path, hold)
+    figures = post.dip(tmp_path)
+    # the envelope falls from 40 mV to 1 mV in tau ln 40 after the return at 62 us + hold
+    bound = (62e-6 + hold - valid + 4e-6 * math.log(40)) * 1e6
+    assert bound - 2 < figures["settle_us"] <= bound + 0.05
+    assert figures["overshoot_mv"] == pytest.approx(40.0, abs=0.05)
+    assert figures["vdd_min_v"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["vref_min_v"] == pytest.approx((TARGET - 0.4), abs=1e-6)
+
+
+def test_dip_overshoot_grows_with_the_peak(tmp_path):
+    dip_record(tmp_path, peak=90e-3)
+    assert post.dip(tmp_path)["overshoot_mv"] == pytest.approx(90.0, abs=0.05)
+
+
+def test_dip_from_an_unsettled_output_fails(tmp_path):
+    dip_record(tmp_path, before=3e-3)
+    with pytest.raises(MeasurementError, match="before the dip"):
+        post.dip(tmp_path)
+
+
+def test_dip_into_a_false_state_reads_the_whole_record(tmp_path):
+    t = np.linspace(0, 184e-6, 9201)
+    vdd = np.interp(t, [0, 10e-6, 60e-6, 61e-6, 63e-6, 64e-6, 1], [0, 3.3, 3.3, 1.0, 1.0, 3.3, 3.3])
+    vref = np.where(t < 61e-6, TARGET, 0.002)
+    write_record(tmp_path / "dip.txt", {"time": t, "v(vdd)": vdd, "v(vref)": vref})
+    figures = post.dip(tmp_path)
+    assert figures["working"] == 0
+    assert figures["settle_us"] == pytest.approx((184e-6 - (64e-6 - 1e-6 * 0.3 / 2.3)) * 1e6, abs=0.01)
+
+
+def test_dip_without_its_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        post.dip(tmp_path)
+
+
 def test_missing_record_fails(tmp_path):
     with pytest.raises(MeasurementError, match="cannot read"):
         post.restart(tmp_path)
@@ -200,6 +281,14 @@ def write_stability(folder, first, second):
                                                  "v_run1": first["v(a)"], "i_run1": first["i(vprobe)"]})
     write_record(folder / "stability_run2.txt", {"frequency": second["frequency"],
                                                  "v_run2": second["v(a)"], "i_run2": second["i(vprobe)"]})
+    write_mirror(folder, first["frequency"].real)
+
+
+def write_mirror(folder, f, pole_hz=50e6):
+    """Y over the base node as a single pole of gain -2."""
+    base = np.full(f.shape, 0.3 + 0.1j)
+    write_record(folder / "stability_mirror.txt", {"frequency": f, "v(vref)": base,
+                                                   "v(xdut.y)": -2 * base / (1 + 1j * f / pole_hz)})
 
 
 def stability_record(folder):
@@ -214,6 +303,31 @@ def test_stability_on_the_two_pole_case(tmp_path):
     assert figures["dc_loop_gain_db"] == pytest.approx(20 * math.log10(909.09), abs=0.01)
     assert figures["unity_gain_mhz"] == pytest.approx(10.677, rel=0.01)
     assert figures["phase_margin_deg"] == pytest.approx(47.63, abs=1.0)
+    assert figures["y_pole_mhz"] == pytest.approx(50.0, rel=0.01)
+    assert figures["y_pole_ratio"] == pytest.approx(50.0 / 10.677, rel=0.02)
+
+
+@pytest.mark.parametrize("pole_hz", [20e6, 80e6])
+def test_stability_reads_the_pole_at_y(tmp_path, pole_hz):
+    stability_record(tmp_path)
+    f = read_wrdata(CASES / "tian_loop_voltage.txt", ["v(a)"])["frequency"].real
+    write_mirror(tmp_path, f, pole_hz)
+    assert post.stability(tmp_path)["y_pole_mhz"] == pytest.approx(pole_hz / 1e6, rel=0.01)
+
+
+def test_stability_without_the_record_of_y_fails(tmp_path):
+    stability_record(tmp_path)
+    (tmp_path / "stability_mirror.txt").unlink()
+    with pytest.raises(MeasurementError, match="cannot read"):
+        post.stability(tmp_path)
+
+
+def test_stability_with_y_on_other_frequencies_fails(tmp_path):
+    stability_record(tmp_path)
+    f = read_wrdata(CASES / "tian_loop_voltage.txt", ["v(a)"])["frequency"].real
+    write_mirror(tmp_path, f * 1.01)
+    with pytest.raises(MeasurementError, match="other frequencies"):
+        post.stability(tmp_path)
 
 
 def test_stability_with_the_runs_swapped_fails(tmp_path):
