@@ -12,13 +12,16 @@ cairn-vref bandgap reference
 cairn-vref is a curvature-corrected Brokaw bandgap reference on IHP SG13G2 for
 the ADC, DAC, brown-out detector and LDOs of a microcontroller. A 1:8 pair of
 npn13G2 arrays (32 and 256 unit devices) sits on sg13_hv NMOS cascodes under an
-sg13_hv PMOS mirror whose devices stand on 22.8 kOhm rppd source resistors. A
-PMOS sense pair of three units a side on one tail resistor, with a 1.4 pF Miller
-capacitor, drives the base node through an sg13_hv NMOS source follower. The
-base node is the output. Above about 60 C two stacks of 32 diode-connected
-npn13G2 units pass a current from the output through Rfb into the tap of R2,
-which lifts the falling hot end of the curve. A 5-bit trim of binary-weighted
-rppd segments at the grounded end of R2 brings every part to the target at 27 C.
+sg13_hv PMOS mirror whose devices stand on 68.4 kOhm rppd source resistors. A
+PMOS sense pair of three units a side on one tail resistor drives the base node
+through an sg13_hv NMOS source follower. The base node is the output. The loop is
+compensated by a 1.4 pF capacitor from the amplifier's output to Q1's collector,
+the source of a cascode, so that no compensation current follows the supply, and
+the cascode gates are driven through an RC filter so that this collector stays
+still. Above about 60 C two stacks of 32 diode-connected npn13G2 units pass a
+current from the output through Rfb into the tap of R2, which lifts the falling
+hot end of the curve. A 5-bit trim of binary-weighted rppd segments at the
+grounded end of R2 brings every part to the target at 27 C.
 
 The Brokaw core (the npn arrays with their dummies, R1, R2 with the trim
 segments, and the correction branch) is drawn. Every figure of this datasheet
@@ -35,17 +38,19 @@ The block diagram below shows the five blocks and their nets.
                           |
       +-------------------+--------+  X, Y  +-----------+  Z  +-----------+
       | load_mirror                +------->| error     +---->| follower  +--+-- VREF
-      | MP2 (diode), MP1 on rppd   |<-- Cc -+ amplifier |     | (5 uA)    |  |   5 pF
-      | cascodes MC2, MC1 (VCAS)   |        +-----------+     +-----------+  |
-      +------+--------------+------+                                         |
-             | C2           | C1                                  base node  |
+      | MP2 (diode), MP1 on rppd   |        | amplifier |     | (5 uA)    |  |   5 pF
+      | cascodes MC2, MC1 on vcg,  |        +-----+-----+     +-----------+  |
+      | VCAS filtered to vcg       |              | Cc, Rz                   |
+      +------+--------------+------+              |                          |
+             | C2           | C1 <----------------+                          |
       +------+--------------+------------------------------------------+     |
       | brokaw_core: Q2 (32) Q1 (256) R1 R2a TAP R2b, 224 balance units |<----+
       | correction: VREF - Rfb - 32 diodes - 32 diodes - TAP            |
       | trim segments 16 8 4 2 1 at the grounded end of R2b             |<-- trim_switches <-- TRIM4..0
       +-----------------------------------------------------------------+
-      startup: trickle on X until a copy of the core current passes a weak
-      reference; an always-on copy of that reference also feeds the VCAS replica
+      startup: trickle from C1 and C2 (2:1) and a lift of vcg until a copy of
+      the core current passes a weak reference; an always-on copy of that
+      reference also feeds the VCAS replica
 
 
 

@@ -136,3 +136,68 @@ C5     With 45 kOhm a side, Y swings 1.4 times as far as VREF and  serious   22.
 C6     The 15 uA follower sink leaves 11.9 dB of gain margin at    minor     A 5 uA sink                                                 row gain_margin; step bench; design note 16
        fast_hot, close to the row's 10 dB
 =====  ==========================================================  ========  ==========================================================  =============================================================
+
+5. Review of the complete build and of the plan's next steps
+============================================================
+
+The complete build was rerun from a clean clone, read block by block and drawn
+layer by layer, and the plan's sections on the power-down mode, the margins and
+the drawn macro were read against it. The findings met by the loop and start-up
+repairs are listed in the following table. The figures come from the sign-off
+run of the whole reference with the extracted core.
+
+=====  ==========================================================  ========  ==========================================================  =============================================================
+Item   Failing case                                                Severity  Fix                                                         Covered by
+=====  ==========================================================  ========  ==========================================================  =============================================================
+V7     The pending row extracted_label blamed the sign-off tool,   minor     The row is the project's own open item: four blocks are     signoff/pending, row extracted_label
+       while the rows read "on the schematic" because four of                not drawn yet. It goes when every block is drawn
+       the five blocks have no layout
+V8     VREF peaks 621 mV above its final value after the           serious   Cc on C1, the trickle on both collectors and the cascode    rows startup_overshoot, restart_overshoot, dip_overshoot and
+       zero-current state at fast_hot, and 35 to 43 mV after                 gates lifted by the start-up behind a slow filter (section  dip_settle at every corner; design notes 29, 30 and 32
+       the 10 us ramps                                                       6)
+V13    make, the README's first command, did not build the model   minor     The typical target builds the model, keeps the run's log    .ci/run runs make on its clean checkout before anything
+       and its pipe into grep hid the failed run                             and fails when the run fails                                else is built
+P2     The Miller capacitor on X draws Cc dV/dt on every supply    serious   Cc returns to C1, the cascode's source, whose gate is       rows psrr_1k_70 and psrr_ac_1k (at least 70 dB),
+       slope and makes the rejection at 1 kHz equal to the loop              filtered so that C1 stays still; the loop is compensated    phase_margin_60, gain_margin, mirror_pole; design note 28
+       gain there, about 62 dB                                               anew (section 6)
+=====  ==========================================================  ========  ==========================================================  =============================================================
+
+The findings P1 (the amplifier and the start-up stay on in power-down and X
+floats), P3 (a power-down pin from the 1.2 V domain), P4 (power-up at trim code
+0) and P5 (the macro's area budget) belong to the power-down mode, the trim
+pins' default and the drawn macro, and are open. So are V9 (wiring resistance in
+the resistor ratio), V10 (asymmetric collector tracks), V11 (one ground for the
+ties and the resistor string) and V12 (the array's second moments and its plain
+dummies), which belong to the redrawn core.
+
+6. Review of the cascode compensation
+=====================================
+
+Moving Cc to C1, filtering the cascode gates, sinking the trickle from both
+collectors, lifting the gates from the start-up and degenerating the mirror
+further change the architecture, so the change was read alone against the
+specification and the plan, by hand, at the worst corners. The reviewer was
+given the circuit diff and the figures of the build. Its findings are listed in
+the following table.
+
+=====  ==========================================================  ========  ==========================================================  =============================================================
+Item   Failing case                                                Severity  Fix                                                         Covered by
+=====  ==========================================================  ========  ==========================================================  =============================================================
+D1     A 2 us dip to 1.0 V overshoots by 83 to 198 mV, because     serious   Open. A supply-collapse detector that drives the            row dip_overshoot, open in signoff/pending; design note 32
+       the return starts from a partly discharged state that the             power-down mode's reset of the cascode gates, Z and VREF,
+       restart bench never starts from                                       so that the return follows the restart path
+D2     In power-down the start-up's sense node and the cascode     serious   Open for the power-down mode. Hold sense, VCAS and vcg at   the power-down bench and its rows, still to be built
+       gates have no holder. A floating sense lifts vcg through              VSS with their own switches, so that 1 us and 100 us
+       the follower, and vcg discharges only through 2 MOhm                  pulses wake from the same state
+D3     The plan's headroom figures no longer hold: at slow_cold    minor     The cascodes keep 0.24 V at slow_cold, which suffices in    headroom bench, margin_mc1_v and margin_mc2_v at every
+       each cascode keeps 0.17 to 0.57 V, not 0.7 V, and the                 weak inversion, and the headroom bench prints each          corner, and vcb_min_v held by the row npn_vcb
+       amplifier uses 2.73 V of the 3.0 V supply                             device's margin at every corner
+=====  ==========================================================  ========  ==========================================================  =============================================================
+
+The reviewer also worked through the quietness of C1, the pole at C1 (near
+27 MHz), the zeros of the loop, the capacitance at X that follows the supply
+(a few fF), the supply rejection at 1 kHz, the start-up's operating points and
+release, the leakage of the off trickle switches and the follower at 125 C, and
+the mismatch, and found them sound. The trimmed tempco over mismatch is held at
+typical by the row tempco_over_mismatch, and the ratio of the pole at Y to the
+crossover at every corner by the row mirror_pole.

@@ -14,17 +14,19 @@ on the R2 tap brings every part to the datasheet target at 27 C.
                        |
    +-------------------+--------+  X, Y  +-----------+  Z  +-----------+
    | load_mirror                +------->| error     +---->| follower  +--+-- VREF
-   | MP2 (diode), MP1 on rppd   |<-- Cc -+ amplifier |     | (5 uA)    |  |   5 pF
-   | cascodes MC2, MC1 (VCAS)   |        +-----------+     +-----------+  |
-   +------+--------------+------+                                         |
-          | C2           | C1                                  base node  |
+   | MP2 (diode), MP1 on rppd   |        | amplifier |     | (5 uA)    |  |   5 pF
+   | cascodes MC2, MC1 on vcg,  |        +-----+-----+     +-----------+  |
+   | VCAS filtered to vcg       |              | Cc, Rz                   |
+   +------+--------------+------+              |                          |
+          | C2           | C1 <----------------+                          |
    +------+--------------+------------------------------------------+     |
    | brokaw_core: Q2 (32) Q1 (256) R1 R2a TAP R2b, 224 balance units |<----+
    | correction: VREF - Rfb - 32 diodes - 32 diodes - TAP            |
    | trim segments 16 8 4 2 1 at the grounded end of R2b             |<-- trim_switches <-- TRIM4..0
    +-----------------------------------------------------------------+
-   startup: trickle on X until a copy of the core current passes a weak
-   reference; an always-on copy of that reference also feeds the VCAS replica
+   startup: trickle from C1 and C2 (2:1) and a lift of vcg until a copy of
+   the core current passes a weak reference; an always-on copy of that
+   reference also feeds the VCAS replica
 ```
 
 ## Results
@@ -124,7 +126,7 @@ PASS, the last line of `signoff run`, is signed off.
 
 | Command | Does |
 |---|---|
-| `make` | regenerates the core's netlist and runs the whole reference at typical, printing VREF (vref_v) and the supply current (idd_ua) |
+| `make` | draws and extracts the core, compiles the model and runs the whole reference at typical, printing VREF (vref_v) and the supply current (idd_ua); a failed run fails |
 | `make model` | compiles the Verilog-A model with OpenVAF |
 | `make test` | runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make sigma` | runs the output bench on 200 mismatch samples at typical and gives the untrimmed sigma with its 95 % interval (about 8 minutes on 8 cores) |
