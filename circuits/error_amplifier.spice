@@ -34,10 +34,10 @@ xrt_4 rt__4 sa    vss rppd w=2u l=88u b=0
 * current into X. X follows the supply and C1 does not, so a supply slope no
 * longer draws Cc dV/dt from X. C1 is still only as quiet as the cascode gates,
 * which load_mirror filters for that reason.
-xrz_0 z    rz__1 vss rppd w=1u l=34.4u b=0 $ 8.9 kOhm units, a left-half-plane zero near 4 MHz with Cc
+xrz_0 z    rz__1 vss rppd w=1u l=34.4u b=0 $ 8.9 kOhm units, a left-half-plane zero near 3.7 MHz with Cc
 xrz_1 rz__1 rz__2 vss rppd w=1u l=34.4u b=0
 xrz_2 rz__2 zc   vss rppd w=1u l=34.4u b=0
-xcc zc c1 cap_cmim w=30u l=30u $ about 1.4 pF. At 1 pF the phase margin fell to 53 degrees at fast_hot, and at 2.7 pF the start-up overshoot grew
+xcc zc c1 cap_cmim w=33u l=33u $ about 1.6 pF. At 1.4 pF the pole at Y stood only 5.1 times above the crossover at fast_hot, and larger values raise the start-up overshoot
 
 * ---- Follower -------------------------------------------------------------------
 xmnf vdd z vref vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ drives the base node and the 5 pF load

@@ -490,3 +490,13 @@ The first dip measurement read 58 to 87 us of settling. It looked for the
 supply's return through 3.0 V after the lowest supply of the whole record, which
 is the start of the first ramp, so it timed from the first ramp. It now looks
 after the fall, and the same records read 5 to 15 us.
+
+34. Restart samples stopped at the npn turn-on
+==============================================
+
+In the sign-off run of the new loop, samples 28 and 29 of the restart bench at
+slow_cold (30 samples) stopped at 16.8 us with "timestep too small" at a node of
+the core, as the npn units turned on. The same decks ran through with a step
+limit of 0.5 us or 0.2 us, or with a first step of 50 ns, and settled in 34 us
+with 6.6 and 6.9 mV of overshoot. The restart bench now limits its step to
+0.5 us.
