@@ -19,6 +19,8 @@ TIMEOUT_S = 600
 # at the start.
 RAMP_S = 10e-6
 STOP_S = 150e-6
+START_STEP_S = 0.25e-6     # step limit; at 0.5 us a mismatch sample stopped in start-up
+MOVE_STEP_S = 0.5e-6       # step limit of a run that starts from a settled state
 WINDOW_S = 20e-6
 STEADY_V = 50e-6           # the output may move by no more than this in the window
 
@@ -203,7 +205,7 @@ def measures(output, names):
 # Settled transient
 # ----------------------------------------------------------------------------
 
-def _state(tag, title, temp_c, code, supply, trim, initial, stop, window, start_mode, options="", extra=()):
+def _state(tag, title, temp_c, code, supply, trim, initial, stop, window, start_mode, max_step, options="", extra=()):
     """Runs one transient of the whole reference and returns its settled state.
 
     extra holds (name, .meas line) pairs whose values come back under 'extra'.
@@ -228,7 +230,7 @@ cload vref 0 5p
 
 {initial}
 .save {saves}
-.tran 0.5u {stop:g} 0 0.5u {start_mode}
+.tran 0.5u {stop:g} 0 {max_step:g} {start_mode}
 {lines}
 .meas tran spread pp v(vref) from={start:g} to={stop:g}
 {chr(10).join(line for _, line in extra)}
@@ -249,7 +251,7 @@ def settled(temp_c, code, tag):
     """
     where = "the corner's temperature" if temp_c is None else f"{temp_c:g} C"
     return _state(tag, f"cairn-vref settled output at {where}, code {code}", temp_c, code,
-                  f"pwl(0 0 {RAMP_S:g} {{vdd}})", "trim_edges.inc", "", STOP_S, WINDOW_S, "uic")
+                  f"pwl(0 0 {RAMP_S:g} {{vdd}})", "trim_edges.inc", "", STOP_S, WINDOW_S, "uic", START_STEP_S)
 
 
 def settled_line(temp_c, code, tag, other_vdd):
@@ -266,7 +268,7 @@ def settled_line(temp_c, code, tag, other_vdd):
              ("spread_other", f".meas tran spread_other pp v(vref) from={first - WINDOW_S:g} to={first:g}"),
              ("idd", f".meas tran idd avg par('-i(vsupply)') from={stop - WINDOW_S:g} to={stop:g}")]
     state = _state(tag, f"cairn-vref settled output and line step at {temp_c:g} C, code {code}", temp_c, code,
-                   supply, "trim_edges.inc", "", stop, WINDOW_S, "uic", extra=extra)
+                   supply, "trim_edges.inc", "", stop, WINDOW_S, "uic", START_STEP_S, extra=extra)
     if state["extra"]["spread_other"] > STEADY_V:
         raise MeasurementError(f"{tag}: the output still moves by {state['extra']['spread_other'] * 1e3:.3g} mV "
                                f"at the end of the {other_vdd:g} V window")
@@ -288,7 +290,7 @@ def moved(state, temp_c, code, tag, target):
     """
     initial = "\n".join(f".ic v({node})={volts:.9g}" for node, volts in state["nodes"].items())
     new = _state(tag, f"cairn-vref output at {temp_c:g} C from a settled state, code {code}", temp_c, code,
-                 "", "trim_static.inc", initial, MOVE_STOP_S, MOVE_WINDOW_S, "", NEWTON_OPTIONS)
+                 "", "trim_static.inc", initial, MOVE_STOP_S, MOVE_WINDOW_S, "", MOVE_STEP_S, NEWTON_OPTIONS)
     if abs(new["vref"] - target) > TRIM_RANGE_V:
         raise MeasurementError(f"{tag}: the output reads {new['vref']:.4f} V at {temp_c:g} C, "
                                "outside the trim range, so the run left the working state")

@@ -214,6 +214,11 @@ zero-current state with the supply up is shown at each corner.
 
 .. image:: figures/startup.png
 
+The output through a supply dip to 1.0 V of 2 us and of 20 us is shown at each
+corner. The 2 us dip overshoots past the limit of 50 mV (section 11).
+
+.. image:: figures/dip.png
+
 The return ratio of the Brokaw loop, broken at the base node with the 5 pF load,
 is shown at each corner.
 
@@ -349,18 +354,20 @@ whole reference with the extracted core).
 ==========================================  ===========
 Figure over 200 mismatch samples            Value
 ==========================================  ===========
-Untrimmed sigma                             4.56 mV
-95 % interval of the sigma                  4.15 to 5.05 mV
-Mean less the target                        +0.71 mV
-Worst output less the target                -12.94 mV
+Untrimmed sigma                             4.48 mV
+95 % interval of the sigma                  4.08 to 4.97 mV
+Mean less the target                        +0.69 mV
+Worst output less the target                -12.37 mV
 ==========================================  ===========
 
 The interval comes from the chi-square law of the sample variance with 199
-degrees of freedom. The 30 samples of the sign-off run read 5.30 mV, which lies
-above this interval's upper end, so those 30 draw high. The stretch row is
+degrees of freedom. The 30 samples of the sign-off run read SIGMA30 mV, which
+lies above this interval's upper end, so those 30 draw high. The stretch row is
 judged on the sign-off run's 30 samples and stays missed. The mean includes the
 +0.17 mV that the kit's resistor mismatch cards add (section 11). The run was
-made on commit eea7800, whose circuits are those of section 4.
+made on commit b7c9dac, whose circuits differ from those of section 4 only in
+Cc (1.4 pF in that commit, 1.6 pF in section 4), which does not enter the settled
+output.
 
 The trimmed tempco and the trimmed output over 1000 model draws come from
 `make draws`, run on the records of the sign-off run that `.ci/run` made on a
@@ -428,9 +435,14 @@ limit. The core draws no TopMetal2.
   above the nominal part's. The spread is not affected.
 * The stretch rows' figures at typical rest on the 30 fixed-seed mismatch
   samples of the sign-off run.
-* signoff labels every row of the whole reference "on the schematic", although
-  every bench simulates the extracted core. `.ci/run` checks that the tempco and
-  psrr netlists of every corner hold the extracted core.
+* signoff labels every row of the whole reference "on the schematic", because
+  four of its five blocks are not drawn yet and are simulated from their
+  netlists. Every bench simulates the extracted core, and `.ci/run` checks that
+  the tempco and psrr netlists of every corner hold it.
+* After a supply dip to 1.0 V of 2 us the output overshoots by up to 198 mV
+  before it settles. On the 1 us return the sense pair lifts Z before the mirror
+  has the headroom to carry its current. Longer dips, the supply ramps and the
+  restart from the zero-current state stay within 18 mV.
 * The model draws of section 9 carry the spread of the pair's ratio and of a
   constant offset in delta VBE, fitted to the 30 transistor samples. Their
   other parameters are the typical fit's.
@@ -441,7 +453,10 @@ its pending list and are listed below.
 ======================  ==================================================================
 Item                    State
 ======================  ==================================================================
-extracted_label         the sign-off tool's label, above; checked by `.ci/run` instead
+dip_overshoot           the 2 us supply dip of the row of the project's own, above; the
+                        fix planned is a supply-collapse detector that resets the cascode
+                        gates, Z and VREF with the power-down mode
+extracted_label         four of the five blocks are not drawn yet, above
 kit_resistor_mismatch   the kit's resistor mismatch cards, above; not the project's to change
 kit_drc_wide_spacing    the kit's DRC deck measures wide-line spacing with shielding, so the
                         space between two wide lines is never checked there; the project's

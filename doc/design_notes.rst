@@ -461,7 +461,10 @@ degrees and 1.8 dB at typical. With the same devices and a tail resistor three
 times larger the tail stays near 6.6 uA, and the loop read 77 to 83 degrees and
 21 to 22 dB, with a worst trimmed tempco of 7.60 ppm/C over 30 samples (tempco
 bench, typical). Smaller sense-pair units (2u by 2.5u, the same density) then
-raised the pole at Y above five times the crossover.
+raised the pole at Y above five times the crossover. In the first sign-off run of
+this design that ratio read 5.06 at fast_hot (stability bench, Newton point), and
+Cc of 1.6 pF in place of 1.4 pF raised it to 5.76 there, with 86 degrees of phase
+margin.
 
 32. Supply dips
 ===============
@@ -500,3 +503,13 @@ the core, as the npn units turned on. The same decks ran through with a step
 limit of 0.5 us or 0.2 us, or with a first step of 50 ns, and settled in 34 us
 with 6.6 and 6.9 mV of overshoot. The restart bench now limits its step to
 0.5 us.
+
+35. A settled-output run stopped after the supply ramp
+======================================================
+
+In the sign-off run with Cc of 1.6 pF, the trim bench's settled run of sample 1
+at typical (code 12) stopped at 11.0 us with "timestep too small" at a trim pin,
+just after the supply ramp. The same deck ran through with a step limit of
+0.25 us, or with a first step of 0.1 us, and not with 0.4 us. Every settled run
+of the command benches that passes through start-up now limits its step to
+0.25 us, and the runs that start from a settled state keep 0.5 us.
