@@ -20,9 +20,10 @@ cload vref 0 5p
 
 * ---- Dip and recovery --------------------------------------------------------------
 * Every source is at 0 V at the start, so the run starts from rest without an
-* operating point (uic).
+* operating point (uic). At a step limit of 0.5 us the start-up stopped with
+* "timestep too small" at slow_cold.
 .save v(vdd) v(vref)
-.tran 0.1u {62u + dip + 120u} 0 0.5u uic
+.tran 0.1u {62u + dip + 120u} 0 0.25u uic
 
 .control
 set wr_singlescale

@@ -25,9 +25,9 @@ cload vref 0 5p
 * ---- Release -------------------------------------------------------------------------
 .save v(vdd) v(vref) v(xdut.vcas) @n.xdut.xstart.xmnsw1.nsg13_hv_nmos[ids] @n.xdut.xstart.xmnsw2.nsg13_hv_nmos[ids]
 + @n.xdut.xmirror.xmc1.nsg13_hv_nmos[ids] @n.xdut.xmirror.xmc2.nsg13_hv_nmos[ids]
-* A 1 us step limit let two mismatch samples at slow_cold step into the npn
-* units' turn-on and stop with "timestep too small".
-.tran 0.1u 150u 0 0.5u uic
+* Larger step limits let mismatch samples step into the npn units' turn-on and
+* stop with "timestep too small".
+.tran 0.1u 150u 0 0.25u uic
 
 .control
 set wr_singlescale

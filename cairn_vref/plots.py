@@ -43,7 +43,7 @@ def plot_startup(spec):
     figure, panels = plt.subplots(3, 1, figsize=(5.6, 6.6), dpi=110)
     runs = (("10 us supply ramp", "startup", "_ramp_10u", "startup.txt", 1e6, "us", (0, 60)),
             ("1 ms supply ramp", "startup", "_ramp_1m", "startup.txt", 1e3, "ms", (0, 1.2)),
-            ("zero-current state, supply up", "restart", "", "restart.txt", 1e6, "us", (0, 30)))
+            ("zero-current state, supply up", "restart", "", "restart.txt", 1e6, "us", (0, 50)))
     for axes, (title, bench, suffix, name, scale, unit, limits) in zip(panels, runs):
         for corner in CORNERS:
             record = read_wrdata(spec / bench / f"{corner}{suffix}" / name, ["v(vdd)", "v(vref)"])

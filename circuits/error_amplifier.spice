@@ -21,13 +21,14 @@ xmn1 z  nb vss vss sg13_hv_nmos w=6u l=4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * degeneration and move the zero of Cc and Rz into the right half-plane. Shared,
 * the tail is a virtual ground for the difference of X and Y. The pair is a
 * replica of the mirror, so the drop across this resistor equals the mirror's
-* 0.37 V, and the resistor scales with the mirror's to hold the tail near 6.6 uA.
-* At a third of this value the tail doubled and the gain margin fell to 1.8 dB.
-xrt_0 vdd   rt__1 vss rppd w=2u l=88u b=0 $ 57 kOhm in five 11.4 kOhm units
-xrt_1 rt__1 rt__2 vss rppd w=2u l=88u b=0
-xrt_2 rt__2 rt__3 vss rppd w=2u l=88u b=0
-xrt_3 rt__3 rt__4 vss rppd w=2u l=88u b=0
-xrt_4 rt__4 sa    vss rppd w=2u l=88u b=0
+* 0.25 V, and the resistor scales with the mirror's to hold the tail near 6.6 uA.
+* With the mirror's resistors tripled and this one not, the tail doubled and the
+* gain margin fell to 1.8 dB.
+xrt_0 vdd   rt__1 vss rppd w=3u l=88u b=0 $ 38 kOhm in five 7.6 kOhm units
+xrt_1 rt__1 rt__2 vss rppd w=3u l=88u b=0
+xrt_2 rt__2 rt__3 vss rppd w=3u l=88u b=0
+xrt_3 rt__3 rt__4 vss rppd w=3u l=88u b=0
+xrt_4 rt__4 sa    vss rppd w=3u l=88u b=0
 
 * ---- Compensation -------------------------------------------------------------
 * Cc returns to Q1's collector, the source of the cascode MC1, which carries its

@@ -9,18 +9,18 @@ xmp2 y y s2 vdd sg13_hv_pmos w=14u l=3.5u as=4.76p ad=4.76p ps=28.68u pd=28.68u 
 xmp1 x y s1 vdd sg13_hv_pmos w=14u l=3.5u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ copies Q2's current into X
 
 * ---- Source resistors ---------------------------------------------------------
-* About 0.37 V across each at 27 C. The threshold mismatch of MP1 and MP2 gives a
+* About 0.25 V across each at 27 C. The threshold mismatch of MP1 and MP2 gives a
 * ratio error that hardly changes with temperature, which the PTAT trim step turns
 * into slope. The resistors divide it by 1 + gm Rs and add a ratio error of their
 * own that tracks the core's PTAT current, which the trim removes. With 22.8 kOhm
 * under 100 um2 devices the worst of 30 trimmed samples read 10.6 ppm/C, and
-* with 200 um2 devices the pole at Y fell to 2.5 times the crossover.
-xrs2_0 vdd    rs2__1 vss rppd w=1u l=88u b=0 $ 68.4 kOhm in three 22.8 kOhm strips
-xrs2_1 rs2__1 rs2__2 vss rppd w=1u l=88u b=0
-xrs2_2 rs2__2 s2     vss rppd w=1u l=88u b=0
+* with 200 um2 devices the pole at Y fell to 2.5 times the crossover. With
+* 68.4 kOhm the drop reached 0.6 V with fast devices at 3.0 V and 125 C, and the
+* cascodes left saturation there.
+xrs2_0 vdd    rs2__1 vss rppd w=1u l=88u b=0 $ 45.6 kOhm in two 22.8 kOhm strips
+xrs2_1 rs2__1 s2     vss rppd w=1u l=88u b=0
 xrs1_0 vdd    rs1__1 vss rppd w=1u l=88u b=0
-xrs1_1 rs1__1 rs1__2 vss rppd w=1u l=88u b=0
-xrs1_2 rs1__2 s1     vss rppd w=1u l=88u b=0
+xrs1_1 rs1__1 s1     vss rppd w=1u l=88u b=0
 
 * ---- Cascodes -----------------------------------------------------------------
 xmc2 y vcg c2 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ takes the supply off Q2's collector
@@ -28,11 +28,11 @@ xmc1 x vcg c1 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 
 
 * ---- Cascode bias -------------------------------------------------------------
 xmpc vcas y sc vdd sg13_hv_pmos w=2.8u l=3.5u as=0.95p ad=0.95p ps=6.08u pd=6.08u $ 1 uA copy of Q2's current
-xrsc_0 vdd    rsc__1 vss rppd w=1u l=264u b=0 $ five times the mirror's resistor, for the same density
-xrsc_1 rsc__1 rsc__2 vss rppd w=1u l=264u b=0
-xrsc_2 rsc__2 rsc__3 vss rppd w=1u l=264u b=0
-xrsc_3 rsc__3 rsc__4 vss rppd w=1u l=264u b=0
-xrsc_4 rsc__4 sc     vss rppd w=1u l=264u b=0
+xrsc_0 vdd    rsc__1 vss rppd w=1u l=176u b=0 $ five times the mirror's resistor, for the same density
+xrsc_1 rsc__1 rsc__2 vss rppd w=1u l=176u b=0
+xrsc_2 rsc__2 rsc__3 vss rppd w=1u l=176u b=0
+xrsc_3 rsc__3 rsc__4 vss rppd w=1u l=176u b=0
+xrsc_4 rsc__4 sc     vss rppd w=1u l=176u b=0
 xmcr vcas vcas vref vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ten times the cascodes' density, so Vcb stays above 0
 
 * ---- Cascode gate filter -----------------------------------------------------------

@@ -483,8 +483,9 @@ Within that band X stays below Y and Z follows the supply. Tried and not kept:
 a 4 pF filter capacitor (20 us dips 6 to 27 mV, 2 us dips 127 to 226 mV), a
 capacitor from the supply to X, the filter capacitor returned to the supply (the
 output then did not settle before the dip), and a resistor in the follower's
-drain (the 2 uA load step then dropped the output by 9.8 mV at slow_cold). The
-row stays open in signoff/pending.
+drain (the 2 uA load step then dropped the output by 9.8 mV at slow_cold). With
+Cc of 1.6 pF (note 31) the sign-off run read 71 to 175 mV on the 2 us dips and
+14 to 17 mV on the 20 us dips. The row stays open in signoff/pending.
 
 33. Dip settling timed from the first ramp
 ==========================================
@@ -513,3 +514,17 @@ just after the supply ramp. The same deck ran through with a step limit of
 0.25 us, or with a first step of 0.1 us, and not with 0.4 us. Every settled run
 of the command benches that passes through start-up now limits its step to
 0.25 us, and the runs that start from a settled state keep 0.5 us.
+
+36. Cascodes out of saturation at the crossings
+===============================================
+
+The crossings run (make crossings) on the mirror of note 31 found the cascodes
+out of saturation with fast devices at 3.0 V (headroom bench, margin_mc1_v of
+-0.13 V with fast passives and -0.08 V with slow ones), the supply rejection at
+1 kHz down to 68.7 dB, the pole at Y down to 1.3 times the crossover, and a
+restart that stopped with "timestep too small". At 125 C the core current is
+largest, and 68.4 kOhm dropped about 0.6 V. The mirror's resistors are now
+45.6 kOhm (0.25 V at 27 C) and the tail resistor 38 kOhm, and the same crossings
+read a cascode margin of 0.09 V, 85 to 88 dB and 7.2 to 10 times the crossover.
+The dip and restart benches then stopped at slow_cold with "timestep too small"
+at a step limit of 0.5 us, and both now limit their step to 0.25 us.

@@ -183,7 +183,7 @@ the following table.
 =====  ==========================================================  ========  ==========================================================  =============================================================
 Item   Failing case                                                Severity  Fix                                                         Covered by
 =====  ==========================================================  ========  ==========================================================  =============================================================
-D1     A 2 us dip to 1.0 V overshoots by 83 to 198 mV, because     serious   Open. A supply-collapse detector that drives the            row dip_overshoot, open in signoff/pending; design note 32
+D1     A 2 us dip to 1.0 V overshoots by 71 to 175 mV, because     serious   Open. A supply-collapse detector that drives the            row dip_overshoot, open in signoff/pending; design note 32
        the return starts from a partly discharged state that the             power-down mode's reset of the cascode gates, Z and VREF,
        restart bench never starts from                                       so that the return follows the restart path
 D2     In power-down the start-up's sense node and the cascode     serious   Open for the power-down mode. Hold sense, VCAS and vcg at   the power-down bench and its rows, still to be built
