@@ -18,9 +18,11 @@ xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cairn_vref
 cload vref 0 5p
 
 * The operating point is found by a 100 us transient from rest. Newton's method
-* from the usual starting guess stalls for minutes or fails at some corners.
+* from the usual starting guess stalls for minutes or fails at some corners. A
+* first step of 100 ns stopped with "timestep too small" with fast devices, slow
+* passives, 3.0 V and 125 C.
 .control
-optran 0 0 0 100n 100u 0
+optran 0 0 0 50n 100u 0
 op
 
 * npn groups
