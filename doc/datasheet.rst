@@ -12,7 +12,7 @@ cairn-vref bandgap reference
 cairn-vref is a curvature-corrected Brokaw bandgap reference on IHP SG13G2 for
 the ADC, DAC, brown-out detector and LDOs of a microcontroller. A 1:8 pair of
 npn13G2 arrays (32 and 256 unit devices) sits on sg13_hv NMOS cascodes under an
-sg13_hv PMOS mirror whose devices stand on 68.4 kOhm rppd source resistors. A
+sg13_hv PMOS mirror whose devices stand on 45.6 kOhm rppd source resistors. A
 PMOS sense pair of three units a side on one tail resistor drives the base node
 through an sg13_hv NMOS source follower. The base node is the output. The loop is
 compensated by a 1.6 pF capacitor from the amplifier's output to Q1's collector,
@@ -90,7 +90,7 @@ The crossings document gives that run.
 =============================
 
 The figures of the following table come from the sign-off run that `.ci/run`
-made on a clean clone of commit ef82b19 (verdicts SIGNOFF PASS for brokaw_core
+made on a clean clone of commit 5ddd611 (verdicts SIGNOFF PASS for brokaw_core
 and SIGNOFF OPEN for cairn_vref, whose only open row is the 2 us supply dip of
 section 11). Each gives the least and the greatest value over the three corners,
 or over the 30 mismatch samples where noted. The source column says whether a
@@ -102,41 +102,41 @@ Parameter                              Least      Greatest   Unit     Source  Li
 =====================================  =========  =========  =======  ======  ==========================
 Output at mid code, typical            1042.11    1042.11    mV       ext     target 1042.1
 Output at mid code, corners            1038.44    1045.19    mV       ext     within 24 of target
-Output sigma before trim, 30 samples   5.21                  mV       ext     at most 8
-Residual after trim, 30 samples        -0.916     +1.024     mV       ext     within 1.5
+Output sigma before trim, 30 samples   5.37                  mV       ext     at most 8
+Residual after trim, 30 samples        -0.927     +0.721     mV       ext     within 1.5
 Chosen code, 30 samples                11         22                  ext
-Box tempco after trim                  4.34       4.42       ppm/C    ext     at most 20
-Box tempco after trim, 30 samples      3.57       7.57       ppm/C    ext     at most 10 (own row)
-Model less transistors, -40 to 125 C   -0.070     +0.102     mV       both    at most 0.5
-Settling from a 10 us or 1 ms ramp     0          21.9       us       ext     at most 50
-Overshoot from a 10 us or 1 ms ramp    0.51       17.0       mV       ext     at most 50 (own row)
-Settling from the zero-current state   5.90       36.7       us       ext     at most 50
-Same, 30 samples at slow_cold          35.0       38.8       us       ext     at most 50 (own row)
-Overshoot from the zero-current state  0.87       7.6        mV       ext     at most 50 (own row)
+Box tempco after trim                  4.33       4.42       ppm/C    ext     at most 20
+Box tempco after trim, 30 samples      3.55       8.82       ppm/C    ext     at most 10 (own row)
+Model less transistors, -40 to 125 C   -0.071     +0.101     mV       both    at most 0.5
+Settling from a 10 us or 1 ms ramp     0          22.4       us       ext     at most 50
+Overshoot from a 10 us or 1 ms ramp    0.79       17.1       mV       ext     at most 50 (own row)
+Settling from the zero-current state   8.8        37.3       us       ext     at most 50
+Same, 30 samples at slow_cold          34.7       40.3       us       ext     at most 50 (own row)
+Overshoot from the zero-current state  2.6        8.1        mV       ext     at most 50 (own row)
 Settling after a 2 or 20 us dip        8.4        23.6       us       ext     at most 50 (own row)
-Overshoot after a 20 us dip            14.2       17.0       mV       ext     at most 50 (own row)
-Overshoot after a 2 us dip             71.0       175.0      mV       ext     at most 50 (own row, open)
-Phase margin, 5 pF                     86.0       91.5       deg      ext     at least 60 (own row)
-Gain margin, 5 pF                      16.4       17.9       dB       ext     at least 10 (own row)
-Unity-gain frequency                   0.98       1.27       MHz      ext
-Pole at Y over unity-gain frequency    5.76       6.37                ext     at least 5 (own row)
-Recovery from a 2 uA load step         0.78       1.15       us       ext     at most 5 (own row)
-PSRR at 1 kHz, supply ripple           84.3       90.2       dB       ext     at least 70 (own row)
-PSRR at 1 kHz, AC analysis             84.3       90.2       dB       ext     at least 70 (own row)
-PSRR at 10 kHz, AC analysis            65.0       70.4       dB       ext
-PSRR at 1 Hz, AC analysis              109.0      111.0      dB       ext
-Line regulation, 3.0 to 3.6 V          -0.0037    -0.0030    mV/V     ext
-Supply current                         17.0       35.0       uA       ext     at most 60 (own row)
-Supply current, typical                23.9                  uA       ext     at most 60
-Largest npn Vce, 3.6 V and 125 C       0.734      0.736      V        ext     at most 1.2
-Smallest npn Vcb                       0.172      0.271      V        ext     at least 0
-Noise density at 1 kHz                 148        195        nV/rtHz  ext
-Noise from 0.1 to 10 Hz, rms           8.0        12.7       uV       ext
-Noise from 10 Hz to 100 kHz, rms       42.6       52.6       uV       ext
+Overshoot after a 20 us dip            14.1       17.1       mV       ext     at most 50 (own row)
+Overshoot after a 2 us dip             75.6       177.7      mV       ext     at most 50 (own row, open)
+Phase margin, 5 pF                     87.9       93.3       deg      ext     at least 60 (own row)
+Gain margin, 5 pF                      17.3       18.5       dB       ext     at least 10 (own row)
+Unity-gain frequency                   0.98       1.28       MHz      ext
+Pole at Y over unity-gain frequency    7.93       9.38                ext     at least 5 (own row)
+Recovery from a 2 uA load step         0.77       1.15       us       ext     at most 5 (own row)
+PSRR at 1 kHz, supply ripple           84.6       90.5       dB       ext     at least 70 (own row)
+PSRR at 1 kHz, AC analysis             84.6       90.5       dB       ext     at least 70 (own row)
+PSRR at 10 kHz, AC analysis            65.3       70.7       dB       ext
+PSRR at 1 Hz, AC analysis              109.3      111.4      dB       ext
+Line regulation, 3.0 to 3.6 V          -0.0033    -0.0030    mV/V     ext
+Supply current                         17.1       35.1       uA       ext     at most 60 (own row)
+Supply current, typical                24.0                  uA       ext     at most 60
+Largest npn Vce, 3.6 V and 125 C       0.737      0.739      V        ext     at most 1.2
+Smallest npn Vcb                       0.174      0.273      V        ext     at least 0
+Noise density at 1 kHz                 162        218        nV/rtHz  ext
+Noise from 0.1 to 10 Hz, rms           10.6       16.6       uV       ext
+Noise from 10 Hz to 100 kHz, rms       43.7       54.3       uV       ext
 =====================================  =========  =========  =======  ======  ==========================
 
 The stretch goal of 5 mV on the untrimmed sigma is missed on these 30 samples
-(5.21 mV), and the stretch goal of 10 ppm/C at typical is met (4.34 ppm/C). The
+(5.37 mV), and the stretch goal of 10 ppm/C at typical is met (4.33 ppm/C). The
 rows marked as the project's own are held by the sign-off configuration in
 addition to the specification's. The agreement of the model is held at typical
 by the specification and at every corner by a row of the project's own. The
@@ -159,16 +159,15 @@ less the target, and the step is the mean of one code at 27 C.
 ==========  ============  ============  ==========  ===========  ===============  ======
 Corner      Code 0        Code 31       Step        Chosen code  Residual         Runs
 ==========  ============  ============  ==========  ===========  ===============  ======
-typical     +28.85 mV     -26.86 mV     1.797 mV    16           +0.010 mV        3
+typical     +28.85 mV     -26.86 mV     1.797 mV    16           +0.009 mV        3
 slow_cold   +33.28 mV     -21.40 mV     1.764 mV    19           -0.235 mV        4
-fast_hot    +26.70 mV     -30.17 mV     1.835 mV    15           -0.732 mV        3
+fast_hot    +26.70 mV     -30.17 mV     1.835 mV    15           -0.733 mV        3
 ==========  ============  ============  ==========  ===========  ===============  ======
 
 The range and the step come from the model and the residual from the
 transistors. Over the 30 mismatch samples at typical the model predicted the
-chosen code in 28 samples and a neighbour of it in samples 2 and 20, the codes
-ran from 11 to 22, and each sample took three transistor runs (9 samples) or
-four (21 samples).
+chosen code in every sample, the codes ran from 11 to 22, and each sample took
+three transistor runs (10 samples) or four (20 samples).
 
 6. Output noise
 ===============
@@ -178,7 +177,7 @@ by Newton's method from a nodeset of its settled state, fails when ngspice falls
 back to its transient method, and runs one noise analysis from 0.05 Hz to 1 MHz
 at 20 points a decade. The density is integrated in Python over the
 per-frequency curves, because ngspice 45's integrated summary gives wrong
-per-device totals for the kit's resistors. Every one of the 75 poly resistors
+per-device totals for the kit's resistors. Every one of the 73 poly resistors
 with its two ends on different nets makes noise at every corner (the 4 dummy
 resistors of the core have both ends on VSS). The figures of the following
 table come from the sign-off run of section 4. The peak-to-peak value is taken
@@ -187,22 +186,21 @@ as 6.6 times rms.
 ==========  ==============  ===================  ===================  ======================
 Corner      At 1 kHz        0.1 to 10 Hz, rms    0.1 to 10 Hz, p-p    10 Hz to 100 kHz, rms
 ==========  ==============  ===================  ===================  ======================
-typical     166 nV/rtHz     9.7 uV               64.3 uV              46.7 uV
-slow_cold   148 nV/rtHz     8.0 uV               52.8 uV              42.6 uV
-fast_hot    195 nV/rtHz     12.7 uV              83.8 uV              52.6 uV
+typical     183 nV/rtHz     12.9 uV              84.9 uV              48.0 uV
+slow_cold   162 nV/rtHz     10.6 uV              69.9 uV              43.7 uV
+fast_hot    218 nV/rtHz     16.6 uV              109.8 uV             54.3 uV
 ==========  ==============  ===================  ===================  ======================
 
 The share of each device was measured on the earlier mirror (100 um2 devices
 over 22.8 kOhm), where the flicker noise of MP1 and MP2 made 98 % of the power
-from 0.1 to 10 Hz at typical. It was not measured again for the present mirror,
-whose heavier degeneration lowers that noise (0.1 to 10 Hz: 9.7 uV rms at
-typical, against 13.4 uV before).
+from 0.1 to 10 Hz at typical. It was not measured again for the present mirror
+(0.1 to 10 Hz: 12.9 uV rms at typical, against 13.4 uV before).
 
 7. Typical curves
 =================
 
 The curves are drawn by the generator cairn_vref/plots.py (make plots) from the
-records of the sign-off run of section 4 (commit ef82b19), all with the
+records of the sign-off run of section 4 (commit 5ddd611), all with the
 extracted core.
 
 The output after the trim at 27 C is shown against temperature at each corner.
@@ -297,7 +295,7 @@ XTI         2.88006         2.86434         2.88942
 NF          1.02327         1.02329         1.02326
 TNF         0.000167262     0.000167273     0.00016727      1/K
 AREA        8               8               8
-RATIO       0.999915        0.999852        1.00014
+RATIO       0.999911        0.999847        1.00013
 VOS         0               0               0               V
 GAIN        3.19951         3.19929         3.19964
 TGAIN       -1.67072e-07    -2.6173e-07     -1.14018e-07    1/K
@@ -313,16 +311,16 @@ SHARE       0.5             0.5             0.5
 VSTACK      0.0243552       0.0040005       0.0824816       V
 NSTACK      1.08464         1.01295         1.3042
 VDD0        3.3             3               3.6             V
-LINE        -3.33333e-06    -3.33333e-06    -3.33333e-06    V/V
-IDD         2.39035e-05     2.16218e-05     2.66638e-05     A
+LINE        0               -3.33333e-06    -3.33333e-06    V/V
+IDD         2.39731e-05     2.16798e-05     2.67471e-05     A
 ==========  ==============  ==============  ==============  ======
 
 The correction branch's parameters are effective values that put the lift on
 the core's balance points, not the devices' own. At fast_hot TFB1 ends at the
 bound of the fit (0.01 per K) and NSTACK at 1.30, and the model still meets the
-transistors within 0.1 mV there. LINE reads -3.3 uV/V at every corner because the
-transient's output is printed to 1 uV, so over the 0.3 V step it resolves only
-3.3 uV/V. The supply rejection of section 4 gives the line sensitivity better.
+transistors within 0.1 mV there. LINE reads 0 at typical and -3.3 uV/V at the
+other corners, because the transient's output is printed to 1 uV, so over the
+0.3 V step it resolves only 3.3 uV/V. The supply rejection of section 4 gives the line sensitivity better.
 
 The model's agreement with the whole reference on transistors and its own
 figures are given in the following table, from the same run. The agreement is
@@ -333,17 +331,17 @@ of the code the model chooses at 27 C.
 ==============================  ===========  ===========  ===========
 Figure                          typical      slow_cold    fast_hot
 ==============================  ===========  ===========  ===========
-Model less transistors, worst   -0.059 mV    -0.070 mV    +0.102 mV
+Model less transistors, worst   -0.059 mV    -0.071 mV    +0.101 mV
 Where                           31, -40 C    31, -40 C    0, 125 C
 Fit less core balance, worst    0.056 mV     0.056 mV     0.080 mV
 Box tempco at code 0            92.5 ppm/C   105.9 ppm/C  85.6 ppm/C
-Box tempco at code 16           4.72 ppm/C   18.61 ppm/C  7.40 ppm/C
+Box tempco at code 16           4.71 ppm/C   18.61 ppm/C  7.40 ppm/C
 Box tempco at code 31           84.3 ppm/C   66.9 ppm/C   94.0 ppm/C
 Step per code at -40 C          1.402 mV     1.374 mV     1.435 mV
 Step per code at 27 C           1.797 mV     1.764 mV     1.835 mV
 Step per code at 125 C          2.385 mV     2.344 mV     2.428 mV
 Code chosen at 27 C             16           19           15
-Box tempco after that trim      4.72 ppm/C   4.83 ppm/C   3.90 ppm/C
+Box tempco after that trim      4.71 ppm/C   4.83 ppm/C   3.90 ppm/C
 ==============================  ===========  ===========  ===========
 
 With the trim bits 3 and 4 crossed in the top cell (the planted circuit fault),
@@ -364,28 +362,26 @@ whole reference with the extracted core).
 ==========================================  ===========
 Figure over 200 mismatch samples            Value
 ==========================================  ===========
-Untrimmed sigma                             4.48 mV
-95 % interval of the sigma                  4.08 to 4.97 mV
-Mean less the target                        +0.69 mV
-Worst output less the target                -12.37 mV
+Untrimmed sigma                             4.58 mV
+95 % interval of the sigma                  4.17 to 5.08 mV
+Mean less the target                        +0.75 mV
+Worst output less the target                -12.76 mV
 ==========================================  ===========
 
 The interval comes from the chi-square law of the sample variance with 199
-degrees of freedom. The 30 samples of the sign-off run read 5.21 mV, which lies
+degrees of freedom. The 30 samples of the sign-off run read 5.37 mV, which lies
 above this interval's upper end, so those 30 draw high. The stretch row is
 judged on the sign-off run's 30 samples and stays missed. The mean includes the
 +0.17 mV that the kit's resistor mismatch cards add (section 11). The run was
-made on commit b7c9dac, whose circuits differ from those of section 4 only in
-Cc (1.4 pF in that commit, 1.6 pF in section 4), which does not enter the settled
-output.
+made on commit 8ed1a95, whose circuits are those of section 4.
 
 The trimmed tempco and the trimmed output over 1000 model draws come from
 `make draws`, run on the records of the sign-off run of section 4. Each of the
 30 transistor samples of the tempco bench is fitted with the model's two
 mismatch terms, the pair's ratio (a PTAT part of delta VBE) and VOS (a constant
-part), which put the model within 0.110 mV of the sample's trimmed curve. The
-ratio came out at 1.0029 with a sigma of 0.025, and VOS at -8 uV with a sigma
-of 70 uV. 1000 pairs drawn from a normal law with that mean and covariance
+part), which put the model within 0.112 mV of the sample's trimmed curve. The
+ratio came out at 1.0037 with a sigma of 0.025, and VOS at -13 uV with a sigma
+of 94 uV. 1000 pairs drawn from a normal law with that mean and covariance
 (seed 1) are each trimmed at 27 C by the model alone and run from -40 to 125 C
 in ngspice. All figures of the following table come from the model.
 
@@ -393,22 +389,23 @@ in ngspice. All figures of the following table come from the model.
 Figure over 1000 model draws                Value
 ==========================================  ===========
 Chosen codes                                4 to 25
-Residual after trim, worst                  -0.980 mV
-Residual after trim, sigma                  0.515 mV
-Box tempco after trim, median               4.89 ppm/C
-Box tempco after trim, 99th percentile      9.48 ppm/C
-Box tempco after trim, worst                10.86 ppm/C
+Residual after trim, worst                  -0.983 mV
+Residual after trim, sigma                  0.517 mV
+Box tempco after trim, median               4.97 ppm/C
+Box tempco after trim, 99th percentile      10.68 ppm/C
+Box tempco after trim, worst                12.43 ppm/C
 Draws above 20 ppm/C                        0
 ==========================================  ===========
 
-About one draw in a hundred lies above the 10 ppm/C of the row of the project's
-own on the 30 transistor samples, whose worst reads 7.57 ppm/C. The draws carry
+The 99th percentile of the draws, 10.68 ppm/C, lies above the 10 ppm/C of the
+row of the project's own on the 30 transistor samples, whose worst reads
+8.82 ppm/C. The draws carry
 only the ratio and VOS, so a mirror error that is constant in the output rather
 than in delta VBE is carried as VOS.
 
 The trim of the draws is the model's prediction alone, without the check of
 the neighbouring codes on the transistors, so their residual is up to half a
-step, where the transistor search leaves at most 1.02 mV on the 30 samples.
+step, where the transistor search leaves at most 0.93 mV on the 30 samples.
 
 10. Layout
 ==========
@@ -452,7 +449,7 @@ limit. The core draws no TopMetal2.
   four of its five blocks are not drawn yet and are simulated from their
   netlists. Every bench simulates the extracted core, and `.ci/run` checks that
   the tempco and psrr netlists of every corner hold it.
-* After a supply dip to 1.0 V of 2 us the output overshoots by up to 175 mV
+* After a supply dip to 1.0 V of 2 us the output overshoots by up to 178 mV
   before it settles. On the 1 us return the sense pair lifts Z before the mirror
   has the headroom to carry its current. Longer dips, the supply ramps and the
   restart from the zero-current state stay within 17 mV.

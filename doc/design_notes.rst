@@ -527,4 +527,6 @@ largest, and 68.4 kOhm dropped about 0.6 V. The mirror's resistors are now
 45.6 kOhm (0.25 V at 27 C) and the tail resistor 38 kOhm, and the same crossings
 read a cascode margin of 0.09 V, 85 to 88 dB and 7.2 to 10 times the crossover.
 The dip and restart benches then stopped at slow_cold with "timestep too small"
-at a step limit of 0.5 us, and both now limit their step to 0.25 us.
+at a step limit of 0.5 us, and both now limit their step to 0.25 us. The
+sign-off run of this design read a worst trimmed tempco of 8.82 ppm/C over 30
+samples at typical, and 76 to 178 mV after the 2 us dips.

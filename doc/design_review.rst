@@ -183,15 +183,17 @@ the following table.
 =====  ==========================================================  ========  ==========================================================  =============================================================
 Item   Failing case                                                Severity  Fix                                                         Covered by
 =====  ==========================================================  ========  ==========================================================  =============================================================
-D1     A 2 us dip to 1.0 V overshoots by 71 to 175 mV, because     serious   Open. A supply-collapse detector that drives the            row dip_overshoot, open in signoff/pending; design note 32
+D1     A 2 us dip to 1.0 V overshoots by 76 to 178 mV, because     serious   Open. A supply-collapse detector that drives the            row dip_overshoot, open in signoff/pending; design note 32
        the return starts from a partly discharged state that the             power-down mode's reset of the cascode gates, Z and VREF,
        restart bench never starts from                                       so that the return follows the restart path
 D2     In power-down the start-up's sense node and the cascode     serious   Open for the power-down mode. Hold sense, VCAS and vcg at   the power-down bench and its rows, still to be built
        gates have no holder. A floating sense lifts vcg through              VSS with their own switches, so that 1 us and 100 us
        the follower, and vcg discharges only through 2 MOhm                  pulses wake from the same state
-D3     The plan's headroom figures no longer hold: at slow_cold    minor     The cascodes keep 0.24 V at slow_cold, which suffices in    headroom bench, margin_mc1_v and margin_mc2_v at every
-       each cascode keeps 0.17 to 0.57 V, not 0.7 V, and the                 weak inversion, and the headroom bench prints each          corner, and vcb_min_v held by the row npn_vcb
-       amplifier uses 2.73 V of the 3.0 V supply                             device's margin at every corner
+D3     The plan's headroom figures no longer hold: at slow_cold    minor     The degeneration is 45.6 kOhm (0.25 V), because 68.4 kOhm   headroom bench, margin_mc1_v and margin_mc2_v at every
+       each cascode keeps 0.17 to 0.57 V, not 0.7 V, and the                 took the cascodes out of saturation with fast devices at    corner and at the crossings; vcb_min_v held by the row
+       amplifier uses 2.73 V of the 3.0 V supply                             3.0 V and 125 C (design note 36). The cascodes keep 0.38 V  npn_vcb
+                                                                             at slow_cold and 0.09 V at that crossing, and the headroom
+                                                                             bench prints every device's margin
 =====  ==========================================================  ========  ==========================================================  =============================================================
 
 The reviewer also worked through the quietness of C1, the pole at C1 (near

@@ -34,63 +34,64 @@ on the R2 tap brings every part to the datasheet target at 27 C.
 Every figure below comes from the whole reference with the drawn core extracted
 (capacitance only) and the other blocks as schematics, unless it is marked as
 coming from the model, from the sign-off run that `.ci/run` made on a clean
-clone of commit ef82b19, verdicts SIGNOFF PASS for brokaw_core and SIGNOFF OPEN
+clone of commit 5ddd611, verdicts SIGNOFF PASS for brokaw_core and SIGNOFF OPEN
 for cairn_vref, whose only open row is dip_overshoot (signoff/pending). The worst
 figure of each row is given with its corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | tempco_trimmed | at most 20 ppm/C | 4.42 ppm/C | fast_hot | met, extracted core |
-| tempco_typical (stretch) | at most 10 ppm/C | 4.34 ppm/C | typical | met |
-| sigma_untrimmed | at most 8 mV | 5.21 mV | typical, 30 samples | met |
-| sigma_untrimmed_stretch (stretch) | at most 5 mV | 5.21 mV | typical, 30 samples | missed; a stretch row gates nothing (design notes, section 21) |
-| trim_residual | within 1.5 mV | +1.024 mV | typical, sample 27 | met, with the model-driven search |
-| output_typical | within 3 mV | +0.010 mV | typical | met |
+| tempco_typical (stretch) | at most 10 ppm/C | 4.33 ppm/C | typical | met |
+| sigma_untrimmed | at most 8 mV | 5.37 mV | typical, 30 samples | met |
+| sigma_untrimmed_stretch (stretch) | at most 5 mV | 5.37 mV | typical, 30 samples | missed; a stretch row gates nothing (design notes, section 21) |
+| trim_residual | within 1.5 mV | -0.927 mV | typical, sample 27 | met, with the model-driven search |
+| output_typical | within 3 mV | +0.009 mV | typical | met |
 | output_every_corner | within 24 mV | -3.66 mV | fast_hot, 10 us ramp | met |
-| startup_settle | at most 50 us | 21.9 us | slow_cold, 10 us ramp | met |
-| startup_zero_state | at most 50 us | 36.7 us | slow_cold | met |
-| phase_margin | at least 50 deg | 86.0 deg | fast_hot | met |
-| psrr_1k | at least 50 dB | 84.3 dB | slow_cold | met, extracted core |
-| supply_current | at most 60 uA | 23.9 uA | typical | met |
-| npn_vce | at most 1.2 V | 0.736 V | slow_cold process, 3.6 V, 125 C | met |
+| startup_settle | at most 50 us | 22.4 us | slow_cold, 10 us ramp | met |
+| startup_zero_state | at most 50 us | 37.3 us | slow_cold | met |
+| phase_margin | at least 50 deg | 87.9 deg | fast_hot | met |
+| psrr_1k | at least 50 dB | 84.6 dB | slow_cold | met, extracted core |
+| supply_current | at most 60 uA | 24.0 uA | typical | met |
+| npn_vce | at most 1.2 V | 0.739 V | slow_cold process, 3.6 V, 125 C | met |
 | model_agreement | at most 0.5 mV | 0.059 mV | typical, code 31 at -40 C | met, model against transistors |
-| model_agreement_every_corner (own) | at most 0.5 mV | 0.102 mV | fast_hot, code 0 at 125 C | met, model against transistors |
-| npn_vcb (own) | at least 0 V | 0.172 V | slow_cold | met |
+| model_agreement_every_corner (own) | at most 0.5 mV | 0.101 mV | fast_hot, code 0 at 125 C | met, model against transistors |
+| npn_vcb (own) | at least 0 V | 0.174 V | slow_cold | met |
 | restart_output (own) | within 24 mV | -3.66 mV | fast_hot | met |
 | load_step_recovery (own) | at most 5 us | 1.15 us | slow_cold | met |
-| psrr_ac_1k (own) | at least 70 dB | 84.3 dB | slow_cold | met, AC analysis at a Newton point |
-| noise_resistors (own) | at most 0 | 0 | every corner | met, all 75 checked poly resistors make noise |
-| gain_margin (own) | at least 10 dB | 16.4 dB | slow_cold | met |
-| tempco_over_mismatch (own) | at most 10 ppm/C | 7.57 ppm/C | typical, sample 1 | met |
-| restart_over_mismatch (own) | at most 50 us | 38.8 us | slow_cold, sample 21 | met |
-| supply_current_every_corner (own) | at most 60 uA | 35.0 uA | fast_hot | met |
-| trim_every_corner (own) | within 1.5 mV | -0.732 mV | fast_hot | met |
-| startup_overshoot (own) | at most 50 mV | 17.0 mV | fast_hot, 10 us ramp | met |
-| restart_overshoot (own) | at most 50 mV | 7.6 mV | slow_cold | met |
-| phase_margin_60 (own) | at least 60 deg | 86.0 deg | fast_hot | met, Newton points |
-| mirror_pole (own) | at least 5 | 5.76 | fast_hot | met, pole at Y over the crossover |
+| psrr_ac_1k (own) | at least 70 dB | 84.6 dB | slow_cold | met, AC analysis at a Newton point |
+| noise_resistors (own) | at most 0 | 0 | every corner | met, all 73 checked poly resistors make noise |
+| gain_margin (own) | at least 10 dB | 17.3 dB | slow_cold | met |
+| tempco_over_mismatch (own) | at most 10 ppm/C | 8.82 ppm/C | typical, sample 20 | met |
+| restart_over_mismatch (own) | at most 50 us | 40.3 us | slow_cold, sample 26 | met |
+| supply_current_every_corner (own) | at most 60 uA | 35.1 uA | fast_hot | met |
+| trim_every_corner (own) | within 1.5 mV | -0.733 mV | fast_hot | met |
+| startup_overshoot (own) | at most 50 mV | 17.1 mV | fast_hot, 10 us ramp | met |
+| restart_overshoot (own) | at most 50 mV | 8.1 mV | slow_cold | met |
+| phase_margin_60 (own) | at least 60 deg | 87.9 deg | fast_hot | met, Newton points |
+| mirror_pole (own) | at least 5 | 7.93 | fast_hot | met, pole at Y over the crossover |
 | dip_settle (own) | at most 50 us | 23.6 us | slow_cold, 20 us dip | met |
-| dip_overshoot (own) | at most 50 mV | 175 mV | typical, 2 us dip | missed; open in signoff/pending |
-| psrr_1k_70 (own) | at least 70 dB | 84.3 dB | slow_cold | met, ripple transient |
+| dip_overshoot (own) | at most 50 mV | 178 mV | typical, 2 us dip | missed; open in signoff/pending |
+| psrr_1k_70 (own) | at least 70 dB | 84.6 dB | slow_cold | met, ripple transient |
 
 The loop is compensated by Cc from Z to Q1's collector, so no compensation
-current follows the supply. Its phase margin is 86.0, 88.6 and 91.5 degrees and
-its gain margin 17.9, 16.7 and 16.4 dB at fast_hot, typical and slow_cold, and the
-supply rejection at 1 kHz is 87.5, 84.3 and 90.2 dB at typical, slow_cold and
+current follows the supply. Its phase margin is 87.9, 90.4 and 93.3 degrees and
+its gain margin 18.5, 17.7 and 17.3 dB at fast_hot, typical and slow_cold, and the
+supply rejection at 1 kHz is 87.7, 84.6 and 90.5 dB at typical, slow_cold and
 fast_hot in both the ripple transient and the AC analysis. The output overshoots
-by at most 17.0 mV on the supply ramps, 7.6 mV from the zero-current state and
-17.0 mV after a 20 us supply dip to 1.0 V. After a 2 us dip it overshoots by 175,
-71 and 83 mV at typical, slow_cold and fast_hot, which misses the row of the
+by at most 17.1 mV on the supply ramps, 8.1 mV from the zero-current state and
+17.1 mV after a 20 us supply dip to 1.0 V. After a 2 us dip it overshoots by 178,
+76 and 88 mV at typical, slow_cold and fast_hot, which misses the row of the
 project's own (datasheet, section 11).
 
 The model's own figures at typical (model bench, from the model): box tempco
-92.5, 4.72 and 84.3 ppm/C at codes 0, 16 and 31, and a trim step of 1.40, 1.80
+92.5, 4.71 and 84.3 ppm/C at codes 0, 16 and 31, and a trim step of 1.40, 1.80
 and 2.39 mV per code at -40, 27 and 125 C. Over 1000 model draws trimmed at
 27 C by the model (make draws, on the records of the run above), the trimmed
-tempco had a median of 4.9 ppm/C, a 99th percentile of 9.5 ppm/C and a worst of
-10.9 ppm/C, and none passed 20 ppm/C. Over 200 transistor samples at typical
-(make sigma, commit b7c9dac) the untrimmed sigma was 4.48 mV, with a 95 %
-interval of 4.08 to 4.97 mV (datasheet, section 9).
+tempco had a median of 5.0 ppm/C, a 99th percentile of 10.7 ppm/C and a worst of
+12.4 ppm/C, and none passed 20 ppm/C. Over 200 transistor samples at typical
+(make sigma, commit 8ed1a95, whose circuits are those of the run above) the
+untrimmed sigma was 4.58 mV, with a 95 % interval of 4.17 to 5.08 mV (datasheet,
+section 9).
 
 The configuration brokaw_core signs off the drawn core alone: zero DRC errors,
 an LVS match of 743 devices and 9 ports, 1966 fF of extracted wiring, a core
@@ -104,7 +105,7 @@ and the layout fault by LVS. signoff labels the whole reference's rows "on the
 schematic" because four of its five blocks are not drawn yet (signoff/pending,
 row extracted_label); every bench simulates the extracted core.
 
-`.ci/run` took 11.7 minutes on 8 cores. The open items are listed in
+`.ci/run` took 12.9 minutes on 8 cores. The open items are listed in
 signoff/pending. None of them is a row of the specification.
 
 ## Model
