@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 OPENVAF ?= openvaf
 
-.PHONY: all netlist gds extracted model typical test crossings long sigma draws plots clean
+.PHONY: all netlist gds extracted model typical test crossings long sigma monitor_spread draws plots clean
 
 all: typical
 
@@ -53,18 +53,24 @@ test: netlist extracted model
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # ---- Crossings ------------------------------------------------------------------------
-# Each block's shortest bench at every crossing of the specification's ranges, four
-# runs at a time, outside CI. The lines of every run are gathered in one file.
+# The benches that run through the start-up, the dips, the power-down and the
+# reset, the supply monitor's levels, and each block's shortest bench, at every
+# crossing of the specification's ranges, CROSSING_JOBS runs at a time, outside CI.
+# The lines of every run are gathered in one file.
 # signoff sim judges every row of a bench at the forced corner, typical-only rows
 # too, and exits with 1 on such a miss, so its exit status is not used. A run
 # that printed no figures fails the target.
-CROSSINGS        := slow_cold fast_hot_low slow_fast_passives_low slow_fast_passives_high fast_slow_passives_low fast_slow_passives_high
-CROSSING_BENCHES := output headroom restart stability psrr switches
+CROSSINGS        := slow_cold slow_cold_high fast_hot_low slow_fast_passives_low slow_fast_passives_high \
+                    fast_slow_passives_low fast_slow_passives_high slow_hot_low slow_hot_high \
+                    slow_hot_fast_passives_low slow_hot_fast_passives_high fast_cold_low fast_cold_high \
+                    fast_cold_slow_passives_low fast_cold_slow_passives_high
+CROSSING_BENCHES := output headroom startup restart dip dip_shallow powerdown monitor stability psrr switches
+CROSSING_JOBS    ?= 4
 
 crossings: netlist extracted
 	rm -rf build/crossings && mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
-	  xargs -P 4 -n 2 sh -c '$(SIGNOFF) sim benches/crossings/crossings.toml $$1 --corner $$0 --samples 0 --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.txt 2>&1; true'
+	  xargs -P $(CROSSING_JOBS) -n 2 sh -c '$(SIGNOFF) sim benches/crossings/crossings.toml $$1 --corner $$0 --samples 0 --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.txt 2>&1; true'
 	cat build/crossings/*.txt | grep -v '^Not a sign-off' > build/crossings/results.txt
 	cat build/crossings/results.txt
 	! grep -E 'exited with|not measured|no line' build/crossings/results.txt
@@ -76,6 +82,11 @@ crossings: netlist extracted
 # draws needs the records of a whole run (make test) and runs the compiled model.
 SIGMA_SAMPLES := 200
 
+# monitor_spread runs the supply monitor's bench on 100 mismatch samples at
+# slow_cold with a seed that CI does not use, for the spread of its levels.
+MONITOR_SAMPLES := 100
+MONITOR_SEED    := 7
+
 long: sigma draws
 
 sigma: netlist extracted model
@@ -84,6 +95,13 @@ sigma: netlist extracted model
 	  --out build/long/sigma > build/long/sigma.log 2>&1
 	$(PYTHON) -m cairn_vref.longruns sigma build/long/sigma $(SIGMA_SAMPLES) > build/long/sigma.txt
 	cat build/long/sigma.txt
+
+monitor_spread: netlist extracted model
+	mkdir -p build/long
+	-$(SIGNOFF) sim signoff/cairn_vref.toml monitor --corner slow_cold --samples $(MONITOR_SAMPLES) \
+	  --seed $(MONITOR_SEED) -j $(CROSSING_JOBS) --out build/long/monitor > build/long/monitor.log 2>&1
+	$(PYTHON) -m cairn_vref.longruns monitor build/long/monitor $(MONITOR_SAMPLES) > build/long/monitor.txt
+	cat build/long/monitor.txt
 
 draws: model
 	rm -rf build/long/draws && mkdir -p build/long/draws

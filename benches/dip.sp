@@ -6,6 +6,7 @@ cairn-vref recovery from a supply dip
 .include ../circuits/blocks.spice
 .include ../circuits/cairn_vref.spice
 .include trim_edges.inc
+.include pd_low.inc
 
 .param vdd = 3.3
 .param vdd_core = 1.2
@@ -15,7 +16,7 @@ cairn-vref recovery from a supply dip
 * The supply settles for 50 us after its ramp, falls to 1.0 V in 1 us, stays
 * there for the dip and returns in 1 us.
 vsupply vdd 0 dc 0 pwl(0 0 10u {vdd} 60u {vdd} 61u 1.0 {61u + dip} 1.0 {62u + dip} {vdd})
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cairn_vref
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pd ready cairn_vref
 cload vref 0 5p
 
 * ---- Dip and recovery --------------------------------------------------------------

@@ -12,9 +12,11 @@ cairn-vref start-up from a supply ramp
 .param ramp = 10u
 
 * ---- Supply, reference and load ----------------------------------------------
+* PD is left undriven, so the macro's own pull-down must hold it low.
 vsupply vdd 0 dc 0 pwl(0 0 {ramp} {vdd})
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cairn_vref
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pd ready cairn_vref
 cload vref 0 5p
+cready ready 0 1p
 
 * ---- Ramp and settling -------------------------------------------------------------
 * Every source is at 0 V at the start, so the run starts from rest without an

@@ -6,13 +6,14 @@ cairn-vref response to a small load step
 .include ../circuits/blocks.spice
 .include ../circuits/cairn_vref.spice
 .include trim_edges.inc
+.include pd_low.inc
 
 .param vdd = 3.3
 .param vdd_core = 1.2
 
 * ---- Supply, reference and load ----------------------------------------------
 vsupply vdd 0 dc 0 pwl(0 0 10u {vdd})
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cairn_vref
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pd ready cairn_vref
 cload vref 0 5p
 
 * ---- Load step ---------------------------------------------------------------------

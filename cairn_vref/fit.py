@@ -27,7 +27,7 @@ DEFAULTS = {
     "gain": 3.2, "tgain": 0.0,
     "r2b": 1.25, "lsb": 0.010256, "tlsb": -2.3e-4, "ron": 3.2e-4, "tron": 1.2e-3,
     "rfb": 36.0, "tfb1": 0.0, "tfb2": 0.0, "share": 0.5, "vstack": 0.0, "nstack": 1.0,
-    "vdd0": 3.3, "line": 0.0, "idd": 0.0,
+    "vdd0": 3.3, "line": 0.0, "idd": 0.0, "idd_pd": 0.0, "rready": 1e3,
 }
 FEED_FLOOR_V = 1e-3        # drop across the feed resistor above which the stacks' law is fitted
 STACK_WEIGHT = 0.1         # the stacks' law only steers the fit, the tap voltage sets the output

@@ -1,9 +1,11 @@
 # ----------------------------------------------------------------------------
 # longruns.py  Records too long for CI: sigma and model draws
 # ----------------------------------------------------------------------------
-"""Run by make sigma and make draws, never by signoff.
+"""Run by make sigma, make monitor_spread and make draws, never by signoff.
 
-sigma reads the untrimmed output of every mismatch sample of an output bench run
+monitor reads the supply monitor's trip and release levels and hysteresis of
+every mismatch sample of a monitor bench run and gives their mean, sigma with a
+95 % interval, and the worst sample. sigma reads the untrimmed output of every mismatch sample of an output bench run
 and gives its sigma with a 95 % interval. draws fits each transistor sample of a
 tempco bench run with the model's two mismatch terms (the pair's ratio, which
 adds a PTAT part to delta VBE, and vos, a constant part), draws 1000 pairs from
@@ -28,6 +30,8 @@ from cairn_vref.tempco import CURVE_FILE, TEMPS_C, read_curve
 from cairn_vref.trimsearch import CODE_CENTRE, CODE_MAX, CODE_MIN, TRIM_TEMP_C
 
 SAMPLE_FOLDER = re.compile(r"^typical_sample_(\d+)$")
+MONITOR_FOLDER = re.compile(r"^slow_cold_sample_(\d+)$")
+MONITOR_FIGURES = ("trip_v", "release_v", "hysteresis_mv")
 VREF_LINE = re.compile(r"(?m)^vref_mv\s*=\s*(\S+)")
 DRAWS = 1000
 DRAW_SEED = 1
@@ -36,15 +40,15 @@ LOGIC_HIGH = 1.2
 PRINT_GROUP = 50
 
 
-def _samples(folder):
+def _samples(folder, pattern=SAMPLE_FOLDER):
     """Sample folders of one bench run, by sample number."""
     found = {}
     for path in Path(folder).iterdir():
-        match = SAMPLE_FOLDER.match(path.name)
+        match = pattern.match(path.name)
         if match and path.is_dir():
             found[int(match[1])] = path
     if not found:
-        raise MeasurementError(f"{folder} holds no typical_sample_N folder")
+        raise MeasurementError(f"{folder} holds no folder like {pattern.pattern}")
     return dict(sorted(found.items()))
 
 
@@ -98,6 +102,49 @@ def sigma_main(folder, expected):
         "sigma_high_mv":   high,
         "worst_error_mv":  float(values[np.argmax(np.abs(values - target))] - target),
     }
+
+
+# ----------------------------------------------------------------------------
+# Supply monitor's levels
+# ----------------------------------------------------------------------------
+
+def monitor_levels(folder):
+    """Each sample's trip level, release level (V) and hysteresis (mV), by sample number."""
+    levels = {}
+    for number, path in _samples(folder, MONITOR_FOLDER).items():
+        try:
+            text = (path / "run.log").read_text()
+        except OSError as error:
+            raise MeasurementError(f"cannot read the log of sample {number}: {error.strerror}") from None
+        values = []
+        for name in MONITOR_FIGURES:
+            found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+            if len(found) != 1:
+                raise MeasurementError(f"sample {number} printed {name} {len(found)} times")
+            try:
+                values.append(float(found[0]))
+            except ValueError:
+                raise MeasurementError(f"sample {number}: {name} {found[0]!r} is not a number") from None
+        levels[number] = values
+    return levels
+
+
+def monitor_main(folder, expected):
+    levels = monitor_levels(Path(folder) / "spec" / "monitor")
+    if len(levels) != expected:
+        raise MeasurementError(f"the run holds {len(levels)} samples, {expected} were asked for")
+    table = np.array(list(levels.values()))
+    figures = {"samples": len(table)}
+    for column, name in enumerate(MONITOR_FIGURES):
+        sigma, low, high = sigma_interval(table[:, column])
+        figures[f"{name}_mean"] = float(table[:, column].mean())
+        figures[f"{name}_sigma"] = sigma
+        figures[f"{name}_sigma_low"] = low
+        figures[f"{name}_sigma_high"] = high
+    figures["release_v_max"] = float(table[:, 1].max())
+    figures["trip_v_min"] = float(table[:, 0].min())
+    figures["hysteresis_mv_min"] = float(table[:, 2].min())
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -215,9 +262,13 @@ def main(argv):
     if len(argv) >= 2 and argv[0] == "sigma":
         expected = int(argv[2]) if len(argv) > 2 else 200
         return sigma_main(argv[1], expected)
+    if len(argv) >= 2 and argv[0] == "monitor":
+        expected = int(argv[2]) if len(argv) > 2 else 100
+        return monitor_main(argv[1], expected)
     if len(argv) == 2 and argv[0] == "draws":
         return draws_main(argv[1])
-    raise MeasurementError("usage: python3 -m cairn_vref.longruns sigma RUN_FOLDER [SAMPLES] | draws RECORDS_FOLDER")
+    raise MeasurementError("usage: python3 -m cairn_vref.longruns sigma RUN_FOLDER [SAMPLES] | "
+                           "monitor RUN_FOLDER [SAMPLES] | draws RECORDS_FOLDER")
 
 
 if __name__ == "__main__":

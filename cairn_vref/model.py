@@ -4,7 +4,8 @@
 """Command bench, run by signoff once for each corner. The parameters come from
 the core's balance states over temperature and code, and from one transient of
 the whole reference at 27 C, which pins the pair's ratio and gives the line
-sensitivity and the supply current. The model then runs in ngspice and is
+sensitivity and the supply current, and from one held in power-down, which gives
+the power-down current. The model then runs in ngspice and is
 compared with the whole reference on transistors at codes 0, 16 and 31, from
 -40 to 125 C."""
 
@@ -16,7 +17,7 @@ import numpy as np
 
 from cairn_vref import blocks, fit, vamodel
 from cairn_vref.measure import MeasurementError, box_tempco_ppm
-from cairn_vref.spice import header, moved, settled, settled_line
+from cairn_vref.spice import header, moved, powered_down, settled, settled_line
 from cairn_vref.target import vref_target
 from cairn_vref.tempco import TEMPS_C
 from cairn_vref.trimmodel import corner_vdd, fitted
@@ -48,8 +49,8 @@ def main():
     other = vdd + LINE_STEP_V if vdd + LINE_STEP_V <= HIGHEST_VDD + 1e-9 else vdd - LINE_STEP_V
     centre = settled_line(TRIM_TEMP_C, CODE_CENTRE, f"settle_code{CODE_CENTRE}", other)
     line = (centre["vref"] - centre["extra"]["vref_other"]) / (vdd - other)
-    parameters = fit.pin(dict(parameters, vdd0=vdd, line=line, idd=centre["extra"]["idd"]),
-                         TRIM_TEMP_C, CODE_CENTRE, centre["vref"])
+    parameters = fit.pin(dict(parameters, vdd0=vdd, line=line, idd=centre["extra"]["idd"],
+                              idd_pd=powered_down("powered_down")), TRIM_TEMP_C, CODE_CENTRE, centre["vref"])
     fit.write_parameters(folder / "parameters.txt", parameters)
     (folder / "model.card").write_text(fit.card(parameters) + "\n")
 
@@ -87,6 +88,7 @@ def main():
         "ratio":             parameters["ratio"],
         "line_uv_per_v":     line * 1e6,
         "idd_ua":            parameters["idd"] * 1e6,
+        "idd_pd_ua":         parameters["idd_pd"] * 1e6,
     }
 
     # ---- The model's own figures ----------------------------------------------------------------
@@ -113,6 +115,6 @@ if __name__ == "__main__":
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
     print("model: every figure below comes from the Verilog-A model, except error_mv, error_signed_mv, "
-          "ratio, line_uv_per_v and idd_ua, which compare with or come from the whole reference on transistors")
+          "ratio, line_uv_per_v, idd_ua and idd_pd_ua, which compare with or come from the whole reference on transistors")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -17,8 +17,10 @@ curves, which are read here, add up to the output density.
 
 Every rppd and rhigh instance must make noise at the output. An instance whose
 two ends the netlist puts on one net (the extraction's dummies, both ends on
-vss) makes none by construction, and is counted apart as shorted; its noise
-vectors must still be there."""
+vss) makes none by construction, and is counted apart as shorted. So are the
+supply monitor's resistors, counted apart as isolated: in the Newton decks'
+top cell the monitor's outputs sit on nets of their own, so its noise has no
+path to the output. The noise vectors of both kinds must still be there."""
 
 import math
 import os
@@ -269,33 +271,40 @@ def kit_instances(text, cell=TOP_CELL, prefix=TOP_INSTANCE, ports=TOP_PORTS):
     return found
 
 
+# The supply monitor's instance path; see the module's text.
+ISOLATED_PREFIX = f"{TOP_INSTANCE}.xmon."
+
+
 def poly_resistors(instances):
-    """The rppd and rhigh instances, as {ngspice device: (path, model, shorted)}."""
+    """The rppd and rhigh instances, as {ngspice device: (path, model, shorted, isolated)}."""
     found = {}
     for path, (model, nets) in instances.items():
         if model in POLY_DEVICE:
-            found[POLY_DEVICE[model].format(path="." + path)] = (path, model, nets[0] == nets[1])
+            found[POLY_DEVICE[model].format(path="." + path)] = (path, model, nets[0] == nets[1],
+                                                                   path.startswith(ISOLATED_PREFIX))
     return found
 
 
 def check_poly(resistors, f, devices):
-    """Counts of poly resistors: all, shorted, and those of the rest that make noise.
+    """Counts of poly resistors: all, shorted, isolated, and those of the rest that make noise.
 
     Fails when a resistor's noise is missing, or zero over the whole analysis
-    while its two ends are on different nets.
+    while its two ends are on different nets outside the supply monitor.
     """
     if not resistors:
         raise MeasurementError("the netlist holds no poly resistor")
     missing = sorted(device for device in resistors if device not in devices)
     if missing:
         raise MeasurementError(f"{len(missing)} poly resistors have no noise vector, first {missing[0]}")
-    checked = [device for device, (_, _, short) in resistors.items() if not short]
+    checked = [device for device, (_, _, short, isolated) in resistors.items() if not (short or isolated)]
+    isolated = [device for device, (_, _, short, isolated) in resistors.items() if isolated and not short]
     noisy = [device for device in checked if band_power(f, devices[device] ** 2, f[0], f[-1]) > 0]
     if len(noisy) < len(checked):
         silent = sorted(set(checked) - set(noisy))
         raise MeasurementError(f"{len(silent)} of {len(checked)} poly resistors make no noise: {', '.join(silent[:5])}")
-    return {"poly_resistors": len(resistors), "poly_shorted": len(resistors) - len(checked),
-            "poly_checked": len(checked), "poly_noisy": len(noisy), "poly_silent": len(checked) - len(noisy)}
+    return {"poly_resistors": len(resistors), "poly_shorted": len(resistors) - len(checked) - len(isolated),
+            "poly_isolated": len(isolated), "poly_checked": len(checked), "poly_noisy": len(noisy),
+            "poly_silent": len(checked) - len(noisy)}
 
 
 def shares(f, total, parts, low_hz, high_hz=None):

@@ -60,21 +60,40 @@ def plot_startup(spec):
     figure.savefig(FIGURES / "startup.png")
 
 
+def _time_panel(axes, spec, folders, name, other, scale_other, label_other, limits, title):
+    """VREF of each corner and one other vector of fast_hot against time in us."""
+    for corner, folder in zip(CORNERS, folders):
+        record = read_wrdata(spec / folder / name, [other, "v(vref)"])
+        axes.plot(record["time"] * 1e6, record["v(vref)"], label=f"VREF, {corner}")
+    axes.plot(record["time"] * 1e6, record[other] * scale_other, color="grey", linewidth=0.8,
+              label=f"{label_other}, fast_hot")
+    axes.set_xlim(*limits)
+    axes.set_xlabel("Time (us)")
+    axes.set_ylabel("Voltage (V)")
+    axes.set_title(f"{title}, extracted core", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=6)
+
+
 def plot_dip(spec):
-    figure, panels = plt.subplots(2, 1, figsize=(5.6, 4.8), dpi=110)
-    for axes, hold in zip(panels, ("2u", "20u")):
-        for corner in CORNERS:
-            record = read_wrdata(spec / "dip" / f"{corner}_dip_{hold}" / "dip.txt", ["v(vdd)", "v(vref)"])
-            axes.plot(record["time"] * 1e6, record["v(vref)"], label=f"VREF, {corner}")
-        axes.plot(record["time"] * 1e6, record["v(vdd)"], color="grey", linewidth=0.8, label="VDD, fast_hot")
-        axes.set_xlim(55, 110)
-        axes.set_xlabel("Time (us)")
-        axes.set_ylabel("Voltage (V)")
-        axes.set_title(f"Supply dip to 1.0 V for {hold.replace('u', ' us')}, extracted core", fontsize=9)
-        axes.grid(alpha=0.3)
-        axes.legend(fontsize=6)
+    figure, panels = plt.subplots(4, 1, figsize=(5.6, 8.8), dpi=110)
+    runs = (("dip", "dip_2u", "to 1.0 V for 2 us"), ("dip", "dip_20u", "to 1.0 V for 20 us"),
+            ("dip_shallow", "depth_1.8", "to 1.8 V for 2 us"),
+            ("dip_shallow", "depth_0", "to 30 mV above the trip level for 2 us"))
+    for axes, (bench, suffix, title) in zip(panels, runs):
+        folders = [f"{bench}/{corner}_{suffix}" for corner in CORNERS]
+        _time_panel(axes, spec, folders, "dip.txt", "v(vdd)", 1, "VDD", (55, 110), f"Supply dip {title}")
     figure.tight_layout()
     figure.savefig(FIGURES / "dip.png")
+
+
+def plot_powerdown(spec):
+    figure, panels = plt.subplots(2, 1, figsize=(5.6, 4.8), dpi=110)
+    folders = [f"powerdown/{corner}_pulse_100u" for corner in CORNERS]
+    for axes, (limits, title) in zip(panels, (((50, 260), "PD pulse of 100 us"), ((155, 185), "Wake after it"))):
+        _time_panel(axes, spec, folders, "powerdown.txt", "v(pd)", 1 / 3, "PD / 3", limits, title)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "powerdown.png")
 
 
 def plot_loop(spec):
@@ -190,6 +209,7 @@ def main(argv):
         plot_tempco(spec)
         plot_startup(spec)
         plot_dip(spec)
+        plot_powerdown(spec)
         plot_loop(spec)
         plot_step(spec)
         plot_code(spec)

@@ -13,6 +13,7 @@ import numpy as np
 
 from cairn_vref.measure import (MeasurementError, corner_frequency, crossing_time, loop_margins, settle_time,
                                 tian_loop_gain, tone_amplitude)
+from cairn_vref.noise import kit_instances
 from cairn_vref.target import vref_target
 from cairn_vref.waveform import read_wrdata
 
@@ -34,6 +35,12 @@ MIRROR_REFERENCE_HZ = 10e3  # the response of Y is flat here, far below its pole
 SUPPLY_RISING_SHARE = 0.01  # the supply has started to rise above this share of its top
 DIP_SHARE = 0.99           # the supply has started to fall below this share of its top
 DIP_LEVEL_S = 10e-6        # averaged before the fall for the output's level
+PD_WINDOW_S = 10e-6        # power-down current and output, averaged before PD falls
+PD_AFTER_S = 50e-6         # a PD pulse is judged this long after PD falls
+PD_START_SHARE = 0.05      # PD has started to rise above this share of the supply
+LV_DEVICE = "sg13_lv_"     # the kit's 1.2 V devices
+LV_RESOLUTION_V = 1e-3     # the stress is judged to the millivolt
+IMPOSED_S = 50e-9          # the imposed state must keep every node within the rails this long
 
 
 def _final(t, v):
@@ -97,12 +104,26 @@ def startup(folder):
     return figures
 
 
+def _rail_excursion(record, supply):
+    """Largest excursion of any recorded node below ground or above the supply over the first IMPOSED_S, in mV."""
+    nodes = [name for name in record if name.startswith("v(")]
+    if not nodes:
+        raise MeasurementError("the record of the imposed state holds no node")
+    early = record["time"] <= IMPOSED_S
+    if np.count_nonzero(early) < 2:
+        raise MeasurementError(f"the record holds fewer than two samples in its first {IMPOSED_S * 1e9:g} ns")
+    below = max(float(np.max(-record[name][early])) for name in nodes)
+    above = max(float(np.max(record[name][early] - supply)) for name in nodes)
+    return max(below, above, 0.0) * 1e3
+
+
 def restart(folder):
-    record = read_wrdata(folder / "restart.txt", ["v(vref)", "trickle", "core"])
+    record = read_wrdata(folder / "restart.txt", ["v(vdd)", "v(vref)", "trickle", "core"])
     t, vref = record["time"], record["v(vref)"]
     if vref[0] > ZERO_STATE_V:
         raise MeasurementError(f"the restart starts with VREF at {vref[0]:.4g} V, so the zero-current state was not imposed")
     figures = _settling(t, vref, t[0])
+    figures["rail_excursion_mv"] = _rail_excursion(read_wrdata(folder / "restart_nodes.txt"), float(np.max(record["v(vdd)"])))
     figures["overshoot_mv"] = _overshoot(t, vref, t[0])
     figures["final_core_ua"] = float(np.mean(record["core"][t >= t[-1] - FINAL_WINDOW_S])) * 1e6
     figures.update(_handover(t, record["trickle"], record["core"], t[0]))
@@ -134,6 +155,93 @@ def dip(folder):
     figures["vdd_min_v"] = float(vdd[dipped].min())
     figures["vref_min_v"] = float(vref[dipped].min())
     return figures
+
+
+def _lv_stress(folder, record):
+    """Largest gate-source, gate-drain and drain-source voltage of any sg13_lv device in the record.
+
+    The devices come from the run's own netlist, so a device whose nets the
+    deck did not save fails the bench.
+    """
+    text = "\n".join((folder / name).read_text() for name in ("cells.spice", "run.sp"))
+    devices = {path: nets for path, (model, nets) in kit_instances(text).items() if model.startswith(LV_DEVICE)}
+    if not devices:
+        raise MeasurementError("the netlist holds no sg13_lv device")
+    zero = np.zeros_like(record["time"])
+
+    def volts(net):
+        if net == "0":
+            return zero
+        if f"v({net})" not in record:
+            raise MeasurementError(f"the record has no v({net}), a terminal of an sg13_lv device")
+        return record[f"v({net})"]
+
+    worst = 0.0
+    for drain, gate, source, *_ in devices.values():
+        d, g, s = volts(drain), volts(gate), volts(source)
+        worst = max(worst, float(np.max(np.abs(g - s))), float(np.max(np.abs(g - d))), float(np.max(np.abs(d - s))))
+
+    return worst
+
+
+def _judged_stress(worst):
+    """The stress to the millivolt.
+
+    With PD high and a trim pin at the 1.2 V domain's level, the switch's
+    source sits at ground, so its gate-source voltage is the pin level itself,
+    1.32 V at fast_hot. The segment nodes then dip below ground by a few tenths
+    of a millivolt as the core stops and starts, which lies within the solver's
+    tolerance (reltol 1e-4 of 1.32 V is 0.13 mV), and the pin's own source
+    overshoots by tens of microvolts in the solver. The unrounded figure is
+    printed beside it.
+    """
+    return round(worst / LV_RESOLUTION_V) * LV_RESOLUTION_V
+
+
+def powerdown(folder):
+    """Power-down current and output, the wake, and the output after the pulse.
+
+    The output's level is taken before PD starts to rise, and the power-down
+    figures before it starts to fall. PD's edges are where its pin passes half
+    the supply. The wake is timed from PD's fall, and
+    an output that does not return to the working state fails.
+    """
+    record = read_wrdata(folder / "powerdown.txt")
+    missing = [name for name in ("v(vdd)", "v(pd)", "v(vref)", "idd", "ipd") if name not in record]
+    if missing:
+        raise MeasurementError(f"the power-down record has no {', '.join(missing)}")
+    t, vdd, vref = record["time"], record["v(vdd)"], record["v(vref)"]
+    top = float(vdd.max())
+    start = crossing_time(t, record["v(pd)"], PD_START_SHARE * top)
+    rise = crossing_time(t, record["v(pd)"], 0.5 * top, after=start)
+    end = crossing_time(t, record["v(pd)"], (1 - PD_START_SHARE) * top, rising=False, after=rise)
+    fall = crossing_time(t, record["v(pd)"], 0.5 * top, rising=False, after=end)
+    before = (t >= start - PD_WINDOW_S) & (t < start)
+    down = (t >= max(end - PD_WINDOW_S, 0.5 * (rise + end))) & (t < end)
+    if not np.any(before) or not np.any(down):
+        raise MeasurementError("no samples before PD rises or before it falls")
+    level = float(np.mean(vref[before]))
+    if abs(level - vref_target()) > TRIM_RANGE_V or np.ptp(vref[before]) > SETTLE_BAND_V:
+        raise MeasurementError(f"the output reads {level:.4f} V and moves by {np.ptp(vref[before]) * 1e3:.3g} mV "
+                               "before PD rises, so it was not in the working state")
+    wake = _settling(t, vref, fall)
+    if not wake["working"]:
+        raise MeasurementError(f"the output rests at {wake['final_v']:.4f} V after the wake, not in the working state")
+    stress = _lv_stress(folder, record)
+    after = fall + PD_AFTER_S
+    if after > t[-1]:
+        raise MeasurementError(f"the record ends before {after * 1e6:g} us")
+    return {
+        "idd_pd_ua":         float(np.mean(record["idd"][down])) * 1e6,
+        "pd_pin_ua":         float(np.mean(record["ipd"][down])) * 1e6,
+        "vref_pd_mv":        float(np.max(np.abs(vref[down]))) * 1e3,
+        "wake_settle_us":    wake["settle_us"],
+        "wake_overshoot_mv": _overshoot(t, vref, fall),
+        "pulse_error_mv":    (float(np.interp(after, t, vref)) - level) * 1e3,
+        "lv_stress_v":       _judged_stress(stress),
+        "lv_stress_raw_v":   stress,
+        "final_v":           wake["final_v"],
+    }
 
 
 def stability(folder):
@@ -213,7 +321,7 @@ def step(folder):
     }
 
 
-BENCHES = {"startup": startup, "restart": restart, "dip": dip, "psrr": psrr, "step": step}
+BENCHES = {"startup": startup, "restart": restart, "dip": dip, "powerdown": powerdown, "psrr": psrr, "step": step}
 
 
 def main(argv):

@@ -40,13 +40,13 @@ MOVE_WINDOW_S = 10e-6
 # of source stepping.
 TOP_CELL = "cairn_vref"
 TOP_INSTANCE = "xdut"
-TOP_PORTS = ("vdd", "0", "vref", "trim4", "trim3", "trim2", "trim1", "trim0")
+TOP_PORTS = ("vdd", "0", "vref", "trim4", "trim3", "trim2", "trim1", "trim0", "pd", "ready")
 
 # The ports that the benches drive from sources are not part of a state. The
 # nets that the extraction leaves unnamed (the inner joints of the core's
 # resistor strings) are kept out of the nodesets: with them, Newton's method at
 # typical took twice as long and ran past two minutes in some runs.
-DRIVEN = set(TOP_PORTS) - {"vref"}
+DRIVEN = set(TOP_PORTS) - {"vref", "ready"}
 UNNAMED = re.compile(r"\.net_\d")
 
 # ---- Newton points ---------------------------------------------------------------
@@ -205,7 +205,8 @@ def measures(output, names):
 # Settled transient
 # ----------------------------------------------------------------------------
 
-def _state(tag, title, temp_c, code, supply, trim, initial, stop, window, start_mode, max_step, options="", extra=()):
+def _state(tag, title, temp_c, code, supply, trim, initial, stop, window, start_mode, max_step, options="", extra=(),
+           pins="pd_low.inc"):
     """Runs one transient of the whole reference and returns its settled state.
 
     extra holds (name, .meas line) pairs whose values come back under 'extra'.
@@ -222,10 +223,11 @@ def _state(tag, title, temp_c, code, supply, trim, initial, stop, window, start_
 {netlist()}
 .include {ROOT}/circuits/cairn_vref.spice
 .include {ROOT}/benches/{trim}
+.include {ROOT}/benches/{pins}
 .param code = {code}
 
 vsupply vdd 0 dc {{vdd}} {supply}
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cairn_vref
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pd ready cairn_vref
 cload vref 0 5p
 
 {initial}
@@ -275,6 +277,14 @@ def settled_line(temp_c, code, tag, other_vdd):
     return state
 
 
+def powered_down(tag):
+    """Supply current in amperes with PD held high from the start, at mid code and the corner's temperature."""
+    extra = [("idd_pd", f".meas tran idd_pd avg par('-i(vsupply)') from={STOP_S - WINDOW_S:g} to={STOP_S:g}")]
+    state = _state(tag, "cairn-vref held in power-down", None, 16, f"pwl(0 0 {RAMP_S:g} {{vdd}})", "trim_edges.inc",
+                   "", STOP_S, WINDOW_S, "uic", START_STEP_S, extra=extra, pins="pd_high.inc")
+    return state["extra"]["idd_pd"]
+
+
 def moved(state, temp_c, code, tag, target):
     """The settled state of the same code at temp_c, reached from state.
 
@@ -322,7 +332,9 @@ OUTPUT_AT_POINT = "@n.xdut.xamp.xmns.nsg13_hv_nmos[vds]"
 def newton_deck(title, state, control):
     """The whole reference at mid code with the supply as the AC input, and one analysis.
 
-    Newton's method finds the operating point from a nodeset of state. control
+    The top cell is the one of benches/newton_top.inc, whose reset lines sit at
+    their on-state levels. Newton's method finds the operating point from a
+    nodeset of state. control
     holds the lines of the .control block, which must run one analysis only,
     since each analysis solves its operating point again.
     """
@@ -331,13 +343,14 @@ def newton_deck(title, state, control):
 {header()}
 {NEWTON_OPTIONS}
 {netlist()}
-.include {ROOT}/circuits/cairn_vref.spice
+.include {ROOT}/benches/newton_top.inc
 .include {ROOT}/benches/trim_static.inc
+.include {ROOT}/benches/pd_low.inc
 .param code = 16
 
 * The supply's ac 1 is the input of an AC analysis and names that of a noise analysis.
 vsupply vdd 0 dc {{vdd}} ac 1
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 cairn_vref
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pd ready cairn_vref_newton
 cload vref 0 5p
 
 {nodesets(state["nodes"])}

@@ -35,6 +35,7 @@ def deck(state, number):
 {NEWTON_OPTIONS}
 {netlist()}
 .include {ROOT}/benches/trim_static.inc
+.include {ROOT}/benches/pd_low.inc
 .include {ROOT}/benches/stability.inc
 .param code = {CODE_CENTRE}
 

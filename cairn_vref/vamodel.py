@@ -20,7 +20,7 @@ def deck(p, temps_c, codes, vdd, logic_high, title="cairn-vref model output"):
         for index, bit in enumerate(bits(code)):
             lines.append(f"vtrim{4 - index}_{code} trim{4 - index}_{code} 0 {logic_high * bit:g}")
         pins = " ".join(f"trim{4 - index}_{code}" for index in range(5))
-        lines.append(f"nmodel{code} vdd 0 vref{code} {pins} {CARD}")
+        lines.append(f"nmodel{code} vdd 0 vref{code} {pins} 0 ready{code} {CARD}")
     control = []
     for number, temp in enumerate(temps_c):
         control += [f"set temp = {temp:g}", "op",

@@ -18,7 +18,8 @@ def read_wrdata(path, names=None):
     complex vector as two columns, real then imaginary, both headed by the
     vector name, and these come back as one complex array. Keys are lower
     case. With names given, every one must be present, and only those and
-    the scale are returned.
+    the scale are returned. Rows that repeat the time of the next row are
+    dropped (see below).
     """
     path = Path(path)
     try:
@@ -59,6 +60,17 @@ def read_wrdata(path, names=None):
     if len(rows) < 2:
         raise MeasurementError(f"wrdata file {path} has {len(rows)} data rows, at least 2 are needed")
     table = np.array(rows)
+
+    # A time scale written with ngspice's 11 significant digits repeats a value
+    # where the steps fell below that resolution (steps of 1e-18 s near 60 us at
+    # a power-down edge). Of each run of equal times the last row is kept, the
+    # state that ngspice reached at that printed time. A time that falls is
+    # left for the measurements to refuse.
+    if header[0] == "time":
+        keep = np.append(table[1:, 0] != table[:-1, 0], True)
+        table = table[keep]
+        if len(table) < 2:
+            raise MeasurementError(f"wrdata file {path} has fewer than 2 distinct times")
 
     # columns to vectors
     scale = header[0]

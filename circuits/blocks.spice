@@ -7,3 +7,4 @@
 .include error_amplifier.spice
 .include startup.spice
 .include trim_switches.spice
+.include supply_monitor.spice

@@ -2,7 +2,7 @@
 * error_amplifier.spice  Collector sense pair, cascode compensation, follower
 * ----------------------------------------------------------------------------
 
-.subckt error_amplifier vdd vss x y z vref nb c1
+.subckt error_amplifier vdd vss x y z vref nb c1 rst
 
 * ---- Sense pair ------------------------------------------------------------------
 * Three units a side at the mirror's density, so X sits at Y when Z balances. Y
@@ -24,7 +24,8 @@ xmn1 z  nb vss vss sg13_hv_nmos w=6u l=4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * 0.25 V, and the resistor scales with the mirror's to hold the tail near 6.6 uA.
 * With the mirror's resistors tripled and this one not, the tail doubled and the
 * gain margin fell to 1.8 dB.
-xrt_0 vdd   rt__1 vss rppd w=3u l=88u b=0 $ 38 kOhm in five 7.6 kOhm units
+xmpt rtop rst vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ tail cut in power-down, a few hundred ohms on
+xrt_0 rtop  rt__1 vss rppd w=3u l=88u b=0 $ 38 kOhm in five 7.6 kOhm units
 xrt_1 rt__1 rt__2 vss rppd w=3u l=88u b=0
 xrt_2 rt__2 rt__3 vss rppd w=3u l=88u b=0
 xrt_3 rt__3 rt__4 vss rppd w=3u l=88u b=0
@@ -43,6 +44,17 @@ xcc zc c1 cap_cmim w=33u l=33u $ about 1.6 pF. At 1.4 pF the pole at Y stood onl
 * ---- Follower -------------------------------------------------------------------
 xmnf vdd z vref vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ drives the base node and the 5 pF load
 xmns vref nb vss vss sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 5 uA sink. At 15 uA the follower's gm lifted the loop gain near 10 MHz to 12 dB of gain margin
+
+* ---- Power-down ------------------------------------------------------------------
+* The output goes to ground through about 0.5 MOhm. Pulled down hard, the
+* emitters followed the base through the pair's junction capacitance and the
+* trim string's lower nodes fell 16 mV below ground, past the trim switches'
+* 1.32 V rating with their gates at the 1.2 V domain's level. A long pull-down
+* device instead kicked the output 11 mV below ground with its channel charge
+* when it let go.
+xmdz z rst vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdr vrefd rst vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small channel charge
+xrdr vref vrefd vss rhigh w=0.5u l=184u b=0 $ 2.5 us with the 5 pF load
 
 * ---- Wire loads ---------------------------------------------------------------
 xcw_z z vss cparasitic c=10f

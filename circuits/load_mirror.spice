@@ -2,7 +2,7 @@
 * load_mirror.spice  Degenerated PMOS mirror, NMOS cascodes and their bias
 * ----------------------------------------------------------------------------
 
-.subckt load_mirror vdd vss x y c1 c2 vref vcas vcg
+.subckt load_mirror vdd vss x y c1 c2 vref vcas vcg rst rstb
 
 * ---- Mirror -----------------------------------------------------------------
 xmp2 y y s2 vdd sg13_hv_pmos w=14u l=3.5u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ 49 um2, small at Y, so its pole stays five times above crossover
@@ -42,9 +42,21 @@ xmcr vcas vcas vref vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * flows in the resistor, so Vcb is unchanged. The start-up charges vcg directly.
 * Whatever C1 still has to travel once the output is near its target, Cc passes
 * to Z as an error of Cc (dC1/dt) / gm of the core, so a slow filter also bounds
-* the overshoot.
-xrcg vcas vcg vss rhigh w=0.5u l=720u b=0 $ about 2 MOhm. With 0.5 MOhm and 1 pF the restart overshot by 59 to 89 mV
-xcg vcg vss cap_cmim w=37u l=37u $ about 2 pF. With 4 pF a 2 us supply dip overshot by up to 226 mV, with 1 pF a 20 us dip by 57 mV
+* the overshoot. The filter's time constant is also the last part of every
+* start-up, because the cascode gates must reach VCAS before the output settles.
+xrcg vcas vcg vss rhigh w=0.5u l=360u b=0 $ about 1 MOhm. With 2 MOhm and 2 pF the restart settled in 37 us at slow_cold
+xcg vcg vss cap_cmim w=32u l=32u $ about 1.5 pF. With 1 pF the wake overshot by 49 mV at fast_hot, with 0.5 MOhm the wake by 43 mV at typical
+
+* ---- Power-down ----------------------------------------------------------------
+* X and Y are held at the supply, so the mirror and the sense pair are off. The
+* collectors, VCAS and the cascode gates go to ground, which is where the wake
+* wants C1 and C2: from the supply, the trickle spent 9.5 us discharging C1.
+xmux x rstb vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 16 pA off at ff and 125 C, against 1 nA
+xmuy y rstb vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches xmux, so the two leakages cancel
+xmdc1 c1 rst vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matched pair on the collectors
+xmdc2 c2 rst vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmdcas vcas rst vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmdcg vcg rst vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- Wire loads ---------------------------------------------------------------
 xcw_x x vss cparasitic c=10f

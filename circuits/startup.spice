@@ -2,13 +2,15 @@
 * startup.spice  Trickle start-up released on core current
 * ----------------------------------------------------------------------------
 
-.subckt startup vdd vss c1 c2 nb vcas vcg
+.subckt startup vdd vss c1 c2 nb vcas vcg rst
 
 * ---- Weak reference ---------------------------------------------------------------
 * Long PMOS with their gates on ground give about 0.4 uA each with no core current.
-xmpr1 ref vss vdd vdd sg13_hv_pmos w=0.5u l=150u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reference into the trickle mirror
-xmpr2 sense vss vdd vdd sg13_hv_pmos w=0.5u l=150u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the trickle on
-xmpr3 vcas vss vdd vdd sg13_hv_pmos w=0.5u l=150u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ biases the cascodes before any core current flows
+* Their common source is cut in power-down.
+xmps sref rst vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpr1 ref vss sref vdd sg13_hv_pmos w=0.5u l=150u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reference into the trickle mirror
+xmpr2 sense vss sref vdd sg13_hv_pmos w=0.5u l=150u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the trickle on
+xmpr3 vcas vss sref vdd sg13_hv_pmos w=0.5u l=150u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ biases the cascodes before any core current flows
 
 * ---- Trickle ----------------------------------------------------------------------
 * Sunk from both collectors, 2 to 1, so the cascodes and the mirror already carry
@@ -26,11 +28,21 @@ xmnsw2 c2 sense tail2 vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd
 * The cascode gates sit behind a slow filter in load_mirror. While the trickle
 * runs, this follower lifts them towards the supply less a threshold, so C1 and C2
 * reach their levels before the output does. Lifted only through the filter, C1
-* rose after the output and the restart overshot by 23 to 29 mV.
-xmnk vdd sense vcg vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* rose after the output and the restart overshot by 23 to 29 mV. The follower's
+* gate comes through two inverters, because sense itself stays well below the
+* supply while the trickle runs at fast_hot, the gates then lagged, Q1 saturated
+* as the core turned on and the wake overshot by 49 mV.
+xmi1p sn1 sense vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmi1n sn1 sense vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmi2p lift sn1 vdd vdd sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ slow edge. With l=0.5u the core npn stopped with "timestep too small" at fast_hot
+xmi2n lift sn1 vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmnk vdd lift vcg vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- Release ----------------------------------------------------------------------
-xmnc sense nb vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA copy of the core, five times the reference
+xmnc sense nb vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1.1 uA, 2.75 times the reference. At 2.2 uA the sense pair's first current released the trickle 0.4 us into a wake
+
+* ---- Power-down ----------------------------------------------------------------
+xmds sense rst vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ trickle and follower off
 
 * ---- Wire loads ---------------------------------------------------------------
 xcw_sense sense vss cparasitic c=5f

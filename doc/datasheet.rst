@@ -23,6 +23,13 @@ current from the output through Rfb into the tap of R2, which lifts the falling
 hot end of the curve. A 5-bit trim of binary-weighted rppd segments at the
 grounded end of R2 brings every part to the target at 27 C.
 
+A power-down input, PD, at VDD level from the always-on domain, cuts every
+branch and pulls VREF to VSS. A supply monitor asserts the same internal reset
+while the supply is below about 2.75 V and for about 1.7 us after it returns,
+so that every fast supply return ends as a wake from power-down, and its READY
+output tells the always-on domain when the reference is out of that reset
+(section 12).
+
 The Brokaw core (the npn arrays with their dummies, R1, R2 with the trim
 segments, and the correction branch) is drawn. Every figure of this datasheet
 comes from the whole reference with the extracted core in ngspice, with the
@@ -30,7 +37,7 @@ other blocks as schematics with estimated wire loads and junction areas, unless
 it is marked as coming from the Verilog-A model. The runs are named with each
 table.
 
-The block diagram below shows the five blocks and their nets.
+The block diagram below shows the six blocks and their nets.
 
 .. code-block:: text
 
@@ -52,6 +59,10 @@ The block diagram below shows the five blocks and their nets.
       the core current passes a weak reference; an always-on copy of that
       reference also feeds the VCAS replica
 
+      PD --> supply_monitor --> rst, rstb to every block above; READY
+             PD input with a weak pull-down, a Brokaw comparator on a divider
+             of VDD with hysteresis, a 1.7 us hold and the reset logic
+
 
 
 2. Pins
@@ -66,6 +77,10 @@ VDD            supply     3.0 to 3.6 V     analog supply
 VSS            supply     0 V              ground and substrate
 VREF           output     1.0421 V         reference, for 5 pF and high-impedance loads
 TRIM4..TRIM0   input      1.2 V logic      trim code, static after power-up
+PD             input      VDD logic        power-down, active high; held low inside
+                                           by about 0.1 uA when undriven (section 12)
+READY          output     VDD logic        high while the reference is out of its
+                                           reset; buffered for 1 pF (section 12)
 =============  =========  ===============  ============================================
 
 3. Operating conditions

@@ -530,3 +530,183 @@ The dip and restart benches then stopped at slow_cold with "timestep too small"
 at a step limit of 0.5 us, and both now limit their step to 0.25 us. The
 sign-off run of this design read a worst trimmed tempco of 8.82 ppm/C over 30
 samples at typical, and 76 to 178 mV after the 2 us dips.
+
+37. Supply dips closed by the supply-collapse reset
+===================================================
+
+Note 32 left the 2 us dips overshooting by 76 to 178 mV, and a dip to 1.6 or
+2.0 V by up to 306 mV. A supply monitor (circuits/supply_monitor.spice) now
+asserts the power-down mode's internal reset while the supply is below its trip
+level (2.73 to 2.77 V at the three corners, monitor bench) and for about 1.7 us
+after it reads the supply as good again, so that every fast return ends as a
+wake from the state that the reset leaves. A dip that ends above the trip level
+does not pass the band of note 32, whose top lies near 2.6 V: the shallow dip
+bench (dip_shallow) runs a 2 us dip to 1.8 V and one to 30 mV above each corner's
+trip level. The alternative, an amplifier tail taken from the core's current,
+was put to a reviewer with the monitor (design review, section 7), who chose the
+monitor. The figures of the sign-off run are in the README and the datasheet.
+
+38. Cascode gate filter too slow for a 25 us start-up
+=====================================================
+
+With the filter of 2 MOhm and 2 pF from note 32, the restart from the
+zero-current state settled in 37 us at slow_cold, and the wake from power-down
+in a similar time, against the new limit of 25 us: the filter's time constant
+is the last part of every start-up (note 30). A filter of 1 MOhm and 1 pF let
+the wake overshoot by 49 mV at fast_hot, and one of 0.5 MOhm and 1.5 pF by 43 mV
+at typical. The filter is now 1 MOhm and 1.5 pF: speed is traded for overshoot,
+and the sign-off run reads both (restart_settle_25, wake_settle, restart_overshoot,
+wake_overshoot).
+
+39. Follower gate lagging at fast_hot
+=====================================
+
+The start-up's follower MNK, which lifts the cascode gates while the trickle
+runs, had its gate on the sense node. At fast_hot the trickle holds sense well
+below the supply, so the gates lagged, Q1 saturated as the core turned on, and
+the wake overshot by 49 mV. Its gate now comes from sense through two inverters
+(node lift), which give the full supply. With the second inverter at l = 0.5 um
+its fast edge stopped ngspice with "timestep too small" at a core npn at
+fast_hot; at l = 4 um the edge is slower and the run goes through.
+
+40. Trickle released early in the wake
+======================================
+
+With the release sink at 2.2 uA (5.5 times the weak reference), the sense pair's
+first current at the wake passed it 0.4 us after PD fell, before the core
+carried its own current, and the start-up went back to the trickle's slow rise.
+The sink is now 1.1 uA, 2.75 times the reference (startup, xmnc).
+
+41. Kick of the output's pull-down
+==================================
+
+A switch straight from VREF to ground, sized to empty the 5 pF load quickly,
+put its channel charge and its gate-drain coupling on the output when the
+reset ended: 16 mV of kick, 11 mV of it channel charge. The pull-down is now the
+smallest switch (0.5 um by 0.5 um) behind 0.5 MOhm of rhigh, which empties the
+load in about 2.5 us, well within a power-down (error_amplifier, xmdr and xrdr).
+
+42. Collectors at the supply in power-down
+==========================================
+
+The first power-down state held the collectors C1 and C2 at the supply. At the
+wake the trickle spent 9.5 us discharging C1 through Q1, and the restart from
+that state overshot by 55 to 92 mV with fast devices. Trickle ratios of 2:1, 1.8,
+1.6 and 1.25 from C1 and C2 were tried, and none met both the 25 us limit and
+the overshoot limit. The reset now takes the collectors to ground with a matched
+pair of switches, where the wake wants them, and the restart bench imposes them
+at 0 V as the reset leaves them.
+
+43. Restart bench's imposed state
+=================================
+
+The restart bench imposed VREF, Z and VCAS at 0 V and X, Y, C1 and C2 at the
+supply with uic, and one nanosecond after the start VCAS read -2.77 V and VREF
+-0.10 V at slow_cold. The bench now imposes every named node of the reference at
+the level that the reset leaves (the supply side of every PMOS and resistor at
+the supply, every other node at ground), solves an operating point with those
+levels held, and releases them in the transient. The post prints the largest
+excursion of any imposed node beyond the rails in the first 50 ns, held by the
+row restart_rails (at most 50 mV); the figures are in the README.
+
+44. Monitor header switched in a few ns
+=======================================
+
+The supply monitor's header first took the detector's own supply from 0 V to
+the supply within a few ns when PD fell. Through the divider's compensation
+capacitors the pair's base stepped with it, and the pair stopped ngspice with
+"timestep too small" at fast_hot (monitor bench, copy 2, 119.75 us). The header's
+gate now falls through a long NMOS into 0.15 pF, so the detector's supply rises
+in some hundred ns, while the header still opens within ns when PD rises.
+
+45. An npn at zero bias and the time step
+=========================================
+
+In the reset every terminal of the core's npn units sits within microvolts of
+ground, and in power-down so does the monitor's pair. Such a unit stopped
+ngspice with "timestep too small" while nothing switched, or when the rest of
+the circuit switched: with the default chgtol at fast_hot (power-down bench at
+8.47 us, in the reset of the first ramp); with chgtol = 1e-15 at typical (the
+loop bench's settling run at 11.1 us) and in the monitor bench at fast_hot; and
+with chgtol = 1e-16 and rshunt = 1e12 at the crossings (fast devices at 3.0 V and
+125 C, the dip, output and start-up benches near 12 us, still in the reset, and
+four other crossings). Five such decks were rerun with each option set. gmin of
+1e-11 moved the output by -0.10 mV at fast_hot and rshunt = 1e11 by -0.11 mV;
+maxord = 1 went through every deck but took 247 s against 36 s for one dip run.
+abstol = 1e-14 with chgtol = 1e-16 and rshunt = 1e12 went through all five
+decks at the cost of 43 s against 36 s, and left the output at fast_hot where it
+was (-3.674 mV both, output bench). A unit at zero bias has nodes held only by
+junction leakage, whose voltage a current tolerance of 1e-12 A leaves loose;
+the tighter current tolerance and the 1 TOhm shunt hold them. The shunts draw
+about 1 pA per volt at each node, which the power-down current includes. The
+sign-off options carry these three values, and make crossings runs every bench
+with them.
+
+46. Newton points through the reset
+===================================
+
+The loop, supply-rejection and noise benches take a Newton point from a
+nodeset of the settled state. At fast_hot the direct Newton step and gmin
+stepping had already failed before the power-down work, and source stepping
+found the point. With the monitor driving the reset, source stepping ramps the
+supply through the reset's release, where the reference must leap from its
+zero-current state, and it failed; the decks fell back to the transient method,
+whose small-signal response is wrong (note 6). The Newton decks now use a top
+cell (benches/newton_top.inc) in which the reset lines sit at their on-state
+levels, rst on VSS and rstb on VDD, with the monitor's outputs on nets of their
+own. In the on state the monitor holds those lines at the rails through its
+output stages and lies outside every loop. The noise bench counts the monitor's
+30 resistors apart, as isolated, since their noise has no path to the output in
+that top cell; their noise vectors must still be there.
+
+47. Headroom bench without an end
+=================================
+
+The headroom bench found its operating point with ngspice's transient method
+(optran). With the monitor in the top cell it ran for over 20 minutes at
+fast_hot without an end, and with the reset lines at their on-state levels it
+stopped with "timestep too small". The bench now runs a 100 us transient from
+rest with the whole reference and reads every margin at its last point.
+
+48. Restart's held operating point with the monitor
+===================================================
+
+With the monitor in the top cell, the restart bench's operating point, solved
+with the imposed levels held, failed at slow_cold: ngspice's source stepping ran
+the monitor through its hysteresis with 800 npn units held at fixed levels. The
+restart bench's top cell (benches/newton_top.inc) holds the reset lines at their
+on-state levels and leaves the monitor out, whose outputs are then off the
+reset lines and whose supply is ideal: a restart is the start-up with the reset
+released.
+
+49. Equal times in a record
+===========================
+
+At two crossings with fast devices at -40 C, ngspice took steps of about 1e-18 s
+at the PD edge near 60 us, and its records, written with 11 significant digits,
+repeated a time, so the power-down post refused them as not increasing. The
+record reader now keeps the last row of each run of equal times; a time that
+falls is still refused.
+
+50. Leakage of the power-down devices in the on state
+=====================================================
+
+The power-down devices that stay on the signal nodes in the on state (the
+pull-ups on X and Y, the pull-downs on C1, C2, VCAS, the cascode gates and Z,
+the output's pull-down and the start-up's sense holder) were measured at
+fast_hot, where their leakage is largest: the output bench's deck was run as
+signoff wrote it, and again with those ten devices deleted from the blocks. The
+output read -3.67384 mV from the target in both runs (printed to 10 nV), so the
+devices move VREF by less than 0.01 uV, against 0.1 mV allowed. The supply
+current fell from 36.80226 to 36.80220 uA, so they leak about 60 pA in all.
+The series switches (the amplifier's tail and the start-up's common source)
+were left in both runs, since they carry the on-state current.
+
+51. Slip planted in the reset path
+==================================
+
+The planted fault tests/faults/hysteresis_switch_phase.patch takes the
+hysteresis switch's gate from the comparator's output instead of its
+complement, a slip of one letter. The monitor bench then reads 8.1 mV of
+hysteresis at typical, against at least 50 mV (row hysteresis), and the fault
+check plants it in a copy of the project.

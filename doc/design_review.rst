@@ -163,9 +163,9 @@ P2     The Miller capacitor on X draws Cc dV/dt on every supply    serious   Cc 
 =====  ==========================================================  ========  ==========================================================  =============================================================
 
 The findings P1 (the amplifier and the start-up stay on in power-down and X
-floats), P3 (a power-down pin from the 1.2 V domain), P4 (power-up at trim code
-0) and P5 (the macro's area budget) belong to the power-down mode, the trim
-pins' default and the drawn macro, and are open. So are V9 (wiring resistance in
+floats) and P3 (a power-down pin from the 1.2 V domain) are met by the power-down
+mode (section 7). P4 (power-up at trim code 0) and P5 (the macro's area budget)
+belong to the trim pins' default and the drawn macro, and are open. So are V9 (wiring resistance in
 the resistor ratio), V10 (asymmetric collector tracks), V11 (one ground for the
 ties and the resistor string) and V12 (the array's second moments and its plain
 dummies), which belong to the redrawn core.
@@ -183,12 +183,13 @@ the following table.
 =====  ==========================================================  ========  ==========================================================  =============================================================
 Item   Failing case                                                Severity  Fix                                                         Covered by
 =====  ==========================================================  ========  ==========================================================  =============================================================
-D1     A 2 us dip to 1.0 V overshoots by 76 to 178 mV, because     serious   Open. A supply-collapse detector that drives the            row dip_overshoot, open in signoff/pending; design note 32
-       the return starts from a partly discharged state that the             power-down mode's reset of the cascode gates, Z and VREF,
-       restart bench never starts from                                       so that the return follows the restart path
-D2     In power-down the start-up's sense node and the cascode     serious   Open for the power-down mode. Hold sense, VCAS and vcg at   the power-down bench and its rows, still to be built
-       gates have no holder. A floating sense lifts vcg through              VSS with their own switches, so that 1 us and 100 us
-       the follower, and vcg discharges only through 2 MOhm                  pulses wake from the same state
+D1     A 2 us dip to 1.0 V overshoots by 76 to 178 mV, because     serious   Met by the supply-collapse reset (section 7): a detector    rows dip_overshoot, dip_settle, dip_shallow_overshoot and
+       the return starts from a partly discharged state that the             drives the power-down mode's reset, so that every fast      dip_shallow_settle at every corner; design notes 32, 37
+       restart bench never starts from                                       return is a wake, and a dip above the trip level passes
+                                                                             no harmful band
+D2     In power-down the start-up's sense node and the cascode     serious   Met (section 7): sense, VCAS and vcg each have a switch to  powerdown bench, rows pd_pulse and wake_settle at every
+       gates have no holder. A floating sense lifts vcg through              VSS, so that 1 us and 100 us pulses wake from the same      corner
+       the follower, and vcg discharges only through 2 MOhm                  state
 D3     The plan's headroom figures no longer hold: at slow_cold    minor     The degeneration is 45.6 kOhm (0.25 V), because 68.4 kOhm   headroom bench, margin_mc1_v and margin_mc2_v at every
        each cascode keeps 0.17 to 0.57 V, not 0.7 V, and the                 took the cascodes out of saturation with fast devices at    corner and at the crossings; vcb_min_v held by the row
        amplifier uses 2.73 V of the 3.0 V supply                             3.0 V and 125 C (design note 36). The cascodes keep 0.38 V  npn_vcb
@@ -203,3 +204,69 @@ release, the leakage of the off trickle switches and the follower at 125 C, and
 the mismatch, and found them sound. The trimmed tempco over mismatch is held at
 typical by the row tempco_over_mismatch, and the ratio of the pole at Y to the
 crossover at every corner by the row mirror_pole.
+
+7. Review of the power-down mode and the supply-collapse reset
+==============================================================
+
+The power-down mode, the supply-collapse reset and the faster start-up change
+the architecture, so the change was put to one reviewer, who read only the
+specification, the plan and a written description of the change, with two
+choices: a supply-collapse detector that drives the power-down mode's reset,
+or an amplifier tail taken from the core's current, which removes the
+amplifier's head start without a trip level. The reviewer chose the detector.
+Its findings (W) are listed in the following table with the fix that was built and
+the run that covers it.
+
+=====  ==========================================================  ========  ==========================================================  =============================================================
+Item   Failing case                                                Severity  Fix                                                         Covered by
+=====  ==========================================================  ========  ==========================================================  =============================================================
+W1     The detector's pair balances near 1.04 V, the npn pair's    serious   The divider puts the base at 0.375 of the supply, and the   monitor bench, rows release_level and hysteresis at every
+       temperature-flat voltage, so the divider must be near 2.6,            trip level reads 2.73 to 2.77 V at the three corners        corner
+       not the 1.2 V and ratio of the change as written
+W2     The pair's offset with 4 and 32 units moves the trip level  serious   8 and 64 units; the spread is judged on 100 samples with a  rows release_over_mismatch and hysteresis_over_mismatch (30
+       by about 41 mV per sigma of supply, which eats the window             seed that CI does not use (make monitor_spread)             samples at slow_cold); datasheet
+       at fast_hot
+W3     A switch that bypasses the gate filter, with MNK on, would  serious   No bypass switch; the filter is 1 MOhm and 1.5 pF (design   rows wake_overshoot and restart_overshoot at every corner
+       pull VREF up through MCR                                              note 38)
+W4     The reset blinds the brown-out detector, whose domain runs  serious   A pin ready, at VDD level and buffered for 1 pF, is high    monitor bench (pd_ready_us, hold_us); datasheet
+       from VREF and cannot tell a reference in reset                        only out of the reset
+W5     The trim's MSB driver at VDD level must be cut in power-    serious   Belongs to the trim pins' default, which adds that driver;  the power-down rows, once that driver exists
+       down                                                                  open until then
+W6     A keeper on PD alone is a half latch: a PD pin left open    minor     A weak pull-down, a 1500 um long NMOS gated by the supply,  monitor bench (pd_release_us, pd_pin_ua); the start-up bench
+       after a high level stays high                                         about 0.1 uA, takes an undriven PD low                      runs with PD undriven
+W7     C1 and C2 float in power-down                               minor     A matched pair of switches takes them to ground (design     rows pd_pulse and wake_settle; restart bench
+                                                                             note 42)
+W8     The amplifier's tail switch must stay under 1 kOhm          minor     A 4 um by 0.5 um PMOS, a few hundred ohms on                headroom bench, amplifier margins; row headroom_margin
+=====  ==========================================================  ========  ==========================================================  =============================================================
+
+The reviewer also worked through the polarity of every switch, the on-state
+leakage of the pull-ups on X and Y, the power-down current, the reset from a
+supply that rises from about 1.2 V, the hysteresis against the supply-rejection
+bench's ripple, the 1 us pulse and the use of lv devices only in the trim
+switches, and found them sound. The plan's findings that this change meets are
+listed in the following table.
+
+=====  ==========================================================  ========  ==========================================================  =============================================================
+Item   Failing case                                                Severity  Fix                                                         Covered by
+=====  ==========================================================  ========  ==========================================================  =============================================================
+P1     In power-down the amplifier stays on and X floats           serious   PD at VDD level; the amplifier's tail cut at VDD, X and Y   rows pd_current_typical, pd_current and pd_output at every
+                                                                             held at VDD by matched 0.5 um pull-ups, the start-up's      corner; design note 50 for the on-state leakage
+                                                                             long PMOS cut at their common source, and sense, VCAS,
+                                                                             vcg, Z, C1, C2 and VREF held at ground
+P3     A PD from the 1.2 V domain would switch off the reference   serious   PD is a VDD-level input from the always-on domain, with a   startup bench (PD undriven); monitor bench, pd_release_us
+       of its own supply                                                     weak pull-down; the start-up bench leaves it undriven
+V14    A 2 us supply dip still overshoots                          serious   The supply-collapse reset (D1)                              rows dip_overshoot and dip_shallow_overshoot at every corner;
+                                                                                                                                         design note 37
+V15    The start-up became six times slower                        serious   Filter of 1 MOhm and 1.5 pF, the follower's gate through    rows restart_settle_25, wake_settle and wake_over_mismatch;
+                                                                             two inverters, the release sink at 1.1 uA (design notes 38  startup_zero_state and restart_over_mismatch
+                                                                             to 40)
+V16    The restart bench's imposed state is not consistent         serious   Every named node imposed, and an operating point solved     row restart_rails (at most 50 mV beyond the rails in the
+                                                                             with them held (design note 43)                             first 50 ns)
+V17    Comments quote figures of superseded sizings                minor     The comments beside the gate filter and the follower name   the comments in circuits/load_mirror.spice and
+                                                                             the sizing that each figure was measured on                 circuits/startup.spice
+V18    The cascodes keep 92 mV of saturation margin with fast      serious   A row on the least margin at every corner; the crossings    row headroom_margin; make crossings (crossings record)
+       devices at 3.0 V and 125 C                                            record it
+V20    The dip bench stops at a crossing                           serious   The time-step options of design note 45; make crossings     make crossings (crossings record)
+                                                                             gains the missing crossings and the dip, shallow dip,
+                                                                             start-up, power-down and monitor benches
+=====  ==========================================================  ========  ==========================================================  =============================================================

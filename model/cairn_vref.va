@@ -5,9 +5,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module cairn_vref(vdd, vss, vref, trim4, trim3, trim2, trim1, trim0);
-    inout vdd, vss, vref, trim4, trim3, trim2, trim1, trim0;
-    electrical vdd, vss, vref, trim4, trim3, trim2, trim1, trim0;
+module cairn_vref(vdd, vss, vref, trim4, trim3, trim2, trim1, trim0, pd, ready);
+    inout vdd, vss, vref, trim4, trim3, trim2, trim1, trim0, pd, ready;
+    electrical vdd, vss, vref, trim4, trim3, trim2, trim1, trim0, pd, ready;
 
     // Voltage across the two correction stacks, solved by the simulator
     electrical stack;
@@ -56,7 +56,12 @@ module cairn_vref(vdd, vss, vref, trim4, trim3, trim2, trim1, trim0);
     parameter real line  = 0;
     parameter real idd   = 0       from [0:inf);
 
-    real t, dt, vt, n, vbe, dvbe, a, rlow, segment, on, vbranch, u, weight;
+    // Power-down: PD is a supply-level input, and the output, the ready pin
+    // and the current follow it. The supply monitor's levels are not modelled.
+    parameter real idd_pd = 0      from [0:inf);
+    parameter real rready = 1e3    from (0:inf);
+
+    real t, dt, vt, n, vbe, dvbe, a, rlow, segment, on, vbranch, u, weight, down;
     integer bit;
 
     analog begin
@@ -96,7 +101,9 @@ module cairn_vref(vdd, vss, vref, trim4, trim3, trim2, trim1, trim0);
         I(stack, vss) <+ 1e-3 * (u - (vbranch - V(stack)) / weight);
 
         // ---- Output ------------------------------------------------------------------
-        V(vref, vss) <+ vbe + a + rlow * (a + u) + line * (V(vdd, vss) - vdd0);
-        I(vdd, vss)  <+ idd;
+        down = 1 / (1 + exp(-(V(pd, vss) - 0.5 * V(vdd, vss)) / vlogic));
+        V(vref, vss) <+ (1 - down) * (vbe + a + rlow * (a + u) + line * (V(vdd, vss) - vdd0));
+        I(vdd, vss)  <+ (1 - down) * idd + down * idd_pd;
+        I(ready, vss) <+ (V(ready, vss) - (1 - down) * V(vdd, vss)) / rready;
     end
 endmodule

@@ -56,7 +56,7 @@ def test_bad_sample_log_raises(tmp_path, text, message):
 
 def test_run_without_samples_raises(tmp_path):
     (tmp_path / "typical").mkdir()
-    with pytest.raises(MeasurementError, match="no typical_sample_N"):
+    with pytest.raises(MeasurementError, match="no folder like"):
         longruns.sample_outputs(tmp_path)
 
 
@@ -64,6 +64,42 @@ def test_sample_without_log_raises(tmp_path):
     (tmp_path / "typical_sample_4").mkdir()
     with pytest.raises(MeasurementError, match="sample 4"):
         longruns.sample_outputs(tmp_path)
+
+
+# ---- Supply monitor's levels ------------------------------------------------------------
+
+def write_monitor_sample(folder, number, trip, release, hysteresis):
+    path = folder / f"slow_cold_sample_{number}"
+    path.mkdir(parents=True)
+    (path / "run.log").write_text(f"trip_v              =  {trip:e}\nrelease_v = {release:e}\n"
+                                  f"hysteresis_mv = {hysteresis:e}\nidd_ua = 0.8\n")
+
+
+def test_monitor_levels_read_every_sample(tmp_path):
+    write_monitor_sample(tmp_path, 1, 2.76, 2.83, 70.0)
+    write_monitor_sample(tmp_path, 2, 2.78, 2.85, 71.0)
+    assert longruns.monitor_levels(tmp_path) == {1: [2.76, 2.83, 70.0], 2: [2.78, 2.85, 71.0]}
+
+
+def test_monitor_main_gives_the_spread_and_the_worst(tmp_path):
+    folder = tmp_path / "spec" / "monitor"
+    for number, (trip, hysteresis) in enumerate([(2.76, 70.0), (2.78, 72.0), (2.74, 68.0)], start=1):
+        write_monitor_sample(folder, number, trip, trip + hysteresis * 1e-3, hysteresis)
+    figures = longruns.monitor_main(tmp_path, 3)
+    assert figures["trip_v_mean"] == pytest.approx(2.76)
+    assert figures["trip_v_sigma"] == pytest.approx(0.02)
+    assert figures["release_v_max"] == pytest.approx(2.852)
+    assert figures["hysteresis_mv_min"] == pytest.approx(68.0)
+    with pytest.raises(MeasurementError, match="3 samples, 4 were asked for"):
+        longruns.monitor_main(tmp_path, 4)
+
+
+def test_monitor_sample_without_a_level_raises(tmp_path):
+    path = tmp_path / "slow_cold_sample_3"
+    path.mkdir()
+    (path / "run.log").write_text("trip_v = 2.7\nhysteresis_mv = 70\n")
+    with pytest.raises(MeasurementError, match="sample 3 printed release_v 0 times"):
+        longruns.monitor_levels(tmp_path)
 
 
 # ---- Mismatch terms and draws ----------------------------------------------------------

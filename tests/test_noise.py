@@ -284,9 +284,14 @@ C0 mid vss 1.2f
 xrfb vdd fb vss rhigh w=0.5u l=200u b=0 $ remark
 xm1 fb vref vss vss sg13_hv_nmos w=1u l=1u
 .ends amp
+.subckt monitor vdd vss
+xrd vdd vb vss rhigh w=0.5u l=200u b=0
+xrb vb vss vss rhigh w=0.5u l=200u b=0
+.ends monitor
 .subckt top vdd vss vref
 xcore vref e vss core
 xamp vdd vss vref amp
+xmon vdd vss monitor
 .ends top
 """
 
@@ -297,26 +302,30 @@ def test_kit_instances_walk_the_hierarchy():
     assert found["xdut.xcore.x2"] == ("rppd", ("0", "0", "0"))
     assert found["xdut.xamp.xrfb"] == ("rhigh", ("vdd", "xdut.xamp.fb", "0"))
     assert found["xdut.xcore.x3"][0] == "npn13g2"
-    assert len(found) == 6
+    assert found["xdut.xmon.xrb"] == ("rhigh", ("xdut.xmon.vb", "0", "0"))
+    assert len(found) == 8
 
 
-def test_poly_resistors_mark_the_shorted_dummies():
+def test_poly_resistors_mark_the_shorted_dummies_and_the_monitor():
     resistors = poly_resistors(kit_instances(NETLIST, "top", "xdut", ("vdd", "0", "vref")))
-    assert set(resistors) == {"n.xdut.xcore.x0.nr1", "n.xdut.xcore.x1.nr1", "n.xdut.xcore.x2.nr1", "n.xdut.xamp.xrfb.nr1"}
-    assert [device for device, (_, _, shorted) in resistors.items() if shorted] == ["n.xdut.xcore.x2.nr1"]
+    assert set(resistors) == {"n.xdut.xcore.x0.nr1", "n.xdut.xcore.x1.nr1", "n.xdut.xcore.x2.nr1", "n.xdut.xamp.xrfb.nr1",
+                              "n.xdut.xmon.xrd.nr1", "n.xdut.xmon.xrb.nr1"}
+    assert [device for device, (_, _, shorted, _) in resistors.items() if shorted] == ["n.xdut.xcore.x2.nr1"]
+    assert sorted(device for device, (_, _, _, isolated) in resistors.items() if isolated) == [
+        "n.xdut.xmon.xrb.nr1", "n.xdut.xmon.xrd.nr1"]
 
 
 def poly_case(silent=(), absent=()):
     f = grid()
     resistors = poly_resistors(kit_instances(NETLIST, "top", "xdut", ("vdd", "0", "vref")))
-    devices = {device: np.zeros(f.size) if shorted or device in silent else np.full(f.size, 1e-9)
-               for device, (_, _, shorted) in resistors.items() if device not in absent}
+    devices = {device: np.zeros(f.size) if shorted or isolated or device in silent else np.full(f.size, 1e-9)
+               for device, (_, _, shorted, isolated) in resistors.items() if device not in absent}
     return resistors, f, devices
 
 
 def test_every_poly_resistor_makes_noise():
-    assert check_poly(*poly_case()) == {"poly_resistors": 4, "poly_shorted": 1, "poly_checked": 3, "poly_noisy": 3,
-                                          "poly_silent": 0}
+    assert check_poly(*poly_case()) == {"poly_resistors": 6, "poly_shorted": 1, "poly_isolated": 2, "poly_checked": 3,
+                                          "poly_noisy": 3, "poly_silent": 0}
 
 
 def test_poly_resistor_without_noise_raises():
@@ -396,10 +405,12 @@ def test_groups_name_a_string_by_its_ends():
 # ----------------------------------------------------------------------------
 
 def run_folder(tmp_path, silent=None, curve_scale=1.0):
-    """noise.txt and the raw file of a run on NETLIST: white resistors, a flicker MOS, a silent dummy."""
+    """noise.txt and the raw file of a run on NETLIST: white resistors, a flicker MOS, a silent dummy
+    and the silent resistors of the monitor."""
     f = grid()
     parts = {"n.xdut.xcore.x0.nr1": np.full(f.size, 30e-9), "n.xdut.xcore.x1.nr1": np.full(f.size, 40e-9),
              "n.xdut.xcore.x2.nr1": np.zeros(f.size), "n.xdut.xamp.xrfb.nr1": np.full(f.size, 1e-9),
+             "n.xdut.xmon.xrd.nr1": np.zeros(f.size), "n.xdut.xmon.xrb.nr1": np.zeros(f.size),
              "q.xdut.xcore.x3.qnpn13g2": np.full(f.size, 5e-9),
              "n.xdut.xamp.xm1.nsg13_hv_nmos": 1e-6 / np.sqrt(f)}
     if silent:
@@ -420,6 +431,7 @@ def test_figures_of_a_run(tmp_path):
     wide = math.sqrt(1e-12 * math.log(1e4) + white ** 2 * (100e3 - 10))
     assert figures["rms_10_100k_uv"] == pytest.approx(wide * 1e6, rel=2e-3)
     assert figures["poly_checked"] == figures["poly_noisy"] == 3
+    assert figures["poly_isolated"] == 2
     assert tops["instances from 0.1 to 10 Hz"][0][0] == "xdut.xamp.xm1"
     name, share = tops["groups at 1000 Hz"][0]
     assert name == "xcore rppd (vref e) x2"

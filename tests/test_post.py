@@ -113,10 +113,22 @@ def test_startup_with_a_dead_trickle_has_no_handover(tmp_path):
     assert "handover_us" not in figures
 
 
+def write_restart(folder, columns, nodes=None):
+    """The restart bench's two records: the output with the trickle and core currents, and the imposed nodes.
+
+    Without nodes, two nodes rest at the rails for the whole record.
+    """
+    t = columns["time"]
+    write_record(folder / "restart.txt", {"time": t, "v(vdd)": np.full_like(t, 3.3), **columns})
+    if nodes is None:
+        nodes = {"v(xdut.x)": np.full_like(t, 3.3), "v(xdut.z)": np.zeros_like(t)}
+    write_record(folder / "restart_nodes.txt", {"time": t, **nodes})
+
+
 def test_restart_times_from_the_record_start(tmp_path):
     t = np.linspace(0, 150e-6, 3001)
     vref = TARGET * (1 - np.exp(-t / 4e-6))
-    write_record(tmp_path / "restart.txt", {"time": t, "v(vref)": vref,
+    write_restart(tmp_path, {"time": t, "v(vref)": vref,
                                             "trickle": np.interp(t, [0, 1e-6, 6e-6], [0, 1e-6, 0]), "core": t})
     expected = 4 * math.log(TARGET / 1e-3)
     assert post.restart(tmp_path)["settle_us"] == pytest.approx(expected, abs=0.05)
@@ -124,7 +136,7 @@ def test_restart_times_from_the_record_start(tmp_path):
 
 def test_restart_from_the_working_state_fails(tmp_path):
     t = np.linspace(0, 150e-6, 3001)
-    write_record(tmp_path / "restart.txt", {"time": t, "v(vref)": np.full_like(t, TARGET),
+    write_restart(tmp_path, {"time": t, "v(vref)": np.full_like(t, TARGET),
                                             "trickle": np.interp(t, [0, 1e-6, 6e-6], [0, 1e-6, 0]), "core": t})
     with pytest.raises(MeasurementError, match="not imposed"):
         post.restart(tmp_path)
@@ -136,7 +148,7 @@ def test_restart_into_a_false_state_reads_the_whole_record(tmp_path, rest_v):
     # a dead trickle leaves the reference in the zero-current state.
     t = np.linspace(0, 150e-6, 3001)
     vref = rest_v * (1 - np.exp(-t / 4e-6))
-    write_record(tmp_path / "restart.txt", {"time": t, "v(vref)": vref,
+    write_restart(tmp_path, {"time": t, "v(vref)": vref,
                                             "trickle": np.interp(t, [0, 1e-6, 150e-6], [0, 1e-6, 0.9e-6]),
                                             "core": np.full_like(t, 1e-18)})
     figures = post.restart(tmp_path)
@@ -151,7 +163,7 @@ def test_restart_still_creeping_at_the_end_reads_the_whole_record(tmp_path):
     # still moves at the end of the record.
     t = np.linspace(0, 150e-6, 3001)
     vref = 20e-3 * t / 150e-6
-    write_record(tmp_path / "restart.txt", {"time": t, "v(vref)": vref,
+    write_restart(tmp_path, {"time": t, "v(vref)": vref,
                                             "trickle": np.zeros_like(t), "core": np.full_like(t, 1e-12)})
     figures = post.restart(tmp_path)
     assert figures["working"] == 0
@@ -163,7 +175,7 @@ def test_restart_still_creeping_at_the_end_reads_the_whole_record(tmp_path):
 def test_restart_inside_the_range_but_still_moving_is_not_working(tmp_path):
     t = np.linspace(0, 150e-6, 3001)
     vref = TARGET * (1 - np.exp(-t / 4e-6)) + 2e-3 * np.clip(t - 140e-6, 0, None) / 10e-6
-    write_record(tmp_path / "restart.txt", {"time": t, "v(vref)": vref,
+    write_restart(tmp_path, {"time": t, "v(vref)": vref,
                                             "trickle": np.interp(t, [0, 1e-6, 6e-6], [0, 1e-6, 0]), "core": t})
     figures = post.restart(tmp_path)
     assert figures["working"] == 0
@@ -199,9 +211,147 @@ def test_startup_without_an_overshoot_reads_zero(tmp_path):
 def test_restart_overshoot_counts_from_the_record_start(tmp_path, peak):
     t = np.linspace(0, 150e-6, 3001)
     vref = TARGET * (1 - np.exp(-t / 0.5e-6)) + peak * np.exp(-((t - 5e-6) / 1e-6) ** 2)
-    write_record(tmp_path / "restart.txt", {"time": t, "v(vref)": vref,
+    write_restart(tmp_path, {"time": t, "v(vref)": vref,
                                             "trickle": np.interp(t, [0, 1e-6, 6e-6], [0, 1e-6, 0]), "core": t})
     assert post.restart(tmp_path)["overshoot_mv"] == pytest.approx(peak * 1e3, rel=0.01)
+
+
+def restart_with_nodes(folder, nodes):
+    t = np.linspace(0, 150e-6, 300001)
+    vref = TARGET * (1 - np.exp(-t / 4e-6))
+    write_restart(folder, {"time": t, "v(vref)": vref, "trickle": np.interp(t, [0, 1e-6, 6e-6], [0, 1e-6, 0]),
+                           "core": t}, {name: shape(t) for name, shape in nodes.items()})
+
+
+@pytest.mark.parametrize("low, high", [(-0.2, 3.35), (-0.04, 3.5)])
+def test_restart_rail_excursion_is_the_worst_of_both_rails(tmp_path, low, high):
+    restart_with_nodes(tmp_path, {"v(xdut.z)": lambda t: np.where(t < 20e-9, low, 0.0),
+                                  "v(xdut.x)": lambda t: np.where(t < 20e-9, high, 3.3)})
+    expected = max(-low, high - 3.3) * 1e3
+    assert post.restart(tmp_path)["rail_excursion_mv"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_restart_rail_excursion_ignores_the_start_up_itself(tmp_path):
+    # After the first 50 ns the nodes move with the start-up, which is no part of the imposed state.
+    restart_with_nodes(tmp_path, {"v(xdut.z)": lambda t: np.where(t > 1e-6, -0.4, 0.0)})
+    assert post.restart(tmp_path)["rail_excursion_mv"] == 0
+
+
+def test_restart_without_the_record_of_its_nodes_fails(tmp_path):
+    t = np.linspace(0, 150e-6, 3001)
+    write_record(tmp_path / "restart.txt", {"time": t, "v(vdd)": np.full_like(t, 3.3),
+                                            "v(vref)": TARGET * (1 - np.exp(-t / 4e-6)), "trickle": t, "core": t})
+    with pytest.raises(MeasurementError, match="cannot read"):
+        post.restart(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Power-down
+# ----------------------------------------------------------------------------
+
+LV_NETLIST = """* cells
+.subckt trim_pair a g b vss
+xsw a g b vss sg13_lv_nmos w=1u l=0.13u
+xhv a g b vss sg13_hv_nmos w=1u l=1u
+.ends trim_pair
+"""
+LV_TOP = """* run
+.subckt cairn_vref vdd vss vref trim4 trim3 trim2 trim1 trim0 pd ready
+xpair seg trim4 vss vss trim_pair
+.ends cairn_vref
+"""
+
+
+def powerdown_record(folder, pulse=100e-6, wake_tau=2e-6, peak=0.0, after=0.0, seg_dip=0.0, pin=1.32,
+                     idd_pd=1e-9, final=TARGET):
+    """The power-down bench's record: PD high from 60.1 us for the pulse, a wake that settles with wake_tau.
+
+    The trim segment node of one sg13_lv switch dips by seg_dip in power-down, with its gate at pin.
+    """
+    t = np.linspace(0, 60.2e-6 + pulse + 100e-6, 60001)
+    fall = 60.15e-6 + pulse
+    pd = np.interp(t, [0, 60e-6, 60.1e-6, 60.1e-6 + pulse, 60.2e-6 + pulse, 1], [0, 0, 3.3, 3.3, 0, 0])
+    down = (t > 60.05e-6) & (t < fall)
+    since = np.clip(t - fall, 0, None)
+    vref = np.where(t < 60.05e-6, TARGET, 0.0)
+    vref = np.where(t >= fall, final - (final - peak) * np.exp(-since / wake_tau) + after * (t >= fall), vref)
+    idd = np.where(down, idd_pd, 24e-6)
+    seg = np.where(down, -seg_dip, 0.04)
+    folder.joinpath("cells.spice").write_text(LV_NETLIST)
+    folder.joinpath("run.sp").write_text(LV_TOP)
+    write_record(folder / "powerdown.txt", {"time": t, "v(vdd)": np.full_like(t, 3.3), "v(pd)": pd, "v(vref)": vref,
+                                            "idd": idd, "ipd": np.where(down, 2e-8, 0.0),
+                                            "v(trim4)": np.full_like(t, pin), "v(xdut.seg)": seg})
+    return fall
+
+
+def test_powerdown_reads_its_known_figures(tmp_path):
+    powerdown_record(tmp_path, wake_tau=2e-6, idd_pd=3e-9)
+    figures = post.powerdown(tmp_path)
+    assert figures["idd_pd_ua"] == pytest.approx(3e-3, rel=1e-6)
+    assert figures["pd_pin_ua"] == pytest.approx(2e-2, rel=1e-6)
+    assert figures["vref_pd_mv"] == pytest.approx(0.0, abs=1e-9)
+    # from 0 V to within 1 mV of the target in tau ln(target / 1 mV), timed from PD's half-way fall
+    assert figures["wake_settle_us"] == pytest.approx(2 * math.log(TARGET / 1e-3), abs=0.02)
+    assert figures["wake_overshoot_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["pulse_error_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("tau", [1e-6, 3e-6])
+def test_powerdown_slower_wake_reads_longer(tmp_path, tau):
+    powerdown_record(tmp_path, wake_tau=tau)
+    assert post.powerdown(tmp_path)["wake_settle_us"] == pytest.approx(tau * 1e6 * math.log(TARGET / 1e-3), abs=0.02)
+
+
+def test_powerdown_overshoot_is_the_peak_above_the_final_value(tmp_path):
+    powerdown_record(tmp_path, peak=TARGET + 0.03, wake_tau=1e-6)
+    assert post.powerdown(tmp_path)["wake_overshoot_mv"] == pytest.approx(30.0, abs=0.2)
+
+
+@pytest.mark.parametrize("pulse", [1e-6, 100e-6])
+def test_powerdown_pulse_error_keeps_its_sign(tmp_path, pulse):
+    powerdown_record(tmp_path, pulse=pulse, final=TARGET + 2e-3)
+    assert post.powerdown(tmp_path)["pulse_error_mv"] == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("dip, expected", [(0.0, 1.32), (2e-3, 1.322)])
+def test_powerdown_stress_of_the_lv_switch(tmp_path, dip, expected):
+    powerdown_record(tmp_path, seg_dip=dip)
+    figures = post.powerdown(tmp_path)
+    assert figures["lv_stress_v"] == pytest.approx(expected, abs=1e-9)
+    assert figures["lv_stress_raw_v"] == pytest.approx(1.32 + dip, abs=1e-9)
+
+
+def test_powerdown_stress_is_judged_to_the_millivolt(tmp_path):
+    powerdown_record(tmp_path, seg_dip=0.3e-3)
+    figures = post.powerdown(tmp_path)
+    assert figures["lv_stress_v"] == pytest.approx(1.32, abs=1e-9)
+    assert figures["lv_stress_raw_v"] == pytest.approx(1.3203, abs=1e-9)
+
+
+def test_powerdown_without_a_saved_lv_terminal_fails(tmp_path):
+    powerdown_record(tmp_path)
+    (tmp_path / "run.sp").write_text(LV_TOP.replace("xpair seg trim4", "xpair other trim4"))
+    with pytest.raises(MeasurementError, match="sg13_lv"):
+        post.powerdown(tmp_path)
+
+
+def test_powerdown_without_an_lv_device_fails(tmp_path):
+    powerdown_record(tmp_path)
+    (tmp_path / "cells.spice").write_text(LV_NETLIST.replace("sg13_lv_nmos", "sg13_hv_nmos"))
+    with pytest.raises(MeasurementError, match="no sg13_lv"):
+        post.powerdown(tmp_path)
+
+
+def test_powerdown_into_the_zero_current_state_fails(tmp_path):
+    powerdown_record(tmp_path, final=0.002)
+    with pytest.raises(MeasurementError, match="not in the working state"):
+        post.powerdown(tmp_path)
+
+
+def test_powerdown_without_its_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        post.powerdown(tmp_path)
 
 
 # ----------------------------------------------------------------------------

@@ -74,3 +74,30 @@ def test_damaged_file_raises(name, message):
     with pytest.raises(MeasurementError, match=message) as caught:
         read_wrdata(CASES / name)
     assert name in str(caught.value)
+
+
+# ----------------------------------------------------------------------------
+# Times below the printed resolution
+# ----------------------------------------------------------------------------
+
+def test_repeated_times_keep_the_last_row(tmp_path):
+    path = tmp_path / "steps.txt"
+    path.write_text(" time v(out)\n"
+                    " 6.0070409340e-05 1.0\n 6.0070409341e-05 2.0\n 6.0070409341e-05 3.0\n"
+                    " 6.0070409342e-05 4.0\n")
+    data = read_wrdata(path)
+    assert list(data["time"]) == [6.0070409340e-05, 6.0070409341e-05, 6.0070409342e-05]
+    assert list(data["v(out)"]) == [1.0, 3.0, 4.0]
+
+
+def test_a_falling_time_is_kept_for_the_measurements_to_refuse(tmp_path):
+    path = tmp_path / "back.txt"
+    path.write_text(" time v(out)\n 2e-6 1.0\n 1e-6 2.0\n 3e-6 3.0\n")
+    assert list(read_wrdata(path)["time"]) == [2e-6, 1e-6, 3e-6]
+
+
+def test_a_file_of_one_repeated_time_raises(tmp_path):
+    path = tmp_path / "one.txt"
+    path.write_text(" time v(out)\n 1e-6 1.0\n 1e-6 2.0\n")
+    with pytest.raises(MeasurementError, match="fewer than 2 distinct times"):
+        read_wrdata(path)

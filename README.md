@@ -5,7 +5,10 @@ runs from one 3.0 to 3.6 V supply and gives a 1.042 V reference at its base node
 which is the output pin, for the ADC, DAC, brown-out detector and LDOs of a
 microcontroller. A diode-stacked branch injects current into the lower part of
 R2 above about 60 C and lifts the falling hot end of the curve, and a 5-bit trim
-on the R2 tap brings every part to the datasheet target at 27 C.
+on the R2 tap brings every part to the datasheet target at 27 C. A power-down
+pin cuts every branch, and a supply monitor resets the reference through the
+same path whenever the supply collapses, so that every fast supply return ends
+as a wake.
 
 ## Block diagram
 
@@ -27,7 +30,26 @@ on the R2 tap brings every part to the datasheet target at 27 C.
    startup: trickle from C1 and C2 (2:1) and a lift of vcg until a copy of
    the core current passes a weak reference; an always-on copy of that
    reference also feeds the VCAS replica
+
+   PD --> supply_monitor --> rst, rstb to every block above; READY
+          PD input with a weak pull-down, a Brokaw comparator on a divider
+          of VDD with hysteresis, a 1.7 us hold and the reset logic
 ```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | analog supply |
+| VSS | supply | 0 V | ground and substrate |
+| VREF | output | 1.0421 V | reference, for 5 pF and high-impedance loads; pulled to VSS in power-down |
+| TRIM4..TRIM0 | input | 1.2 V logic | trim code, static after power-up |
+| PD | input | VDD logic, from the always-on domain | power-down, active high; an undriven PD is held low inside by about 0.1 uA, so the reference starts by itself |
+| READY | output | VDD logic, 1 pF | high while the reference is out of its reset (power-down, supply collapse and the 1.7 us hold after it) |
+
+PD must come from the always-on domain: the 1.2 V domain's LDO and brown-out
+detector start from VREF, so a PD from that domain would switch off the
+reference of its own supply.
 
 ## Results
 
@@ -115,7 +137,9 @@ pins of the top cell. It gives VREF from Q2's VBE at the core current, the
 pair's delta VBE with the kit's NF(T), the gain of R2a over R1, the code's
 segments and switches below the tap, the correction current above its knee
 into that lower part of R2, and the line sensitivity. The trim code is read
-from the pin levels. It uses continuous-time operators only and is compiled by
+from the pin levels. While PD is high, the model takes VREF to 0 V,
+draws its power-down current and takes READY low. It uses
+continuous-time operators only and is compiled by
 OpenVAF (`make model`) and loaded by ngspice through signoff's `[spice] osdi`.
 
 The model bench fits its parameters at the corner of the run from DC sweeps of
@@ -147,7 +171,8 @@ PASS, the last line of `signoff run`, is signed off.
 | `make sigma` | runs the output bench on 200 mismatch samples at typical and gives the untrimmed sigma with its 95 % interval (about 8 minutes on 8 cores) |
 | `make draws` | fits each mismatch sample of the last `make test` with the model's two mismatch terms and runs 1000 model draws through the trim and over temperature (about a minute) |
 | `make plots` | draws the datasheet curves from the records of the last `make test` |
-| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (about 18 minutes when held to 2 cores) |
+| `make crossings` | runs the start-up, restart, dip, shallow dip, power-down, monitor, output, headroom, loop, supply-rejection and trim switch benches at the 15 crossings of the specification's ranges, outside CI (CROSSING_JOBS runs at a time) |
+| `make monitor_spread` | runs the supply monitor's bench on 100 mismatch samples at slow_cold with a seed that CI does not use, and gives the spread of its levels |
 
 The test command is `python3 -m pytest`. Continuous integration runs `.ci/run`,
 which installs the Python packages, rebuilds the generated netlist and checks it
