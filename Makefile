@@ -56,7 +56,8 @@ test: netlist extracted model
 # The benches that run through the start-up, the dips, the power-down and the
 # reset, the supply monitor's levels, and each block's shortest bench, at every
 # crossing of the specification's ranges, CROSSING_JOBS runs at a time, outside CI.
-# The lines of every run are gathered in one file.
+# The lines of every run are gathered in one file, and cairn_vref/crossings.py
+# types out the record's tables from it into build/crossings/tables.rst.
 # signoff sim judges every row of a bench at the forced corner, typical-only rows
 # too, and exits with 1 on such a miss, so its exit status is not used. A run
 # that printed no figures fails the target.
@@ -73,6 +74,7 @@ crossings: netlist extracted
 	  xargs -P $(CROSSING_JOBS) -n 2 sh -c '$(SIGNOFF) sim benches/crossings/crossings.toml $$1 --corner $$0 --samples 0 --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.txt 2>&1; true'
 	cat build/crossings/*.txt | grep -v '^Not a sign-off' > build/crossings/results.txt
 	cat build/crossings/results.txt
+	$(PYTHON) -m cairn_vref.crossings build/crossings/results.txt > build/crossings/tables.rst
 	! grep -E 'exited with|not measured|no line' build/crossings/results.txt
 
 # ---- Records too long for CI -------------------------------------------------------

@@ -35,6 +35,7 @@ MIRROR_REFERENCE_HZ = 10e3  # the response of Y is flat here, far below its pole
 SUPPLY_RISING_SHARE = 0.01  # the supply has started to rise above this share of its top
 DIP_SHARE = 0.99           # the supply has started to fall below this share of its top
 DIP_LEVEL_S = 10e-6        # averaged before the fall for the output's level
+DIP_START_V = 1e-3         # the supply has started to fall once it is this far below its top
 PD_WINDOW_S = 10e-6        # power-down current and output, averaged before PD falls
 PD_AFTER_S = 50e-6         # a PD pulse is judged this long after PD falls
 PD_START_SHARE = 0.05      # PD has started to rise above this share of the supply
@@ -134,14 +135,19 @@ def dip(folder):
     """Settling and overshoot after the supply dips and returns.
 
     Settling is timed from the supply passing 3.0 V on its way back. The output
-    must rest in the working state before the supply falls, or the record shows
-    nothing of the dip.
+    must rest in the working state before the supply starts to fall, or the
+    record shows nothing of the dip. The window before the dip ends where the
+    supply leaves its top by DIP_START_V: ended at the fall's DIP_SHARE
+    crossing, it took in the first 0.15 us of a slow fall to just above the trip
+    level, in which the output moved by 1.4 mV with slow devices at 3.0 V and
+    125 C.
     """
     record = read_wrdata(folder / "dip.txt", ["v(vdd)", "v(vref)"])
     t, vdd, vref = record["time"], record["v(vdd)"], record["v(vref)"]
     top = vdd.max()
     fall = crossing_time(t, vdd, DIP_SHARE * top, rising=False, after=t[int(np.argmax(vdd))])
-    before = (t >= fall - DIP_LEVEL_S) & (t < fall)
+    start = crossing_time(t, vdd, top - DIP_START_V, rising=False, after=t[int(np.argmax(vdd))])
+    before = (t >= start - DIP_LEVEL_S) & (t < start)
     if not np.any(before):
         raise MeasurementError(f"no samples in the {DIP_LEVEL_S * 1e6:g} us before the supply falls")
     level = float(np.mean(vref[before]))
