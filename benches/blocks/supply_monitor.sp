@@ -91,7 +91,10 @@ brel5 rel5 0 v='v(rst5)/max(v(s5), 0.1)'
 bcmp5 cmp5 0 v='v(x5.od_b)/max(v(s5), 0.1)'
 
 * ---- Analysis -----------------------------------------------------------------------------------
-.tran 20n {t_stop} 0 2u
+* Every source is at 0 V at the start, so the run starts from rest without an
+* operating point (uic). With one, ngspice's solution of that all-zero point
+* failed with fast devices at -40 C and slow passives.
+.tran 20n {t_stop} 0 2u uic
 
 * ---- Levels from the slow ramp ---------------------------------------------------------------------
 * release_v is read where the comparator's own output switches, without the hold.
