@@ -100,7 +100,7 @@ sigma: netlist extracted model
 
 monitor_spread: netlist extracted model
 	mkdir -p build/long
-	-$(SIGNOFF) sim signoff/cairn_vref.toml monitor --corner slow_cold --samples $(MONITOR_SAMPLES) \
+	-$(SIGNOFF) sim benches/spread/monitor_spread.toml monitor --corner slow_cold --samples $(MONITOR_SAMPLES) \
 	  --seed $(MONITOR_SEED) -j $(CROSSING_JOBS) --out build/long/monitor > build/long/monitor.log 2>&1
 	$(PYTHON) -m cairn_vref.longruns monitor build/long/monitor $(MONITOR_SAMPLES) > build/long/monitor.txt
 	cat build/long/monitor.txt

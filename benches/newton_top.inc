@@ -23,12 +23,15 @@ vrst rst vss 0
 vrstb vdd rstb 0
 .ends cairn_vref_newton
 
-* The restart bench's top cell: as above, without the supply monitor, whose
+* The reference in its on state: as above, without the supply monitor, whose
 * outputs are off the reset lines anyway and whose supply is ideal, and with
-* ready at its on-state level. With the monitor in, the restart's held operating
-* point ran through its hysteresis while ngspice stepped the sources, and failed
-* at slow_cold; the reference alone converges.
-.subckt cairn_vref_restart vdd vss vref trim4 trim3 trim2 trim1 trim0 pd ready
+* ready at its on-state level. The restart bench uses it: with the monitor in,
+* the restart's held operating point ran through its hysteresis while ngspice
+* stepped the sources, and failed at slow_cold. So do the settled runs of the
+* tempco and trim benches, which judge VREF alone: the monitor took 28% of the
+* time of such a run (7.8 against 10.8 s at typical), and those runs then start
+* up without the reset, as the reference did before the monitor existed.
+.subckt cairn_vref_on vdd vss vref trim4 trim3 trim2 trim1 trim0 pd ready
 xcore c1 c2 vref g5 g4 g3 g2 g1 vss brokaw_core
 xmirror vdd vss x y c1 c2 vref vcas vcg rst rstb load_mirror
 xamp vdd vss x y z vref nb c1 rst error_amplifier
@@ -37,4 +40,4 @@ xtrim g5 g4 g3 g2 g1 vss trim4 trim3 trim2 trim1 trim0 trim_switches
 vrst rst vss 0
 vrstb vdd rstb 0
 vready vdd ready 0
-.ends cairn_vref_restart
+.ends cairn_vref_on

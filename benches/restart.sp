@@ -25,7 +25,7 @@ cairn-vref restart from the zero-current state
 
 * ---- Supply, reference and load ----------------------------------------------
 vsupply vdd 0 {vdd}
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pd ready cairn_vref_restart
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pd ready cairn_vref_on
 cload vref 0 5p
 
 * ---- Zero-current state ----------------------------------------------------------------

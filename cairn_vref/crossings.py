@@ -26,8 +26,8 @@ PAIR = re.compile(r"(\w+)=(-?[0-9][0-9.e+-]*)")
 STATIC = (
     ("VREF err", "(mV)", "output", "", "error_mv", "max_abs", "{:+.2f}"),
     ("Supply", "(uA)", "output", "", "idd_ua", "max", "{:.1f}"),
-    ("Vcb min", "(V)", "headroom", "", "vcb_min_v", "min", "{:.3f}"),
-    ("Margin", "(V)", "headroom", "", "margin_min_v", "min", "{:.3f}"),
+    ("Vcb min", "(V)", "headroom", None, "vcb_min_v", "min", "{:.3f}"),
+    ("Margin", "(V)", "headroom", None, "margin_min_v", "min", "{:.3f}"),
     ("PM", "(deg)", "stability", "", "phase_margin_deg", "min", "{:.1f}"),
     ("GM", "(dB)", "stability", "", "gain_margin_db", "min", "{:.1f}"),
     ("Y pole", "ratio", "stability", "", "y_pole_ratio", "min", "{:.2f}"),

@@ -39,6 +39,9 @@ MOVE_WINDOW_S = 10e-6
 # models do not, because nodesets on them slowed Newton's method down to minutes
 # of source stepping.
 TOP_CELL = "cairn_vref"
+# The reference in its on state without the supply monitor (benches/newton_top.inc),
+# for runs that judge VREF alone.
+ON_CELL = "cairn_vref_on"
 TOP_INSTANCE = "xdut"
 TOP_PORTS = ("vdd", "0", "vref", "trim4", "trim3", "trim2", "trim1", "trim0", "pd", "ready")
 
@@ -136,7 +139,7 @@ def _nets(card):
     kind = words[0][0]
     if kind == "x":
         return words[0], words[1:-1], words[-1]
-    if kind in "rcl":
+    if kind in "rclvi":
         return words[0], words[1:3], None
     raise MeasurementError(f"no rule for the nets of element {words[0]}")
 
@@ -205,15 +208,20 @@ def measures(output, names):
 # Settled transient
 # ----------------------------------------------------------------------------
 
+def _top_file(cell):
+    return ROOT / "circuits" / f"{TOP_CELL}.spice" if cell == TOP_CELL else ROOT / "benches" / "newton_top.inc"
+
+
 def _state(tag, title, temp_c, code, supply, trim, initial, stop, window, start_mode, max_step, options="", extra=(),
-           pins="pd_low.inc"):
+           pins="pd_low.inc", cell=TOP_CELL):
     """Runs one transient of the whole reference and returns its settled state.
 
     extra holds (name, .meas line) pairs whose values come back under 'extra'.
+    cell is the top cell: TOP_CELL, or ON_CELL for a run that judges VREF alone.
     """
     start = stop - window
-    top = (ROOT / "circuits" / f"{TOP_CELL}.spice").read_text()
-    every = [node for node in circuit_nodes(netlist() + "\n" + top) if node not in DRIVEN]
+    top = _top_file(cell).read_text()
+    every = [node for node in circuit_nodes(netlist() + "\n" + top, cell=cell) if node not in DRIVEN]
     saves = " ".join([f"v({node})" for node in every] + ["i(vsupply)"])
     lines = "\n".join(f".meas tran node_{node_key(node)} avg v({node}) from={start:g} to={stop:g}"
                       for node in every)
@@ -221,13 +229,13 @@ def _state(tag, title, temp_c, code, supply, trim, initial, stop, window, start_
 {header(temp_c)}
 {options}
 {netlist()}
-.include {ROOT}/circuits/cairn_vref.spice
+.include {_top_file(cell)}
 .include {ROOT}/benches/{trim}
 .include {ROOT}/benches/{pins}
 .param code = {code}
 
 vsupply vdd 0 dc {{vdd}} {supply}
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pd ready cairn_vref
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pd ready {cell}
 cload vref 0 5p
 
 {initial}
@@ -246,14 +254,15 @@ cload vref 0 5p
     return {"vref": nodes["vref"], "nodes": nodes, "extra": {name: values[name] for name, _ in extra}}
 
 
-def settled(temp_c, code, tag):
+def settled(temp_c, code, tag, cell=TOP_CELL):
     """Settled output and every node at one temperature (None: the corner's) and code, in volts.
 
     The supply ramps up from rest. Returns a dict with 'vref' and 'nodes'.
     """
     where = "the corner's temperature" if temp_c is None else f"{temp_c:g} C"
     return _state(tag, f"cairn-vref settled output at {where}, code {code}", temp_c, code,
-                  f"pwl(0 0 {RAMP_S:g} {{vdd}})", "trim_edges.inc", "", STOP_S, WINDOW_S, "uic", START_STEP_S)
+                  f"pwl(0 0 {RAMP_S:g} {{vdd}})", "trim_edges.inc", "", STOP_S, WINDOW_S, "uic", START_STEP_S,
+                  cell=cell)
 
 
 def settled_line(temp_c, code, tag, other_vdd):
@@ -285,7 +294,7 @@ def powered_down(tag):
     return state["extra"]["idd_pd"]
 
 
-def moved(state, temp_c, code, tag, target):
+def moved(state, temp_c, code, tag, target, cell=TOP_CELL):
     """The settled state of the same code at temp_c, reached from state.
 
     Every net starts at its value in state and the supply is up from the start,
@@ -300,7 +309,7 @@ def moved(state, temp_c, code, tag, target):
     """
     initial = "\n".join(f".ic v({node})={volts:.9g}" for node, volts in state["nodes"].items())
     new = _state(tag, f"cairn-vref output at {temp_c:g} C from a settled state, code {code}", temp_c, code,
-                 "", "trim_static.inc", initial, MOVE_STOP_S, MOVE_WINDOW_S, "", MOVE_STEP_S, NEWTON_OPTIONS)
+                 "", "trim_static.inc", initial, MOVE_STOP_S, MOVE_WINDOW_S, "", MOVE_STEP_S, NEWTON_OPTIONS, cell=cell)
     if abs(new["vref"] - target) > TRIM_RANGE_V:
         raise MeasurementError(f"{tag}: the output reads {new['vref']:.4f} V at {temp_c:g} C, "
                                "outside the trim range, so the run left the working state")

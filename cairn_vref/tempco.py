@@ -5,7 +5,9 @@
 corner's supply. The trim is the model's: fitted from the core at 27 C and
 pinned on the output at mid code, it gives the code, which is settled from rest
 at 27 C. Every other temperature is reached by a transient that starts from the
-settled state of that code, so no run passes through start-up away from 27 C."""
+settled state of that code, so no run passes through start-up away from 27 C.
+Every run uses the top cell ON_CELL, without the supply monitor, since the bench
+judges VREF alone (benches/newton_top.inc)."""
 
 import os
 import sys
@@ -14,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from cairn_vref.measure import MeasurementError, box_tempco_ppm
-from cairn_vref.spice import moved, settled
+from cairn_vref.spice import ON_CELL, moved, settled
 from cairn_vref.target import vref_target
 from cairn_vref.trimmodel import TRIM_PAIRS, corner_vdd, fitted, predictor
 from cairn_vref.trimsearch import CODE_CENTRE, TRIM_TEMP_C
@@ -53,12 +55,12 @@ def main():
     target = vref_target()
     parameters, _, _ = fitted((TRIM_TEMP_C,), TRIM_PAIRS, target)
     predict = predictor(parameters, target, corner_vdd(), Path(os.environ["SIGNOFF_DIR"]))
-    centre = settled(TRIM_TEMP_C, CODE_CENTRE, f"settle_code{CODE_CENTRE}")
+    centre = settled(TRIM_TEMP_C, CODE_CENTRE, f"settle_code{CODE_CENTRE}", cell=ON_CELL)
     code = predict(centre["vref"])
-    state = centre if code == CODE_CENTRE else settled(TRIM_TEMP_C, code, f"settle_code{code}")
+    state = centre if code == CODE_CENTRE else settled(TRIM_TEMP_C, code, f"settle_code{code}", cell=ON_CELL)
     error = state["vref"] - target
     curve = np.array([state["vref"] if temp == TRIM_TEMP_C else
-                      moved(state, temp, code, f"at_{temp:g}c".replace("-", "minus_"), target)["vref"]
+                      moved(state, temp, code, f"at_{temp:g}c".replace("-", "minus_"), target, cell=ON_CELL)["vref"]
                       for temp in TEMPS_C])
     write_curve(Path(os.environ["SIGNOFF_DIR"]) / CURVE_FILE, code, TEMPS_C, curve)
 

@@ -5,14 +5,16 @@
 model is fitted from the core's balance states at 27 C and pinned on the
 sample's own output at mid code. The code that it predicts and that code's
 neighbours are then measured on the transistors. The trim is made at 27 C, as in
-production test, whatever the corner's temperature."""
+production test, whatever the corner's temperature. Every run uses the top
+cell ON_CELL, without the supply monitor, since the bench judges VREF alone
+(benches/newton_top.inc)."""
 
 import os
 import sys
 from pathlib import Path
 
 from cairn_vref.measure import MeasurementError
-from cairn_vref.spice import settled
+from cairn_vref.spice import ON_CELL, settled
 from cairn_vref.target import vref_target
 from cairn_vref.trimmodel import TRIM_PAIRS, corner_vdd, fitted, predictor
 from cairn_vref.trimsearch import TRIM_TEMP_C, model_search
@@ -24,7 +26,7 @@ def main():
     predict = predictor(parameters, target, corner_vdd(), Path(os.environ["SIGNOFF_DIR"]))
 
     def measure(code):
-        return settled(TRIM_TEMP_C, code, f"settle_code{code}")["vref"]
+        return settled(TRIM_TEMP_C, code, f"settle_code{code}", cell=ON_CELL)["vref"]
 
     code, error, measured, predicted = model_search(measure, predict, target)
     return {

@@ -636,11 +636,14 @@ maxord = 1 went through every deck but took 247 s against 36 s for one dip run.
 abstol = 1e-14 with chgtol = 1e-16 and rshunt = 1e12 went through all five
 decks at the cost of 43 s against 36 s, and left the output at fast_hot where it
 was (-3.674 mV both, output bench). A unit at zero bias has nodes held only by
-junction leakage, whose voltage a current tolerance of 1e-12 A leaves loose;
-the tighter current tolerance and the 1 TOhm shunt hold them. The shunts draw
-about 1 pA per volt at each node, which the power-down current includes. The
-sign-off options carry these three values, and make crossings runs every bench
-with them.
+junction leakage, whose voltage a current tolerance of 1e-12 A leaves loose,
+and the tighter current tolerance holds them. The shunts then broke a DC deck:
+in the first sign-off run of this design the trim and tempco benches' core deck
+(core_wide) of sample 28 at typical failed its operating point, which gmin
+stepping found without rshunt. chgtol = 1e-16 with abstol = 1e-14 and no shunt
+went through the five decks and that one, and reads the output at fast_hot
+without the shunts' 12 uV (-3.662 mV). The sign-off options carry these two
+values; make crossings ran with rshunt = 1e12 as well (crossings record).
 
 46. Newton points through the reset
 ===================================
@@ -710,3 +713,38 @@ hysteresis switch's gate from the comparator's output instead of its
 complement, a slip of one letter. The monitor bench then reads 8.1 mV of
 hysteresis at typical, against at least 50 mV (row hysteresis), and the fault
 check plants it in a copy of the project.
+
+52. The monitor bench's all-zero operating point
+================================================
+
+At the two crossings with fast devices at -40 C and slow passives (make
+crossings), the supply monitor's bench stopped before its transient: ngspice
+failed to solve the operating point at t = 0, where every source of the bench
+is at 0 V, and its fallback stopped with "timestep too small". The bench now
+starts from rest without an operating point (uic), which is that same all-zero
+state, and its levels at typical were unchanged (2.7461 and 2.8154 V).
+
+53. A slow fall read as an unsettled output
+===========================================
+
+With slow devices at 3.0 V and 125 C and fast passives, the cascodes leave
+saturation (crossings record) and the output follows the supply more than at
+the sign-off corners. The shallow dip to 30 mV above the trip level falls at
+0.2 V/us, and the dip post, whose window before the dip ended where the supply
+passed 99 % of its top, took in the first 0.15 us of that fall, in which the
+output moved by 1.4 mV, and refused the record as not in the working state.
+The window now ends where the supply has left its top by 1 mV. The same record
+then read 0.54 us of settling and 12.4 mV of overshoot.
+
+54. Margins that the crossings miss
+===================================
+
+make crossings found three rows missed at crossings that they do not bind:
+headroom_margin (down to -0.041 V with slow devices at 3.0 V and 125 C and fast
+passives), mirror_pole (4.86 there) and lv_stress (1.3207 to 1.3209 V at 3.6 V
+and -40 C). Their causes are in the crossings record, and they are listed in
+signoff/pending. For lv_stress two changes were tried at slow devices, 3.6 V
+and -40 C: collector pull-downs ten times longer (1.3210 V) and a Z pull-down of
+0.5 um by 20 um (1.3206 V); neither is kept. A third, a reset that rises through
+a 1 pF capacitor, stalled the PD input at 1.94 V in that run and was not
+pursued.

@@ -223,8 +223,8 @@ Item   Failing case                                                Severity  Fix
 W1     The detector's pair balances near 1.04 V, the npn pair's    serious   The divider puts the base at 0.375 of the supply, and the   monitor bench, rows release_level and hysteresis at every
        temperature-flat voltage, so the divider must be near 2.6,            trip level reads 2.73 to 2.77 V at the three corners        corner
        not the 1.2 V and ratio of the change as written
-W2     The pair's offset with 4 and 32 units moves the trip level  serious   8 and 64 units; the spread is judged on 100 samples with a  rows release_over_mismatch and hysteresis_over_mismatch (30
-       by about 41 mV per sigma of supply, which eats the window             seed that CI does not use (make monitor_spread)             samples at slow_cold); datasheet
+W2     The pair's offset with 4 and 32 units moves the trip level  serious   8 and 64 units; the spread is judged on 100 samples with a  make monitor_spread (100 samples at slow_cold, outside CI);
+       by about 41 mV per sigma of supply, which eats the window             seed that CI does not use (make monitor_spread)             rows release_level and hysteresis; datasheet
        at fast_hot
 W3     A switch that bypasses the gate filter, with MNK on, would  serious   No bypass switch; the filter is 1 MOhm and 1.5 pF (design   rows wake_overshoot and restart_overshoot at every corner
        pull VREF up through MCR                                              note 38)

@@ -15,17 +15,21 @@ supply_monitor levels, hold, currents and PD pin
 
 * ---- Records ----------------------------------------------------------------------
 * The slow ramp leaves the corner's supply at 1 V per 100 us, crosses 2.98 to
-* 2.3 V and back at 1 V per t_volt, and returns to the supply.
+* 2.55 V and back at 1 V per t_volt, and returns to the supply. The comparator
+* lags the supply by several us: at 1 V per 0.5 ms the release level read 16 mV
+* higher and the trip level 6 mV lower than at 1 V per 2 ms at typical. The
+* ramp's low end lies more than 0.1 V below every trip level of the corners
+* and crossings (2.73 to 2.79 V); it was 2.3 V, for a run 1.55 times longer.
 .param t_volt = 2m
 .param v_hi   = 2.98
-.param v_low  = 2.3
+.param v_low  = 2.55
 .param t_a    = 50u
 .param t_b    = 't_a + (vdd - v_hi)*100u'
 .param t_c    = 't_b + (v_hi - v_low)*t_volt'
 .param t_d    = 't_c + 20u'
 .param t_e    = 't_d + (v_hi - v_low)*t_volt'
 .param t_f    = 't_e + (vdd - v_hi)*100u'
-.param t_stop = 't_f + 10u'
+.param t_stop = 'max(t_f + 10u, 1.05m)'
 
 * ---- Loads as in the reference ---------------------------------------------------------
 * rst and rstb each drive the gates of about ten small sg13_hv devices, and
@@ -61,7 +65,7 @@ xl2 rst2 rstb2 ready2 monitor_load
 brel2 rel2 0 v='v(ready2)/max(v(s2), 0.1)'
 bpd2 pdrel2 0 v='v(pd2)/max(v(s2), 0.1)'
 
-* ---- Copy 3: fall to 2.3 V and return at 1 V/us ------------------------------------------------
+* ---- Copy 3: fall to v_low and return at 1 V/us ---------------------------------------------
 vs3 s3 0 dc 0 pwl(0 0 10u {vdd} 40u {vdd} {40u + (vdd - v_low)*1u} {v_low}
 + {50u + (vdd - v_low)*1u} {v_low} {50u + 2*(vdd - v_low)*1u} {vdd})
 vpd3 pdd3 0 dc 0
