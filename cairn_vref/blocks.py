@@ -12,8 +12,12 @@ from pathlib import Path
 import numpy as np
 
 from cairn_vref.measure import MeasurementError
-from cairn_vref.spice import NEWTON_OPTIONS, _environment, header, netlist, run
+from cairn_vref.spice import _environment, header, netlist, run
 from cairn_vref.trimsearch import CODE_CENTRE
+
+# Newton's method with ngspice's dynamic gmin stepping (gminsteps=1) for the
+# core's DC sweeps; see core_deck.
+BLOCK_OPTIONS = ".option itl1=50 gminsteps=1"
 
 COLLECTOR_V = 0.21         # collectors above the base, as in the whole reference at typical
 WIDE_SPAN_V = 40e-3        # first search for the balance, either side of the target
@@ -49,7 +53,9 @@ def _deck(title, sweeps, step=STEP_V):
     new code at the same temperature does not, so the sweeps should come in
     order of temperature. Gmin stepping finds those points, where source
     stepping took minutes, and a nested sweep with temperature outside fell
-    back to source stepping at every point.
+    back to source stepping at every point. The gmin stepping is ngspice's
+    dynamic one (BLOCK_OPTIONS): with the sign-off options' rshunt, the fixed
+    ladder failed the first point of one mismatch sample at typical.
     """
     high = logic_level(header())
     lines = []
@@ -60,7 +66,7 @@ def _deck(title, sweeps, step=STEP_V):
                   f"wrdata {name} {' '.join(PROBES)}"]
     return f"""{title}
 {header()}
-{NEWTON_OPTIONS}
+{BLOCK_OPTIONS}
 {netlist()}
 
 vb vref 0 1
