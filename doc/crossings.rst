@@ -27,10 +27,9 @@ It runs signoff sim on benches/crossings/crossings.toml with no mismatch sample,
 gathers every run's lines in build/crossings/results.txt, and types out the two
 tables below with cairn_vref/crossings.py (the tables here are its output). The
 run recorded here was made with the circuits and sign-off options of commit
-ced798f and the extracted core in the whole reference. Its options held
-rshunt = 1e12 besides the chgtol = 1e-16 and abstol = 1e-14 that the sign-off
-options keep (design notes, section 45); the shunts moved the output by 12 uV
-at fast_hot. Three runs were repeated
+ced798f and the extracted core in the whole reference, whose sign-off options
+(chgtol = 1e-16, abstol = 1e-14 and rshunt = 1e12, design notes, section 45)
+are those of the final sign-off run. Three runs were repeated
 on commit 579ca1b, whose circuits are the same: the monitor bench at the two
 crossings with fast devices at -40 C and slow passives, whose all-zero
 operating point had failed (design notes, section 52), and the shallow dip with

@@ -105,49 +105,54 @@ The crossings document gives that run.
 =============================
 
 The figures of the following table come from the sign-off run that `.ci/run`
-made on a clean clone of commit 5ddd611 (verdicts SIGNOFF PASS for brokaw_core
-and SIGNOFF OPEN for cairn_vref, whose only open row is the 2 us supply dip of
-section 11). Each gives the least and the greatest value over the three corners,
-or over the 30 mismatch samples where noted. The source column says whether a
-figure comes from the whole reference with the extracted core (ext) or from the
-Verilog-A model (model).
+made on a clean clone of commit 1af7cdb (verdicts SIGNOFF PASS for brokaw_core
+and for cairn_vref). Each gives the least and the greatest value over the three
+corners, or over the 30 mismatch samples where noted. The source column says
+whether a figure comes from the whole reference with the extracted core (ext)
+or from the Verilog-A model (model). The power-down current's limit is 0.1 uA at
+typical and 2 uA at every corner.
 
 =====================================  =========  =========  =======  ======  ==========================
 Parameter                              Least      Greatest   Unit     Source  Limit
 =====================================  =========  =========  =======  ======  ==========================
-Output at mid code, typical            1042.11    1042.11    mV       ext     target 1042.1
-Output at mid code, corners            1038.44    1045.19    mV       ext     within 24 of target
+Output at mid code, typical            1042.10    1042.10    mV       ext     target 1042.1
+Output at mid code, corners            1038.43    1045.18    mV       ext     within 24 of target
 Output sigma before trim, 30 samples   5.37                  mV       ext     at most 8
-Residual after trim, 30 samples        -0.927     +0.721     mV       ext     within 1.5
+Residual after trim, 30 samples        -0.936     +0.709     mV       ext     within 1.5
 Chosen code, 30 samples                11         22                  ext
-Box tempco after trim                  4.33       4.42       ppm/C    ext     at most 20
-Box tempco after trim, 30 samples      3.55       8.82       ppm/C    ext     at most 10 (own row)
-Model less transistors, -40 to 125 C   -0.071     +0.101     mV       both    at most 0.5
-Settling from a 10 us or 1 ms ramp     0          22.4       us       ext     at most 50
-Overshoot from a 10 us or 1 ms ramp    0.79       17.1       mV       ext     at most 50 (own row)
-Settling from the zero-current state   8.8        37.3       us       ext     at most 50
-Same, 30 samples at slow_cold          34.7       40.3       us       ext     at most 50 (own row)
-Overshoot from the zero-current state  2.6        8.1        mV       ext     at most 50 (own row)
-Settling after a 2 or 20 us dip        8.4        23.6       us       ext     at most 50 (own row)
-Overshoot after a 20 us dip            14.1       17.1       mV       ext     at most 50 (own row)
-Overshoot after a 2 us dip             75.6       177.7      mV       ext     at most 50 (own row, open)
-Phase margin, 5 pF                     87.9       93.3       deg      ext     at least 60 (own row)
-Gain margin, 5 pF                      17.3       18.5       dB       ext     at least 10 (own row)
-Unity-gain frequency                   0.98       1.28       MHz      ext
-Pole at Y over unity-gain frequency    7.93       9.38                ext     at least 5 (own row)
-Recovery from a 2 uA load step         0.77       1.15       us       ext     at most 5 (own row)
-PSRR at 1 kHz, supply ripple           84.6       90.5       dB       ext     at least 70 (own row)
-PSRR at 1 kHz, AC analysis             84.6       90.5       dB       ext     at least 70 (own row)
-PSRR at 10 kHz, AC analysis            65.3       70.7       dB       ext
-PSRR at 1 Hz, AC analysis              109.3      111.4      dB       ext
-Line regulation, 3.0 to 3.6 V          -0.0033    -0.0030    mV/V     ext
-Supply current                         17.1       35.1       uA       ext     at most 60 (own row)
-Supply current, typical                24.0                  uA       ext     at most 60
-Largest npn Vce, 3.6 V and 125 C       0.737      0.739      V        ext     at most 1.2
-Smallest npn Vcb                       0.174      0.273      V        ext     at least 0
+Box tempco after trim                  4.33       4.45       ppm/C    ext     at most 20
+Box tempco after trim, 30 samples      3.54       8.77       ppm/C    ext     at most 10 (own row)
+Model less transistors, -40 to 125 C   -0.074     +0.114     mV       both    at most 0.5
+Settling from a 10 us or 1 ms ramp     0          18.1       us       ext     at most 50
+Overshoot from a 10 us or 1 ms ramp    0.35       15.7       mV       ext     at most 50 (own row)
+Settling from the zero-current state   1.8        12.8       us       ext     at most 25 (own row)
+Same, 30 samples at slow_cold          12.2       13.2       us       ext     at most 50 (own row)
+Overshoot from the zero-current state  0.32       36.6       mV       ext     at most 50 (own row)
+Settling after any supply dip          0          15.6       us       ext     at most 50 (own rows)
+Overshoot after any supply dip         0.29       12.8       mV       ext     at most 50 (own rows)
+Wake from power-down                   4.0        15.7       us       ext     at most 25 (own row)
+Same, 30 samples at slow_cold          15.3       16.5       us       ext     at most 25 (own row)
+Overshoot of the wake                  0.29       12.8       mV       ext     at most 50 (own row)
+Supply current in power-down           7.2        26.6       nA       ext     at most 100 typical, 2000
+VREF in power-down                     0.002      0.054      mV       ext     at most 10 (own row)
+Phase margin, 5 pF                     90.2       94.4       deg      ext     at least 60 (own row)
+Gain margin, 5 pF                      17.2       18.6       dB       ext     at least 10 (own row)
+Unity-gain frequency                   0.95       1.18       MHz      ext
+Pole at Y over unity-gain frequency    8.66       9.75                ext     at least 5 (own row)
+Recovery from a 2 uA load step         0.98       1.87       us       ext     at most 5 (own row)
+PSRR at 1 kHz, supply ripple           84.6       90.6       dB       ext     at least 70 (own row)
+PSRR at 1 kHz, AC analysis             84.6       90.6       dB       ext     at least 70 (own row)
+PSRR at 10 kHz, AC analysis            64.8       70.7       dB       ext
+PSRR at DC, AC analysis                108.8      110.6      dB       ext
+Line regulation, 3.0 to 3.6 V          -0.0036    -0.0031    mV/V     ext
+Supply current                         17.6       36.8       uA       ext     at most 60 (own row)
+Supply current, typical                25.0                  uA       ext     at most 60
+Largest npn Vce, 3.6 V and 125 C       0.737      0.738      V        ext     at most 1.2
+Smallest npn Vcb                       0.173      0.273      V        ext     at least 0
+Least saturation margin                0.376      0.570      V        ext     at least 0.1 (own row)
 Noise density at 1 kHz                 162        218        nV/rtHz  ext
 Noise from 0.1 to 10 Hz, rms           10.6       16.6       uV       ext
-Noise from 10 Hz to 100 kHz, rms       43.7       54.3       uV       ext
+Noise from 10 Hz to 100 kHz, rms       44.3       54.1       uV       ext
 =====================================  =========  =========  =======  ======  ==========================
 
 The stretch goal of 5 mV on the untrimmed sigma is missed on these 30 samples
@@ -215,7 +220,7 @@ from 0.1 to 10 Hz at typical. It was not measured again for the present mirror
 =================
 
 The curves are drawn by the generator cairn_vref/plots.py (make plots) from the
-records of the sign-off run of section 4 (commit 5ddd611), all with the
+records of the sign-off run of section 4 (commit 1af7cdb), all with the
 extracted core.
 
 The output after the trim at 27 C is shown against temperature at each corner.
@@ -237,10 +242,9 @@ zero-current state with the supply up is shown at each corner.
 
 .. image:: figures/startup.png
 
-The output through a supply dip to 1.0 V of 2 us and of 20 us is shown at each
-corner. The 2 us dip overshoots past the limit of 50 mV (section 11).
-
-.. image:: figures/dip.png
+The output through supply dips to 1.0 V of 2 us and of 20 us, and of 2 us to
+1.8 V and to 30 mV above the trip level, is shown at each corner in section 12,
+with the wake from power-down.
 
 The return ratio of the Brokaw loop, broken at the base node with the 5 pF load,
 is shown at each corner.
@@ -388,10 +392,15 @@ degrees of freedom. The 30 samples of the sign-off run read 5.37 mV, which lies
 above this interval's upper end, so those 30 draw high. The stretch row is
 judged on the sign-off run's 30 samples and stays missed. The mean includes the
 +0.17 mV that the kit's resistor mismatch cards add (section 11). The run was
-made on commit 8ed1a95, whose circuits are those of section 4.
+made on commit 8ed1a95, before the power-down mode and the supply monitor, and
+was not rerun on the circuits of section 4.
 
 The trimmed tempco and the trimmed output over 1000 model draws come from
-`make draws`, run on the records of the sign-off run of section 4. Each of the
+`make draws`, run on the records of the sign-off run of commit 5ddd611, before
+the power-down mode. Run on the records of the sign-off run of section 4, its
+first model deck failed its operating point under the new sign-off options
+(design notes, section 45), so the figures below were not remade
+(signoff/pending, row draws_rerun). Each of the
 30 transistor samples of the tempco bench is fitted with the model's two
 mismatch terms, the pair's ratio (a PTAT part of delta VBE) and VOS (a constant
 part), which put the model within 0.112 mV of the sample's trimmed curve. The
@@ -413,8 +422,8 @@ Draws above 20 ppm/C                        0
 ==========================================  ===========
 
 The 99th percentile of the draws, 10.68 ppm/C, lies above the 10 ppm/C of the
-row of the project's own on the 30 transistor samples, whose worst reads
-8.82 ppm/C. The draws carry
+row of the project's own on the 30 transistor samples, whose worst read
+8.82 ppm/C in that run and 8.77 ppm/C in the run of section 4. The draws carry
 only the ratio and VOS, so a mirror error that is constant in the output rather
 than in delta VBE is carried as VOS.
 
@@ -461,13 +470,19 @@ limit. The core draws no TopMetal2.
 * The stretch rows' figures at typical rest on the 30 fixed-seed mismatch
   samples of the sign-off run.
 * signoff labels every row of the whole reference "on the schematic", because
-  four of its five blocks are not drawn yet and are simulated from their
+  five of its six blocks are not drawn yet and are simulated from their
   netlists. Every bench simulates the extracted core, and `.ci/run` checks that
   the tempco and psrr netlists of every corner hold it.
-* After a supply dip to 1.0 V of 2 us the output overshoots by up to 178 mV
-  before it settles. On the 1 us return the sense pair lifts Z before the mirror
-  has the headroom to carry its current. Longer dips, the supply ramps and the
-  restart from the zero-current state stay within 17 mV.
+* A supply dip that falls below the supply monitor's trip level ends as a wake
+  from the reset (section 12); one that stays above it returns without a reset.
+  The dip benches cover 1.0 V for 2 and 20 us, and 1.8 V and 30 mV above each
+  corner's trip level for 2 us. At the crossings the shallow dip's level follows
+  the supply only, so it may lie below that crossing's trip level.
+* The supply monitor's levels over mismatch come from make monitor_spread, run
+  outside CI (section 12).
+* The tempco and trim benches run the reference without the supply monitor, in
+  its on state, since they judge VREF alone; every other bench runs the whole
+  top cell.
 * The model draws of section 9 carry the spread of the pair's ratio and of a
   constant offset in delta VBE, fitted to the 30 transistor samples. Their
   other parameters are the typical fit's.
@@ -478,10 +493,13 @@ its pending list and are listed below.
 ======================  ==================================================================
 Item                    State
 ======================  ==================================================================
-dip_overshoot           the 2 us supply dip of the row of the project's own, above; the
-                        fix planned is a supply-collapse detector that resets the cascode
-                        gates, Z and VREF with the power-down mode
-extracted_label         four of the five blocks are not drawn yet, above
+extracted_label         five of the six blocks are not drawn yet, above
+msb_driver_power_down   the trim pins' default adds a VDD-level driver for the MSB, which
+                        must be cut in power-down; not built yet
+crossings_*             three rows missed at crossings that they do not bind: the
+                        cascodes' saturation margin and the pole at Y with slow devices at
+                        3.0 V and 125 C, and 0.8 mV over 1.32 V on an lv switch at 3.6 V
+                        and -40 C (crossings record)
 kit_resistor_mismatch   the kit's resistor mismatch cards, above; not the project's to change
 kit_drc_wide_spacing    the kit's DRC deck measures wide-line spacing with shielding, so the
                         space between two wide lines is never checked there; the project's
@@ -489,3 +507,123 @@ kit_drc_wide_spacing    the kit's DRC deck measures wide-line spacing with shiel
 ngspice_noise_totals    ngspice's integrated noise summary is wrong for the kit's resistors;
                         the noise bench integrates the curves itself (section 6)
 ======================  ==================================================================
+
+12. Power-down and supply-collapse reset
+========================================
+
+PD is a VDD-level input from the always-on domain, active high; its first
+inverter switches near half the supply. A keeper holds a low PD once it has
+switched, and a 1500 um long NMOS, gated by the supply, pulls an undriven PD
+low with about 0.1 uA, so the reference starts by itself at power-up (the
+start-up bench leaves PD undriven). With PD high the amplifier's tail and the
+start-up's long PMOS are cut at the supply, X and Y are held at the supply, and
+the collectors, VCAS, the cascode gates, Z, the start-up's sense node and VREF
+(through 0.5 MOhm) are held at ground. The supply monitor is cut from the
+supply and its nodes are grounded. READY is high only while the reference is out
+of its reset; the microcontroller moves its LDO and brown-out detector to
+another reference before it raises PD.
+
+The supply monitor asserts the same reset while the supply is below its trip
+level and for a hold of about 1.7 us after the supply reads good again, so that
+every fast supply return ends as a wake from the state that the reset leaves.
+Its comparator is a Brokaw pair of 8 and 64 npn13G2 units on a divider of the
+supply, with a hysteresis segment that is shorted while the supply reads low.
+
+Every figure of this section comes from the sign-off run of section 4 (commit
+1af7cdb), the whole reference with the extracted core, except the monitor's own
+figures, which come from its block bench in the same run (schematic), and the
+spread of its levels, which comes from make monitor_spread.
+
+The power-down mode is given in the following table; the wake starts from the
+state that a PD pulse of 100 us leaves, and the PD pin figures come from the
+monitor bench, whose PD driver lets go of the pin at 100 us.
+
+========================================  ==========  ==========  ==========  ========
+Parameter                                 typical     slow_cold   fast_hot    Unit
+========================================  ==========  ==========  ==========  ========
+Supply current in power-down              13.0        7.2         26.6        nA
+VREF in power-down, largest               0.006       0.002       0.054       mV
+Wake, PD falling to within 1 mV           4.0         15.7        4.9         us
+Wake overshoot, 1 and 100 us pulses       0.40        12.82       3.59        mV
+Error 50 us after a 1 us pulse            -0.0000     -0.0004     +0.0000     mV
+Error 50 us after a 100 us pulse          -0.0000     -0.0004     -0.0000     mV
+Largest voltage on an sg13_lv device      1.2004      1.0808      1.3201      V
+PD pin current, PD high                   0.104       0.096       0.099       uA
+PD released to low, undriven pin          19.4        18.9        21.0        us
+READY high after the driver lets go       21.4        21.7        22.9        us
+PD rising to READY low                    4.3         4.3         5.0         ns
+========================================  ==========  ==========  ==========  ========
+
+The supply monitor's levels are given in the following table. The trip and
+release levels come from a ramp of 1 V per 2 ms; the comparator lags the supply
+by several us, so a faster ramp releases later (the 1 ms power-up row).
+
+========================================  ==========  ==========  ==========  ========
+Parameter                                 typical     slow_cold   fast_hot    Unit
+========================================  ==========  ==========  ==========  ========
+Trip level, falling supply                2.746       2.766       2.726       V
+Release level, rising supply              2.815       2.838       2.791       V
+Hysteresis                                69.3        72.1        64.6        mV
+Release on the 1 ms power-up              2.849       2.871       2.821       V
+Hold after the supply reads good          1.61        1.69        1.70        us
+Fall past the trip before reset, 1 V/us   112         157         91          mV
+Monitor's own current, on                 1.34        0.82        2.18        uA
+Monitor's own current, PD high            0.30        0.27        2.09        nA
+========================================  ==========  ==========  ==========  ========
+
+The spread of the monitor's levels over mismatch comes from the following
+command, which runs the monitor bench on 100 mismatch samples at slow_cold, the
+corner with the highest release level, with a seed that CI does not use.
+
+.. code-block:: text
+
+   make monitor_spread CROSSING_JOBS=8
+
+====================================  ==========  ==========================  ========
+Figure over 100 samples, slow_cold    Mean        Sigma (95 % interval)       Worst
+====================================  ==========  ==========================  ========
+Trip level                            2.769 V     22.9 mV (20.1 to 26.6)      2.718 V
+Release level                         2.841 V     23.3 mV (20.4 to 27.0)      2.909 V
+Hysteresis                            72.5 mV     0.82 mV (0.72 to 0.95)      71.0 mV
+====================================  ==========  ==========================  ========
+
+The worst release level, 2.909 V, lies below the 2.95 V of release_level, and
+the mean lies 4.7 sigma below it. The pair's offset moves both levels alike,
+so the hysteresis hardly spreads. The run was made on commit 1af7cdb.
+
+The recovery from supply dips and the start-ups are given in the following
+tables. The shallow dip's level is 30 mV above the corner's trip level (2.776,
+2.796 and 2.758 V at typical, slow_cold and fast_hot). At typical and slow_cold
+that dip returns without a reset (VREF stays above 1.039 V); at fast_hot it
+still resets the reference (VREF falls to 0.10 V) and returns as a wake (signoff/pending,
+row dip_shallow_no_reset_fast_hot).
+
+========================================  ==========  ==========  ==========  ========
+Parameter                                 typical     slow_cold   fast_hot    Unit
+========================================  ==========  ==========  ==========  ========
+Settling after 2 us to 1.0 V              3.7         15.0        4.7         us
+Overshoot after 2 us to 1.0 V             0.36        12.81       3.82        mV
+Settling after 20 us to 1.0 V             3.8         15.6        4.7         us
+Overshoot after 20 us to 1.0 V            0.29        12.82       3.87        mV
+Settling after 2 us to 1.8 V              3.6         15.4        4.8         us
+Overshoot after 2 us to 1.8 V             0.37        12.81       3.79        mV
+Settling, 2 us to 30 mV over the trip      0.9         0.0         4.7         us
+Overshoot, 2 us to 30 mV over the trip     2.05        0.96        3.64        mV
+========================================  ==========  ==========  ==========  ========
+
+========================================  ==========  ==========  ==========  ========
+Parameter                                 typical     slow_cold   fast_hot    Unit
+========================================  ==========  ==========  ==========  ========
+Restart from the zero-current state       1.8         12.8        2.3         us
+Restart overshoot                         0.32        12.82       36.61       mV
+Imposed nodes beyond the rails, 50 ns     0.55        0.55        0.42        mV
+Settling from the 10 us ramp              7.8         18.1        10.0        us
+Overshoot on the 10 us ramp               0.35        12.82       3.53        mV
+Overshoot on the 1 ms ramp                14.41       14.75       15.74       mV
+========================================  ==========  ==========  ==========  ========
+
+.. image:: figures/powerdown.png
+   :alt: VREF through a PD pulse of 100 us and the wake after it at the three corners
+
+.. image:: figures/dip.png
+   :alt: VREF through 2 and 20 us supply dips to 1.0 V and 2 us dips to 1.8 V and to just above the trip level

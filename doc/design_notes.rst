@@ -636,14 +636,17 @@ maxord = 1 went through every deck but took 247 s against 36 s for one dip run.
 abstol = 1e-14 with chgtol = 1e-16 and rshunt = 1e12 went through all five
 decks at the cost of 43 s against 36 s, and left the output at fast_hot where it
 was (-3.674 mV both, output bench). A unit at zero bias has nodes held only by
-junction leakage, whose voltage a current tolerance of 1e-12 A leaves loose,
-and the tighter current tolerance holds them. The shunts then broke a DC deck:
-in the first sign-off run of this design the trim and tempco benches' core deck
-(core_wide) of sample 28 at typical failed its operating point, which gmin
-stepping found without rshunt. chgtol = 1e-16 with abstol = 1e-14 and no shunt
-went through the five decks and that one, and reads the output at fast_hot
-without the shunts' 12 uV (-3.662 mV). The sign-off options carry these two
-values; make crossings ran with rshunt = 1e12 as well (crossings record).
+junction leakage, whose voltage a current tolerance of 1e-12 A leaves loose;
+the tighter current tolerance and the 1 TOhm shunts hold them. The shunts draw
+about 1 pA per volt at each node, which the power-down current includes, and
+move the output at fast_hot by 12 uV (-3.674 against -3.662 mV). Without them
+the supply monitor's bench at slow_cold had not ended after 150 s, where with
+them it took 62 s. With them, the fixed ladder of gmin steps failed the first
+point of the core's DC sweeps (the trim and tempco benches' core_wide deck) of
+sample 28 at typical in the first sign-off run of this design; ngspice's
+dynamic gmin stepping finds it, and the core's sweeps now use it. The sign-off
+options carry chgtol = 1e-16, abstol = 1e-14 and rshunt = 1e12, and make
+crossings ran with them.
 
 46. Newton points through the reset
 ===================================
@@ -748,3 +751,39 @@ and -40 C: collector pull-downs ten times longer (1.3210 V) and a Z pull-down of
 0.5 um by 20 um (1.3206 V); neither is kept. A third, a reset that rises through
 a 1 pF capacitor, stalled the PD input at 1.94 V in that run and was not
 pursued.
+
+55. Time of the sign-off run
+============================
+
+The first sign-off run of this design on a clean clone took 48 minutes on 8
+cores, against 12.9 minutes before it. The options of note 45 made a settled
+run about 1.5 times longer (57 against 37 s for one settling run of a tempco
+sample, measured while other runs shared the machine), and the supply monitor,
+with its 72 npn units, made each run of the whole reference about 1.4 times
+longer (10.8 against 7.8 s for one temperature step). The tempco and trim
+benches, which judge VREF alone and take most of the run's time over their 30
+samples, now run the reference in its on state without the monitor
+(benches/newton_top.inc), the monitor's mismatch rows moved out of CI into make
+monitor_spread, and the monitor bench's slow ramp ends at 2.55 V instead of
+2.3 V (levels unchanged at typical). The README gives the final run's time.
+
+56. A shallow dip that still resets at fast_hot
+===============================================
+
+In the sign-off run of commit 1af7cdb the 2 us dip to 30 mV above the trip
+level (2.758 V at fast_hot) reset the reference at fast_hot: VREF fell to
+0.10 V and the return was a wake (4.7 us, 3.6 mV). At typical and slow_cold the
+same dip returned without a reset (VREF above 1.039 V). The trip level comes
+from a slow ramp; a fall of 1 us reaches the pair's base through the divider's
+compensation capacitors, whose ratio (about 0.43) is larger than the divider's
+(0.375), which would make the detector trip higher on a fast fall. That cause is
+not yet shown by a run, and the item stays in signoff/pending. Every dip row is
+met either way.
+
+57. Model draws under the new options
+=====================================
+
+make draws, run on the records of that sign-off run, stopped at its first deck
+of model instances with "Transient op failed, timestep too small", under the
+sign-off options of note 45. Its figures in the datasheet are those of the run
+before the power-down mode, and the item stays in signoff/pending.

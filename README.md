@@ -56,79 +56,99 @@ reference of its own supply.
 Every figure below comes from the whole reference with the drawn core extracted
 (capacitance only) and the other blocks as schematics, unless it is marked as
 coming from the model, from the sign-off run that `.ci/run` made on a clean
-clone of commit 5ddd611, verdicts SIGNOFF PASS for brokaw_core and SIGNOFF OPEN
-for cairn_vref, whose only open row is dip_overshoot (signoff/pending). The worst
-figure of each row is given with its corner.
+clone of commit 1af7cdb with an empty HOME: SIGNOFF PASS for brokaw_core and
+SIGNOFF PASS for cairn_vref, 45 of 45 rows met and the three planted faults
+caught. The worst figure of each row is given with its corner; rows marked
+(own) are the project's own.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| tempco_trimmed | at most 20 ppm/C | 4.42 ppm/C | fast_hot | met, extracted core |
+| tempco_trimmed | at most 20 | 4.448 ppm/C | fast_hot | met |
+| sigma_untrimmed | at most 8 | 5.372 mV | typical, sigma of 30 samples | met |
+| trim_residual | at least -1.5, at most 1.5 | -0.936 mV | typical sample 27 | met |
+| output_typical | at least -3, at most 3 | 0.0009368 mV | typical | met |
+| output_every_corner | at least -24, at most 24 | -3.674 mV | fast_hot ramp=10u | met |
+| startup_settle | at most 50 | 18.08 us | slow_cold ramp=10u | met |
+| startup_zero_state | at most 50 | 12.76 us | slow_cold | met |
+| phase_margin | at least 50 | 90.16 deg | fast_hot | met |
+| psrr_1k | at least 50 | 84.63 dB | slow_cold | met |
+| supply_current | at most 60 | 25 uA | typical | met |
+| npn_vce | at most 1.2 | 0.7383 V | slow_cold temp=125 vdd=3.6 | met |
+| model_agreement | at most 0.5 | 0.05914 mV | typical | met |
+| npn_vcb (own) | at least 0 | 0.1734 V | slow_cold | met |
+| restart_output (own) | at least -24, at most 24 | -3.686 mV | fast_hot | met |
+| load_step_recovery (own) | at most 5 | 1.873 us | fast_hot | met |
+| psrr_ac_1k (own) | at least 70 | 84.63 dB | slow_cold | met |
+| model_agreement_every_corner (own) | at most 0.5 | 0.1135 mV | fast_hot | met |
+| noise_resistors (own) | at most 0 | 0  | typical | met |
+| gain_margin (own) | at least 10 | 17.19 dB | slow_cold | met |
+| tempco_over_mismatch (own) | at most 10 | 8.767 ppm/C | typical sample 20 | met |
+| restart_over_mismatch (own) | at most 50 | 13.19 us | slow_cold sample 26 | met |
+| supply_current_every_corner (own) | at most 60 | 36.8 uA | fast_hot | met |
+| trim_every_corner (own) | at least -1.5, at most 1.5 | -0.741 mV | fast_hot | met |
+| startup_overshoot (own) | at most 50 | 15.74 mV | fast_hot ramp=1m | met |
+| restart_overshoot (own) | at most 50 | 36.61 mV | fast_hot | met |
+| phase_margin_60 (own) | at least 60 | 90.16 deg | fast_hot | met |
+| mirror_pole (own) | at least 5 | 8.664  | fast_hot | met |
+| dip_settle (own) | at most 50 | 15.62 us | slow_cold dip=20u | met |
+| dip_overshoot (own) | at most 50 | 12.82 mV | slow_cold dip=20u | met |
+| psrr_1k_70 (own) | at least 70 | 84.63 dB | slow_cold | met |
+| dip_shallow_settle (own) | at most 50 | 15.36 us | slow_cold depth=1.8 | met |
+| dip_shallow_overshoot (own) | at most 50 | 12.81 mV | slow_cold depth=1.8 | met |
+| restart_settle_25 (own) | at most 25 | 12.76 us | slow_cold | met |
+| restart_rails (own) | at most 50 | 0.5529 mV | slow_cold | met |
+| pd_current_typical (own) | at most 0.1 | 0.01298 uA | typical pulse=100u | met |
+| pd_current (own) | at most 2 | 0.02665 uA | fast_hot pulse=100u | met |
+| pd_output (own) | at most 10 | 0.05406 mV | fast_hot pulse=100u | met |
+| wake_settle (own) | at most 25 | 15.7 us | slow_cold pulse=100u | met |
+| wake_overshoot (own) | at most 50 | 12.82 mV | slow_cold pulse=100u | met |
+| pd_pulse (own) | at least -1, at most 1 | -0.0004339 mV | slow_cold pulse=1u | met |
+| lv_stress (own) | at most 1.32 | 1.32 V | fast_hot pulse=1u | met |
+| wake_over_mismatch (own) | at most 25 | 16.48 us | slow_cold pulse=100u sample 26 | met |
+| release_level (own) | at most 2.95 | 2.838 V | slow_cold | met |
+| hysteresis (own) | at least 50 | 64.6 mV | fast_hot | met |
+| headroom_margin (own) | at least 0.1 | 0.3756 V | slow_cold | met |
 | tempco_typical (stretch) | at most 10 ppm/C | 4.33 ppm/C | typical | met |
-| sigma_untrimmed | at most 8 mV | 5.37 mV | typical, 30 samples | met |
 | sigma_untrimmed_stretch (stretch) | at most 5 mV | 5.37 mV | typical, 30 samples | missed; a stretch row gates nothing (design notes, section 21) |
-| trim_residual | within 1.5 mV | -0.927 mV | typical, sample 27 | met, with the model-driven search |
-| output_typical | within 3 mV | +0.009 mV | typical | met |
-| output_every_corner | within 24 mV | -3.66 mV | fast_hot, 10 us ramp | met |
-| startup_settle | at most 50 us | 22.4 us | slow_cold, 10 us ramp | met |
-| startup_zero_state | at most 50 us | 37.3 us | slow_cold | met |
-| phase_margin | at least 50 deg | 87.9 deg | fast_hot | met |
-| psrr_1k | at least 50 dB | 84.6 dB | slow_cold | met, extracted core |
-| supply_current | at most 60 uA | 24.0 uA | typical | met |
-| npn_vce | at most 1.2 V | 0.739 V | slow_cold process, 3.6 V, 125 C | met |
-| model_agreement | at most 0.5 mV | 0.059 mV | typical, code 31 at -40 C | met, model against transistors |
-| model_agreement_every_corner (own) | at most 0.5 mV | 0.101 mV | fast_hot, code 0 at 125 C | met, model against transistors |
-| npn_vcb (own) | at least 0 V | 0.174 V | slow_cold | met |
-| restart_output (own) | within 24 mV | -3.66 mV | fast_hot | met |
-| load_step_recovery (own) | at most 5 us | 1.15 us | slow_cold | met |
-| psrr_ac_1k (own) | at least 70 dB | 84.6 dB | slow_cold | met, AC analysis at a Newton point |
-| noise_resistors (own) | at most 0 | 0 | every corner | met, all 73 checked poly resistors make noise |
-| gain_margin (own) | at least 10 dB | 17.3 dB | slow_cold | met |
-| tempco_over_mismatch (own) | at most 10 ppm/C | 8.82 ppm/C | typical, sample 20 | met |
-| restart_over_mismatch (own) | at most 50 us | 40.3 us | slow_cold, sample 26 | met |
-| supply_current_every_corner (own) | at most 60 uA | 35.1 uA | fast_hot | met |
-| trim_every_corner (own) | within 1.5 mV | -0.733 mV | fast_hot | met |
-| startup_overshoot (own) | at most 50 mV | 17.1 mV | fast_hot, 10 us ramp | met |
-| restart_overshoot (own) | at most 50 mV | 8.1 mV | slow_cold | met |
-| phase_margin_60 (own) | at least 60 deg | 87.9 deg | fast_hot | met, Newton points |
-| mirror_pole (own) | at least 5 | 7.93 | fast_hot | met, pole at Y over the crossover |
-| dip_settle (own) | at most 50 us | 23.6 us | slow_cold, 20 us dip | met |
-| dip_overshoot (own) | at most 50 mV | 178 mV | typical, 2 us dip | missed; open in signoff/pending |
-| psrr_1k_70 (own) | at least 70 dB | 84.6 dB | slow_cold | met, ripple transient |
 
-The loop is compensated by Cc from Z to Q1's collector, so no compensation
-current follows the supply. Its phase margin is 87.9, 90.4 and 93.3 degrees and
-its gain margin 18.5, 17.7 and 17.3 dB at fast_hot, typical and slow_cold, and the
-supply rejection at 1 kHz is 87.7, 84.6 and 90.5 dB at typical, slow_cold and
-fast_hot in both the ripple transient and the AC analysis. The output overshoots
-by at most 17.1 mV on the supply ramps, 8.1 mV from the zero-current state and
-17.1 mV after a 20 us supply dip to 1.0 V. After a 2 us dip it overshoots by 178,
-76 and 88 mV at typical, slow_cold and fast_hot, which misses the row of the
-project's own (datasheet, section 11).
+The power-down current is 13.0 nA at typical, 7.2 nA at slow_cold and 26.6 nA at
+fast_hot, and the output in power-down stays within 0.054 mV of ground. The wake
+from PD falling settles within 1 mV in 4.0, 15.7 and 4.9 us at typical,
+slow_cold and fast_hot, and within 16.5 us over 30 samples at slow_cold, with at
+most 12.8 mV of overshoot; 50 us after PD pulses of 1 and 100 us the output is
+back within 0.001 mV. The supply monitor trips at 2.746, 2.766 and 2.726 V and
+releases at 2.815, 2.838 and 2.791 V (hysteresis 64.6 to 72.1 mV), holds the
+reset for about 1.7 us after the supply reads good, and draws 0.8 to 2.2 uA,
+which the supply current includes; over 100 mismatch samples at slow_cold (make
+monitor_spread, outside CI) its release level reads at most 2.909 V, with a
+sigma of 23.3 mV. Every supply dip and start-up settles within
+18.1 us at every corner: 2 and 20 us dips to 1.0 V and 2 us dips to 1.8 V and to
+30 mV above the trip level overshoot by at most 12.8 mV, the restart from the
+zero-current state by at most 36.6 mV (fast_hot) and the ramps by at most 15.7
+mV. The loop keeps 90.2 to 94.4 degrees of phase margin and 17.2 to 18.6 dB of
+gain margin, and the supply rejection at 1 kHz is 84.6 to 90.6 dB (datasheet,
+sections 4 and 12). In the on state the power-down devices move VREF by less
+than 0.01 uV at fast_hot (design notes, section 50).
 
 The model's own figures at typical (model bench, from the model): box tempco
-92.5, 4.71 and 84.3 ppm/C at codes 0, 16 and 31, and a trim step of 1.40, 1.80
-and 2.39 mV per code at -40, 27 and 125 C. Over 1000 model draws trimmed at
-27 C by the model (make draws, on the records of the run above), the trimmed
-tempco had a median of 5.0 ppm/C, a 99th percentile of 10.7 ppm/C and a worst of
-12.4 ppm/C, and none passed 20 ppm/C. Over 200 transistor samples at typical
-(make sigma, commit 8ed1a95, whose circuits are those of the run above) the
-untrimmed sigma was 4.58 mV, with a 95 % interval of 4.17 to 5.08 mV (datasheet,
-section 9).
+92.5, 4.71 and 84.4 ppm/C at codes 0, 16 and 31. The figures of make sigma and
+make draws in the datasheet, section 9, come from the circuits before the
+power-down mode (commit 5ddd611) and were not rerun on this design.
 
 The configuration brokaw_core signs off the drawn core alone: zero DRC errors,
-an LVS match of 743 devices and 9 ports, 1966 fF of extracted wiring, a core
-area of 43,240 um2, the ratio of the two collector currents from 0.994 to 1.009
-over the corners (limits 0.95 to 1.05), and the project's own measure of two of
-the kit's rules (layout/rules.py): LU.b met with 17.9 um to spare, and no space
-beside a wide line under its limit, the smallest margins being 0.66 um on Metal4
-and 0.56 um on Metal5. The planted faults are caught: the start-up fault by
-startup_zero_state at every corner, the crossed trim bits by output_typical,
-and the layout fault by LVS. signoff labels the whole reference's rows "on the
-schematic" because four of its five blocks are not drawn yet (signoff/pending,
-row extracted_label); every bench simulates the extracted core.
+an LVS match of 743 devices and 9 ports, a core area of 43,240 um2, and the
+project's own measure of two of the kit's rules (layout/rules.py). The planted
+faults are caught: the start-up fault by startup_zero_state, the crossed trim
+bits by output_typical, the hysteresis switch on the wrong phase by hysteresis
+(8.1 mV at typical against at least 50 mV), and the layout fault by LVS. signoff
+labels the whole reference's rows "on the schematic" because five of its six
+blocks are not drawn yet (signoff/pending, row extracted_label); every bench
+simulates the extracted core.
 
-`.ci/run` took 12.9 minutes on 8 cores. The open items are listed in
-signoff/pending. None of them is a row of the specification.
+`.ci/run` took 33.5 minutes on 8 cores (tests and sign-off 1955 s), over the
+30 minutes that the project allows; signoff/pending, row ci_time, gives the
+reasons and what was tried. The open items are listed in signoff/pending. None
+of them is a row of the specification.
 
 ## Model
 
