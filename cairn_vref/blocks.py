@@ -16,7 +16,7 @@ from cairn_vref.spice import _environment, header, netlist, run
 from cairn_vref.trimsearch import CODE_CENTRE
 
 # Newton's method with ngspice's dynamic gmin stepping (gminsteps=1) for the
-# core's DC sweeps; see core_deck.
+# core's DC sweeps; see _deck.
 BLOCK_OPTIONS = ".option itl1=50 gminsteps=1"
 
 COLLECTOR_V = 0.21         # collectors above the base, as in the whole reference at typical

@@ -32,7 +32,6 @@ from cairn_vref.trimsearch import CODE_CENTRE, CODE_MAX, CODE_MIN, TRIM_TEMP_C
 SAMPLE_FOLDER = re.compile(r"^typical_sample_(\d+)$")
 MONITOR_FOLDER = re.compile(r"^slow_cold_sample_(\d+)$")
 MONITOR_FIGURES = ("trip_v", "release_v", "hysteresis_mv")
-VREF_LINE = re.compile(r"(?m)^vref_mv\s*=\s*(\S+)")
 DRAWS = 1000
 DRAW_SEED = 1
 CONFIDENCE = 0.95
@@ -56,22 +55,31 @@ def _samples(folder, pattern=SAMPLE_FOLDER):
 # Untrimmed sigma
 # ----------------------------------------------------------------------------
 
-def sample_outputs(folder):
-    """The untrimmed output in mV of every sample folder of an output bench run."""
-    outputs = {}
-    for number, path in _samples(folder).items():
+def _sample_logs(folder, pattern=SAMPLE_FOLDER):
+    """The run.log text of every sample folder of one bench run, by sample number."""
+    logs = {}
+    for number, path in _samples(folder, pattern).items():
         try:
-            text = (path / "run.log").read_text()
+            logs[number] = (path / "run.log").read_text()
         except OSError as error:
             raise MeasurementError(f"cannot read the log of sample {number}: {error.strerror}") from None
-        found = VREF_LINE.findall(text)
-        if len(found) != 1:
-            raise MeasurementError(f"sample {number} printed vref_mv {len(found)} times")
-        try:
-            outputs[number] = float(found[0])
-        except ValueError:
-            raise MeasurementError(f"sample {number}: vref_mv {found[0]!r} is not a number") from None
-    return outputs
+    return logs
+
+
+def _printed(number, text, name):
+    """The one value that a sample's log printed as 'name = value'."""
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise MeasurementError(f"sample {number} printed {name} {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasurementError(f"sample {number}: {name} {found[0]!r} is not a number") from None
+
+
+def sample_outputs(folder):
+    """The untrimmed output in mV of every sample folder of an output bench run."""
+    return {number: _printed(number, text, "vref_mv") for number, text in _sample_logs(folder).items()}
 
 
 def sigma_interval(values, confidence=CONFIDENCE):
@@ -110,23 +118,8 @@ def sigma_main(folder, expected):
 
 def monitor_levels(folder):
     """Each sample's trip level, release level (V) and hysteresis (mV), by sample number."""
-    levels = {}
-    for number, path in _samples(folder, MONITOR_FOLDER).items():
-        try:
-            text = (path / "run.log").read_text()
-        except OSError as error:
-            raise MeasurementError(f"cannot read the log of sample {number}: {error.strerror}") from None
-        values = []
-        for name in MONITOR_FIGURES:
-            found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
-            if len(found) != 1:
-                raise MeasurementError(f"sample {number} printed {name} {len(found)} times")
-            try:
-                values.append(float(found[0]))
-            except ValueError:
-                raise MeasurementError(f"sample {number}: {name} {found[0]!r} is not a number") from None
-        levels[number] = values
-    return levels
+    return {number: [_printed(number, text, name) for name in MONITOR_FIGURES]
+            for number, text in _sample_logs(folder, MONITOR_FOLDER).items()}
 
 
 def monitor_main(folder, expected):

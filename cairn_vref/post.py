@@ -131,6 +131,15 @@ def restart(folder):
     return figures
 
 
+def _working_level(window, event):
+    """The output's mean over window, which must rest in the working state before event."""
+    level = float(np.mean(window))
+    if abs(level - vref_target()) > TRIM_RANGE_V or np.ptp(window) > SETTLE_BAND_V:
+        raise MeasurementError(f"the output reads {level:.4f} V and moves by {np.ptp(window) * 1e3:.3g} mV "
+                               f"before {event}, so it was not in the working state")
+    return level
+
+
 def dip(folder):
     """Settling and overshoot after the supply dips and returns.
 
@@ -150,10 +159,7 @@ def dip(folder):
     before = (t >= start - DIP_LEVEL_S) & (t < start)
     if not np.any(before):
         raise MeasurementError(f"no samples in the {DIP_LEVEL_S * 1e6:g} us before the supply falls")
-    level = float(np.mean(vref[before]))
-    if abs(level - vref_target()) > TRIM_RANGE_V or np.ptp(vref[before]) > SETTLE_BAND_V:
-        raise MeasurementError(f"the output reads {level:.4f} V and moves by {np.ptp(vref[before]) * 1e3:.3g} mV "
-                               "before the dip, so it was not in the working state")
+    _working_level(vref[before], "the dip")
     dipped = t >= fall
     back = crossing_time(t, vdd, SUPPLY_VALID_V, after=t[dipped][int(np.argmin(vdd[dipped]))])
     figures = _settling(t, vref, back)
@@ -226,10 +232,7 @@ def powerdown(folder):
     down = (t >= max(end - PD_WINDOW_S, 0.5 * (rise + end))) & (t < end)
     if not np.any(before) or not np.any(down):
         raise MeasurementError("no samples before PD rises or before it falls")
-    level = float(np.mean(vref[before]))
-    if abs(level - vref_target()) > TRIM_RANGE_V or np.ptp(vref[before]) > SETTLE_BAND_V:
-        raise MeasurementError(f"the output reads {level:.4f} V and moves by {np.ptp(vref[before]) * 1e3:.3g} mV "
-                               "before PD rises, so it was not in the working state")
+    level = _working_level(vref[before], "PD rises")
     wake = _settling(t, vref, fall)
     if not wake["working"]:
         raise MeasurementError(f"the output rests at {wake['final_v']:.4f} V after the wake, not in the working state")
