@@ -219,8 +219,7 @@ def model_draws(typical, drawn, target, vdd):
     results = []
     for index, code in enumerate(chosen):
         volts = np.array([curves[(f"d{index}", temp)] for temp in TEMPS_C])
-        results.append((code, (volts[TEMPS_C.index(TRIM_TEMP_C)] - target) * 1e3,
-                        box_tempco_ppm(np.array(TEMPS_C), volts)))
+        results.append((code, (trim[(f"d{index}", code)] - target) * 1e3, box_tempco_ppm(np.array(TEMPS_C), volts)))
     return np.array(results)
 
 

@@ -6,8 +6,9 @@ the core's balance states over temperature and code, and from one transient of
 the whole reference at 27 C, which pins the pair's ratio and gives the line
 sensitivity and the supply current, and from one held in power-down, which gives
 the power-down current. The model then runs in ngspice and is
-compared with the whole reference on transistors at codes 0, 16 and 31, from
--40 to 125 C."""
+compared with the whole reference on transistors at codes 0, 16 and 31, at
+27 C, where mid code is settled from rest and the other two codes are reached
+from it by a transient, and over the temperature sweep from -40 to 125 C."""
 
 import os
 import sys
@@ -17,7 +18,7 @@ import numpy as np
 
 from cairn_vref import blocks, fit, vamodel
 from cairn_vref.measure import MeasurementError, box_tempco_ppm
-from cairn_vref.spice import header, moved, powered_down, settled, settled_line
+from cairn_vref.spice import SWEEP_START_C, SWEEP_TEMPS_C, header, moved, powered_down, settled_line, swept
 from cairn_vref.target import vref_target
 from cairn_vref.tempco import TEMPS_C
 from cairn_vref.trimmodel import corner_vdd, fitted
@@ -28,7 +29,7 @@ FIT_TEMPS_C = (-40, -20, 0, 27, 45, 65, 85, 105, 125)
 STRING_PAIRS = ((0, -40), (31, -40), (0, 27), (15, 27), (31, 27), (0, 125), (31, 125))
 
 # ---- Comparison on transistors -------------------------------------------------------
-COMPARE_TEMPS_C = (-40, -5, 27, 55, 80, 105, 125)
+COMPARE_TEMPS_C = tuple(sorted(set(SWEEP_TEMPS_C) | {TRIM_TEMP_C}))
 COMPARE_CODES = (CODE_MIN, CODE_CENTRE, CODE_MAX)
 LINE_STEP_V = 0.3
 MODEL_FILE = "model_curves.txt"
@@ -64,13 +65,13 @@ def main():
     states = {CODE_CENTRE: centre}
     for code in COMPARE_CODES:
         if code not in states:
-            states[code] = settled(TRIM_TEMP_C, code, f"settle_code{code}")
+            states[code] = moved(centre, TRIM_TEMP_C, code, f"code{code}_at_27c", target)
     transistors = {}
     for code in COMPARE_CODES:
-        for temp in COMPARE_TEMPS_C:
-            tag = f"code{code}_at_{temp:g}c".replace("-", "minus_")
-            transistors[(code, temp)] = states[code]["vref"] if temp == TRIM_TEMP_C else \
-                moved(states[code], temp, code, tag, target)["vref"]
+        transistors[(code, TRIM_TEMP_C)] = states[code]["vref"]
+        cold = moved(states[code], SWEEP_START_C, code, f"code{code}_at_minus_40c", target)
+        volts = swept(cold, code, f"sweep_code{code}", target, (TRIM_TEMP_C, states[code]["vref"]))
+        transistors.update({(code, temp): value for temp, value in zip(SWEEP_TEMPS_C, volts)})
 
     differences = {key: model[key] - volts for key, volts in transistors.items()}
     worst = max(differences, key=lambda key: abs(differences[key]))

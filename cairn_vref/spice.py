@@ -6,7 +6,9 @@ import os
 import re
 import subprocess
 from pathlib import Path
+from string import Template
 
+import numpy as np
 
 from cairn_vref.measure import MeasurementError
 
@@ -314,6 +316,111 @@ def moved(state, temp_c, code, tag, target, cell=TOP_CELL):
         raise MeasurementError(f"{tag}: the output reads {new['vref']:.4f} V at {temp_c:g} C, "
                                "outside the trim range, so the run left the working state")
     return new
+
+
+# ----------------------------------------------------------------------------
+# Temperature sweep
+# ----------------------------------------------------------------------------
+# One DC sweep from -40 to 125 C in 11 C steps replaces a settled run at each
+# temperature, at a tenth of the time. The sweep must start cold: from the
+# nodesets of a settled state, Newton's method converges directly at -40 C,
+# while at 27 C and above it needed source stepping (about 45 s at typical),
+# and each later point starts from the one before. A 5 C step failed its first
+# point at typical and fell back to source stepping, where 11 C steps ran
+# through. At the sign-off options' reltol the points agree with those of
+# reltol = 1e-6 within about 10 uV; a tighter reltol is not used because the
+# first point then needs source stepping.
+SWEEP_START_C = -40
+SWEEP_STOP_C = 125
+SWEEP_STEP_C = 11
+SWEEP_TEMPS_C = tuple(SWEEP_START_C + SWEEP_STEP_C * index
+                      for index in range((SWEEP_STOP_C - SWEEP_START_C) // SWEEP_STEP_C + 1))
+SWEEP_DECK = ROOT / "benches" / "temperature_sweep.sp"
+
+# Over 30 mismatch samples at typical and at the three corners the second
+# difference of a sweep's output over three neighbouring points stayed within
+# 87 uV. A sweep that lands on another solution of the circuit, as one from
+# 27 C did by 15 mV in one step and by 0.9 mV with 1 C steps (design notes,
+# section 19), bends far more, and fails.
+SWEEP_BEND_V = 0.3e-3
+
+
+def read_sweep(path, temps_c):
+    """The output at each of temps_c from a sweep's wrdata record, in volts."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().split("\n") if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or lines[0] != ["temp-sweep", "v(vref)"]:
+        raise MeasurementError(f"{path} does not begin with the sweep's column names")
+    try:
+        table = [(float(row[0]), float(row[1])) for row in lines[1:] if len(row) == 2]
+    except ValueError:
+        raise MeasurementError(f"{path} holds a value that is not a number") from None
+    if len(table) != len(lines) - 1 or len(table) != len(temps_c):
+        raise MeasurementError(f"{path} holds {len(lines) - 1} rows for {len(temps_c)} temperatures")
+    for (temp, _), expected in zip(table, temps_c):
+        if abs(temp - expected) > 1e-6:
+            raise MeasurementError(f"{path} holds {temp:g} C where the sweep has {expected:g} C")
+    return [volts for _, volts in table]
+
+
+def check_sweep(tag, volts, start, anchor, target):
+    """Fails a sweep over SWEEP_TEMPS_C that left the working state.
+
+    start is the settled output at the sweep's first temperature and anchor the
+    temperature and settled output of another point inside it. The sweep must
+    start within SAME_STATE_V of start, pass as close to anchor, stay inside
+    the trim range and bend by no more than SWEEP_BEND_V.
+    """
+    if abs(volts[0] - start) > SAME_STATE_V:
+        raise MeasurementError(f"{tag}: the sweep starts at {volts[0]:.6f} V against {start:.6f} V settled")
+    outside = [temp for temp, value in zip(SWEEP_TEMPS_C, volts) if abs(value - target) > TRIM_RANGE_V]
+    if outside:
+        raise MeasurementError(f"{tag}: the output leaves the trim range at {outside[0]:g} C, "
+                               "so the sweep left the working state")
+    bends = np.abs(np.diff(volts, 2))
+    if bends.max() > SWEEP_BEND_V:
+        where = SWEEP_TEMPS_C[1 + int(np.argmax(bends))]
+        raise MeasurementError(f"{tag}: the output bends by {bends.max() * 1e3:.3g} mV at {where:g} C, "
+                               "so the sweep left the working state")
+    temp_c, level = anchor
+    between = float(np.interp(temp_c, SWEEP_TEMPS_C, volts))
+    if abs(between - level) > SAME_STATE_V:
+        raise MeasurementError(f"{tag}: the sweep reads {between:.6f} V at {temp_c:g} C against {level:.6f} V "
+                               "settled, so it is not the same state")
+
+
+def swept(state, code, tag, target, anchor, cell=TOP_CELL):
+    """Output of one code at every temperature of SWEEP_TEMPS_C, in volts.
+
+    state is settled at SWEEP_START_C, and anchor holds the temperature and
+    output of the same code settled elsewhere inside the sweep, as check_sweep
+    takes them.
+    """
+    fields = {
+        "header":   header(SWEEP_START_C),
+        "options":  NEWTON_OPTIONS,
+        "netlist":  netlist(),
+        "root":     str(ROOT),
+        "top":      str(_top_file(cell)),
+        "code":     code,
+        "cell":     cell,
+        "nodesets": nodesets(state["nodes"]),
+        "start":    f"{SWEEP_START_C:g}",
+        "stop":     f"{SWEEP_STOP_C:g}",
+        "step":     f"{SWEEP_STEP_C:g}",
+        "record":   f"{tag}.txt",
+    }
+    try:
+        text = SWEEP_DECK.read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {SWEEP_DECK}: {error.strerror}") from None
+    output = run(tag, Template(text).substitute(fields))
+    check_newton(output, tag)
+    volts = read_sweep(Path(_environment("SIGNOFF_DIR")) / f"{tag}.txt", SWEEP_TEMPS_C)
+    check_sweep(tag, volts, state["vref"], anchor, target)
+    return volts
 
 
 # ----------------------------------------------------------------------------

@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 """Command bench, run by signoff once for each corner and mismatch sample at the
 corner's supply. The trim is the model's: fitted from the core at 27 C and
-pinned on the output at mid code, it gives the code, which is settled from rest
-at 27 C. Every other temperature is reached by a transient that starts from the
-settled state of that code, so no run passes through start-up away from 27 C.
-Every run uses the top cell ON_CELL, without the supply monitor, since the bench
+pinned on the output at mid code, which is settled from rest at 27 C, it gives
+the code, reached from mid code by a transient at 27 C. That state is carried
+to -40 C by a transient, and one DC sweep from there gives the curve, so no run
+passes through start-up away from 27 C. Every
+run uses the top cell ON_CELL, without the supply monitor, since the bench
 judges VREF alone (benches/newton_top.inc)."""
 
 import os
@@ -16,13 +17,12 @@ from pathlib import Path
 import numpy as np
 
 from cairn_vref.measure import MeasurementError, box_tempco_ppm
-from cairn_vref.spice import ON_CELL, moved, settled
+from cairn_vref.spice import ON_CELL, SWEEP_START_C, SWEEP_TEMPS_C, moved, settled, swept
 from cairn_vref.target import vref_target
 from cairn_vref.trimmodel import TRIM_PAIRS, corner_vdd, fitted, predictor
 from cairn_vref.trimsearch import CODE_CENTRE, TRIM_TEMP_C
 
-# five steps down to -40 C and ten up to 125 C
-TEMPS_C = (-40, -26.6, -13.2, 0.2, 13.6, 27, 36.8, 46.6, 56.4, 66.2, 76, 85.8, 95.6, 105.4, 115.2, 125)
+TEMPS_C = SWEEP_TEMPS_C
 CURVE_FILE = "curve.txt"
 
 
@@ -51,17 +51,16 @@ def read_curve(path):
 
 
 def main():
-    
     target = vref_target()
     parameters, _, _ = fitted((TRIM_TEMP_C,), TRIM_PAIRS, target)
     predict = predictor(parameters, target, corner_vdd(), Path(os.environ["SIGNOFF_DIR"]))
     centre = settled(TRIM_TEMP_C, CODE_CENTRE, f"settle_code{CODE_CENTRE}", cell=ON_CELL)
     code = predict(centre["vref"])
-    state = centre if code == CODE_CENTRE else settled(TRIM_TEMP_C, code, f"settle_code{code}", cell=ON_CELL)
+    state = centre if code == CODE_CENTRE else moved(centre, TRIM_TEMP_C, code, f"code{code}_at_27c", target,
+                                                     cell=ON_CELL)
     error = state["vref"] - target
-    curve = np.array([state["vref"] if temp == TRIM_TEMP_C else
-                      moved(state, temp, code, f"at_{temp:g}c".replace("-", "minus_"), target, cell=ON_CELL)["vref"]
-                      for temp in TEMPS_C])
+    cold = moved(state, SWEEP_START_C, code, "at_minus_40c", target, cell=ON_CELL)
+    curve = np.array(swept(cold, code, "sweep", target, (TRIM_TEMP_C, state["vref"]), cell=ON_CELL))
     write_curve(Path(os.environ["SIGNOFF_DIR"]) / CURVE_FILE, code, TEMPS_C, curve)
 
     return {

@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 """Command bench, run by signoff once for each corner and mismatch sample. The
 model is fitted from the core's balance states at 27 C and pinned on the
-sample's own output at mid code. The code that it predicts and that code's
-neighbours are then measured on the transistors. The trim is made at 27 C, as in
+sample's own output at mid code, settled from rest. The code that it predicts
+and that code's neighbours are then measured on the transistors, each reached
+from the mid-code state by a transient at 27 C. The trim is made at 27 C, as in
 production test, whatever the corner's temperature. Every run uses the top
 cell ON_CELL, without the supply monitor, since the bench judges VREF alone
 (benches/newton_top.inc)."""
@@ -14,10 +15,10 @@ import sys
 from pathlib import Path
 
 from cairn_vref.measure import MeasurementError
-from cairn_vref.spice import ON_CELL, settled
+from cairn_vref.spice import ON_CELL, moved, settled
 from cairn_vref.target import vref_target
 from cairn_vref.trimmodel import TRIM_PAIRS, corner_vdd, fitted, predictor
-from cairn_vref.trimsearch import TRIM_TEMP_C, model_search
+from cairn_vref.trimsearch import CODE_CENTRE, TRIM_TEMP_C, model_search
 
 
 def main():
@@ -25,8 +26,12 @@ def main():
     parameters, _, _ = fitted((TRIM_TEMP_C,), TRIM_PAIRS, target)
     predict = predictor(parameters, target, corner_vdd(), Path(os.environ["SIGNOFF_DIR"]))
 
+    centre = settled(TRIM_TEMP_C, CODE_CENTRE, f"settle_code{CODE_CENTRE}", cell=ON_CELL)
+
     def measure(code):
-        return settled(TRIM_TEMP_C, code, f"settle_code{code}", cell=ON_CELL)["vref"]
+        if code == CODE_CENTRE:
+            return centre["vref"]
+        return moved(centre, TRIM_TEMP_C, code, f"code{code}_at_27c", target, cell=ON_CELL)["vref"]
 
     code, error, measured, predicted = model_search(measure, predict, target)
     return {

@@ -787,3 +787,45 @@ make draws, run on the records of that sign-off run, stopped at its first deck
 of model instances with "Transient op failed, timestep too small", under the
 sign-off options of note 45. Its figures in the datasheet are those of the run
 before the power-down mode, and the item stays in signoff/pending.
+
+58. One temperature sweep from -40 C
+====================================
+
+The tempco bench took 145 s a sample at typical on an idle machine, and 100 s
+of that went into its 15 transients at other temperatures. Each of those above
+27 C spent about 5 s of its 9 s in gmin stepping for the operating point with
+every net held, even with the nets held at their settled values at 27 C, while
+those below 27 C converged directly. A Newton point from the nodesets of a
+settled state behaves the same way: at -40 C it converged directly in under a
+second, at 27 C it needed about 45 s of source stepping, even from the nodesets
+of an exact DC solution. So the bench now carries the trimmed state to -40 C by
+one transient and sweeps the temperature from there to 125 C in 11 C steps by
+Newton's method (benches/temperature_sweep.sp), each point starting from the one
+before. A sample takes 55 s at typical on an idle machine.
+
+The sweeps of section 12 landed on another solution in sample 17 (section 19),
+so every sweep is now checked against two settled states and for a jump: it
+must start within 0.1 mV of the state settled at -40 C, pass within 0.1 mV of
+the one settled at 27 C, and its output may bend by no more than 0.3 mV over
+three neighbouring points. Over the 30 samples at typical and at the three
+corners the largest such bend was 87 uV, while the jump of section 19 was
+15 mV in one step and 0.9 mV with 1 C steps. A step of 5 C failed its first
+point at typical and fell back to source stepping, where 11 C steps ran through
+in every one of those runs. At the sign-off options' reltol of 1e-4 the points
+agree with a sweep at 1e-6 within about 10 uV, which is the solver's tolerance.
+A tighter reltol is not used, because the first point then needs source
+stepping.
+
+The sweeps read about 10 uV below the transients at most temperatures, whose
+10 us windows were allowed to move by 50 uV. The tempco over the 30
+samples at typical read 3.44 to 8.75 ppm/C (worst sample 20), against 8.77 ppm/C
+for sample 20 before; at typical 4.23 against 4.33 ppm/C, at slow_cold 4.26 and
+at fast_hot 4.43 against 4.45 ppm/C (signoff sim of the tempco bench, schematic
+blocks with the extracted core).
+
+The trim search and the model bench reach their other codes at 27 C from the
+settled mid-code state by a transient of 60 us, where each was settled from
+rest before, and the model bench compares the model with the transistors at
+27 C and over the same sweep, where it used seven single temperatures before.
+The trim search at fast_hot still chose code 15 with -0.741 mV, and the model
+agreed within 0.075 mV at slow_cold.

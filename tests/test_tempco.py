@@ -18,9 +18,9 @@ def test_curve_round_trip(tmp_path):
     assert read == pytest.approx(volts, abs=1e-9)
 
 
-def test_curve_temperatures_run_from_cold_to_hot():
-    assert TEMPS_C[0] == -40 and TEMPS_C[-1] == 125 and 27 in TEMPS_C
-    assert list(TEMPS_C) == sorted(TEMPS_C)
+def test_curve_temperatures_run_from_cold_to_hot_in_equal_steps():
+    assert TEMPS_C[0] == -40 and TEMPS_C[-1] == 125
+    assert np.diff(TEMPS_C).tolist() == [11] * 15
 
 
 @pytest.mark.parametrize("text, match", [
