@@ -829,3 +829,18 @@ rest before, and the model bench compares the model with the transistors at
 27 C and over the same sweep, where it used seven single temperatures before.
 The trim search at fast_hot still chose code 15 with -0.741 mV, and the model
 agreed within 0.075 mV at slow_cold.
+
+59. The divider's compensation at a fast fall
+=============================================
+
+The cause suspected in section 56 was shown by a run: with the top capacitor of
+the monitor's divider at 0.55 pF in place of 0.7 pF, the 2 us dip to 30 mV above
+the trip level at fast_hot returned without a reset (VREF fell to 1.0234 V,
+overshot by 11.9 mV and settled in 1.27 us), where it had reset the reference
+before (dip_shallow bench at depth 0, signoff sim at fast_hot, schematic blocks
+with the extracted core). With 0.45 pF it read the same. With 0.55 pF the same
+dip returned without a reset at typical (VREF above 1.039 V) and at slow_cold
+(above 1.044 V), and a dip to 30 mV below the trip level still reset the
+reference at all three corners (VREF down to 0.29, 0.47 and 0.15 V), so a fast
+fall now trips the detector within 30 mV of the slow ramp's level at each
+corner. The top capacitor is 0.55 pF.
