@@ -22,15 +22,15 @@ cload vref 0 5p
 * operating point (uic). The kit's poly resistors can leave even that trivial
 * operating point with a singular matrix.
 .save v(vref) i(vsupply) @n.xdut.xmirror.xmc1.nsg13_hv_nmos[ids] @n.xdut.xmirror.xmc2.nsg13_hv_nmos[ids]
-.tran 0.5u 200u 0 0.5u uic
+.tran 0.5u 120u 0 0.5u uic
 
-.meas tran vref_v avg v(vref) from=180u to=200u
+.meas tran vref_v avg v(vref) from=100u to=120u
 .meas tran vref_mv param='vref_v*1000'
 .meas tran error_mv param='(vref_v - vref_target)*1000'
-.meas tran supply_a avg i(vsupply) from=180u to=200u
+.meas tran supply_a avg i(vsupply) from=100u to=120u
 .meas tran idd_ua param='-supply_a*1e6'
-.meas tran q1_a avg @n.xdut.xmirror.xmc1.nsg13_hv_nmos[ids] from=180u to=200u
-.meas tran q2_a avg @n.xdut.xmirror.xmc2.nsg13_hv_nmos[ids] from=180u to=200u
+.meas tran q1_a avg @n.xdut.xmirror.xmc1.nsg13_hv_nmos[ids] from=100u to=120u
+.meas tran q2_a avg @n.xdut.xmirror.xmc2.nsg13_hv_nmos[ids] from=100u to=120u
 .meas tran core_ua param='(q1_a + q2_a)*1e6'
 
 .end

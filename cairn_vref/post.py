@@ -39,6 +39,7 @@ DIP_START_V = 1e-3         # the supply has started to fall once it is this far 
 PD_WINDOW_S = 10e-6        # power-down current and output, averaged before PD falls
 PD_AFTER_S = 50e-6         # a PD pulse is judged this long after PD falls
 PD_START_SHARE = 0.05      # PD has started to rise above this share of the supply
+PD_OUTPUT_V = 10e-3        # the output in power-down, as pd_output bounds it
 LV_DEVICE = "sg13_lv_"     # the kit's 1.2 V devices
 LV_RESOLUTION_V = 1e-3     # the stress is judged to the millivolt
 IMPOSED_S = 50e-9          # the imposed state must keep every node within the rails this long
@@ -253,6 +254,36 @@ def powerdown(folder):
     }
 
 
+def wake(folder):
+    """The wake from PD falling after a power-down held since power-up.
+
+    The output must rest in power-down, within PD_OUTPUT_V of ground, before PD
+    falls, and in the working state at the end of the record.
+    """
+    record = read_wrdata(folder / "wake.txt", ["v(vdd)", "v(pd)", "v(vref)"])
+    t, vref = record["time"], record["v(vref)"]
+    top = float(record["v(vdd)"].max())
+    high = crossing_time(t, record["v(pd)"], 0.5 * top)
+    fall = crossing_time(t, record["v(pd)"], 0.5 * top, rising=False, after=high)
+    down = (t >= fall - PD_WINDOW_S) & (t < fall)
+    if not np.any(down):
+        raise MeasurementError("no samples before PD falls")
+    resting = float(np.max(np.abs(vref[down])))
+    if resting > PD_OUTPUT_V:
+        raise MeasurementError(f"the output reads up to {resting * 1e3:.3g} mV before PD falls, so it was not "
+                               "in power-down")
+    settling = _settling(t, vref, fall)
+    if not settling["working"]:
+        raise MeasurementError(f"the output rests at {settling['final_v']:.4f} V after the wake, "
+                               "not in the working state")
+    return {
+        "wake_settle_us":    settling["settle_us"],
+        "wake_overshoot_mv": _overshoot(t, vref, fall),
+        "vref_pd_mv":        resting * 1e3,
+        "final_v":           settling["final_v"],
+    }
+
+
 def stability(folder):
     """Loop figures from the two AC runs of the stability bench, one record each."""
     first = read_wrdata(folder / "stability_run1.txt", ["v_run1", "i_run1"])
@@ -330,7 +361,8 @@ def step(folder):
     }
 
 
-BENCHES = {"startup": startup, "restart": restart, "dip": dip, "powerdown": powerdown, "psrr": psrr, "step": step}
+BENCHES = {"startup": startup, "restart": restart, "dip": dip, "powerdown": powerdown, "wake": wake, "psrr": psrr,
+           "step": step}
 
 
 def main(argv):

@@ -20,7 +20,7 @@ TIMEOUT_S = 600
 # the last window. The run starts from rest (uic), since every source is at 0 V
 # at the start.
 RAMP_S = 10e-6
-STOP_S = 150e-6
+STOP_S = 100e-6
 START_STEP_S = 0.25e-6     # step limit; at 0.5 us a mismatch sample stopped in start-up
 MOVE_STEP_S = 0.5e-6       # step limit of a run that starts from a settled state
 WINDOW_S = 20e-6

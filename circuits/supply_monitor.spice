@@ -68,11 +68,11 @@ xrdh   nh     vss    vss rhigh w=0.5u l=44u  b=0 $ hysteresis segment, 120 kOhm:
 * ---- Divider compensation -------------------------------------------------------------
 * The capacitors carry a fast supply step to vb at about the divider's ratio, so
 * the pair follows a falling supply within the hold instead of the divider's
-* time constant of several us through the pair's base capacitance. With 0.7 pF
-* on top, a 2 us dip to 30 mV above the trip level reset the reference at
-* fast_hot; with 0.55 pF such dips return without the reset at every corner and
-* dips to 30 mV below it still reset.
-xct vdda vb cap_cmim w=19.2u l=19.2u $ about 0.55 pF
+* time constant of several us through the pair's base capacitance. With 0.55 pF
+* on top the wake took 32 us at slow_cold instead of 16 us, although a 2 us dip
+* to 30 mV above the trip level then returned without the reset at fast_hot
+* too, as it does at the other corners with 0.7 pF.
+xct vdda vb cap_cmim w=21.5u l=21.5u $ about 0.7 pF
 xcb vb   vss cap_cmim w=25u l=25u $ about 0.9 pF, with the pair's base capacitance
 
 * ---- Pair ---------------------------------------------------------------------------------

@@ -343,8 +343,8 @@ other corners, because the transient's output is printed to 1 uV, so over the
 
 The model's agreement with the whole reference on transistors and its own
 figures are given in the following table, from the same run. The agreement is
-the largest difference at codes 0, 16 and 31 at -40, -5, 27, 55, 80, 105 and
-125 C. The other figures come from the model alone. The trimmed tempco is that
+the largest difference at codes 0, 16 and 31, at 27 C and at every 11 C from
+-40 to 125 C. The other figures come from the model alone. The trimmed tempco is that
 of the code the model chooses at 27 C.
 
 ==============================  ===========  ===========  ===========
@@ -483,6 +483,10 @@ limit. The core draws no TopMetal2.
 * The tempco and trim benches run the reference without the supply monitor, in
   its on state, since they judge VREF alone; every other bench runs the whole
   top cell.
+* The tempco and model benches take the output from -40 to 125 C from one DC
+  sweep of the temperature in 11 C steps, by Newton's method from a state
+  settled at -40 C, at the sign-off options' reltol of 1e-4. Its points agree
+  with a sweep at a reltol of 1e-6 within about 10 uV.
 * The model draws of section 9 carry the spread of the pair's ratio and of a
   constant offset in delta VBE, fitted to the 30 transistor samples. Their
   other parameters are the typical fit's.
@@ -596,7 +600,7 @@ tables. The shallow dip's level is 30 mV above the corner's trip level (2.776,
 2.796 and 2.758 V at typical, slow_cold and fast_hot). At typical and slow_cold
 that dip returns without a reset (VREF stays above 1.039 V); at fast_hot it
 still resets the reference (VREF falls to 0.10 V) and returns as a wake (signoff/pending,
-row dip_shallow_no_reset_fast_hot).
+row dip_shallow_no_reset_fast_hot, and design notes, section 59).
 
 ========================================  ==========  ==========  ==========  ========
 Parameter                                 typical     slow_cold   fast_hot    Unit

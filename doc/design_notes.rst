@@ -841,6 +841,33 @@ before (dip_shallow bench at depth 0, signoff sim at fast_hot, schematic blocks
 with the extracted core). With 0.45 pF it read the same. With 0.55 pF the same
 dip returned without a reset at typical (VREF above 1.039 V) and at slow_cold
 (above 1.044 V), and a dip to 30 mV below the trip level still reset the
-reference at all three corners (VREF down to 0.29, 0.47 and 0.15 V), so a fast
-fall now trips the detector within 30 mV of the slow ramp's level at each
-corner. The top capacitor is 0.55 pF.
+reference at all three corners (VREF down to 0.29, 0.47 and 0.15 V).
+
+The change traded the wake for that dip. In the sign-off run of commit 064c4a8
+on a clean clone the wake from PD at slow_cold took 31.96 us, against 15.70 us
+with 0.7 pF, and 29.5 to 33.9 us over the 30 samples, so wake_settle and
+wake_over_mismatch (at most 25 us) failed. The capacitor is back at 0.7 pF, and
+the shallow dip at fast_hot stays an open item; a value between the two, or a
+divider whose fast ratio follows the supply in both directions, was not tried.
+
+60. Run time of the sign-off run, second pass
+=============================================
+
+With the sweeps of section 58 the sign-off run on a clean clone of commit
+064c4a8 took 37 minutes in all, and the folders of its runs account for
+15,200 s of simulation on 8 cores. The power-down bench took 4,800 s of that,
+mostly in its 30 mismatch samples at slow_cold, each of which started the
+reference from rest, settled it, took it through a 100 us pulse and woke it, for
+the wake alone. The tempco and trim benches took 1,900 s each, the output bench
+1,500 s and the restart bench 1,000 s.
+
+The wake over mismatch now comes from a bench of its own (benches/wake.sp) that
+powers the reference up with PD high and lowers PD at 30 us. Every node is held
+in power-down, so it wakes from the state that a pulse leaves: at slow_cold it
+settled in 15.693 us with 12.816 mV of overshoot, against 15.703 us and
+12.820 mV after the 100 us pulse of the power-down bench, in 41 s against 83 s.
+The output bench averages its last 20 us of 120 us instead of 200 us, and the
+settled states of the command benches the last 20 us of 100 us instead of
+150 us; the reference settles within 20 us of the supply ramp at every corner,
+and the command benches still fail a state that moves by more than 50 uV in its
+window.

@@ -355,6 +355,57 @@ def test_powerdown_without_its_record_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Wake from a power-down held since power-up
+# ----------------------------------------------------------------------------
+
+def wake_record(folder, wake_tau=2e-6, peak=0.0, resting=0.0, final=TARGET):
+    """The wake bench's record: PD high with the supply, falling at 30.05 us, a wake that settles with wake_tau."""
+    t = np.linspace(0, 90e-6, 18001)
+    vdd = np.interp(t, [0, 10e-6, 1], [0, 3.3, 3.3])
+    pd = np.interp(t, [0, 10e-6, 30e-6, 30.1e-6, 1], [0, 3.3, 3.3, 0, 0])
+    fall = 30.05e-6
+    since = np.clip(t - fall, 0, None)
+    vref = np.where(t >= fall, final - (final - peak) * np.exp(-since / wake_tau), resting)
+    write_record(folder / "wake.txt", {"time": t, "v(vdd)": vdd, "v(pd)": pd, "v(vref)": vref})
+    return fall
+
+
+@pytest.mark.parametrize("tau", [1e-6, 3e-6])
+def test_wake_reads_its_known_settling(tmp_path, tau):
+    wake_record(tmp_path, wake_tau=tau)
+    figures = post.wake(tmp_path)
+    assert figures["wake_settle_us"] == pytest.approx(tau * 1e6 * math.log(TARGET / 1e-3), abs=0.02)
+    assert figures["final_v"] == pytest.approx(TARGET, abs=1e-6)
+
+
+def test_wake_overshoot_is_the_peak_above_the_final_value(tmp_path):
+    wake_record(tmp_path, peak=TARGET + 0.03, wake_tau=1e-6)
+    assert post.wake(tmp_path)["wake_overshoot_mv"] == pytest.approx(30.0, abs=0.2)
+
+
+def test_wake_reads_the_output_in_power_down(tmp_path):
+    wake_record(tmp_path, resting=-2e-3)
+    assert post.wake(tmp_path)["vref_pd_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_wake_from_an_output_not_in_power_down_fails(tmp_path):
+    wake_record(tmp_path, resting=0.02)
+    with pytest.raises(MeasurementError, match="not in power-down"):
+        post.wake(tmp_path)
+
+
+def test_wake_into_the_zero_current_state_fails(tmp_path):
+    wake_record(tmp_path, final=0.002)
+    with pytest.raises(MeasurementError, match="not in the working state"):
+        post.wake(tmp_path)
+
+
+def test_wake_without_its_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        post.wake(tmp_path)
+
+
+# ----------------------------------------------------------------------------
 # Supply dip
 # ----------------------------------------------------------------------------
 
