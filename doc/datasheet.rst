@@ -105,7 +105,7 @@ The crossings document gives that run.
 =============================
 
 The figures of the following table come from the sign-off run that `.ci/run`
-made on a clean clone of commit 1af7cdb (verdicts SIGNOFF PASS for brokaw_core
+made on a clean clone of commit 4f36464 (verdicts SIGNOFF PASS for brokaw_core
 and for cairn_vref). Each gives the least and the greatest value over the three
 corners, or over the 30 mismatch samples where noted. The source column says
 whether a figure comes from the whole reference with the extracted core (ext)
@@ -120,9 +120,9 @@ Output at mid code, corners            1038.43    1045.18    mV       ext     wi
 Output sigma before trim, 30 samples   5.37                  mV       ext     at most 8
 Residual after trim, 30 samples        -0.936     +0.709     mV       ext     within 1.5
 Chosen code, 30 samples                11         22                  ext
-Box tempco after trim                  4.33       4.45       ppm/C    ext     at most 20
-Box tempco after trim, 30 samples      3.54       8.77       ppm/C    ext     at most 10 (own row)
-Model less transistors, -40 to 125 C   -0.074     +0.114     mV       both    at most 0.5
+Box tempco after trim                  4.23       4.43       ppm/C    ext     at most 20
+Box tempco after trim, 30 samples      3.44       8.75       ppm/C    ext     at most 10 (own row)
+Model less transistors, -40 to 125 C   -0.075     +0.117     mV       both    at most 0.5
 Settling from a 10 us or 1 ms ramp     0          18.1       us       ext     at most 50
 Overshoot from a 10 us or 1 ms ramp    0.35       15.7       mV       ext     at most 50 (own row)
 Settling from the zero-current state   1.8        12.8       us       ext     at most 25 (own row)
@@ -179,9 +179,9 @@ less the target, and the step is the mean of one code at 27 C.
 ==========  ============  ============  ==========  ===========  ===============  ======
 Corner      Code 0        Code 31       Step        Chosen code  Residual         Runs
 ==========  ============  ============  ==========  ===========  ===============  ======
-typical     +28.85 mV     -26.86 mV     1.797 mV    16           +0.009 mV        3
-slow_cold   +33.28 mV     -21.40 mV     1.764 mV    19           -0.235 mV        4
-fast_hot    +26.70 mV     -30.17 mV     1.835 mV    15           -0.733 mV        3
+typical     +28.84 mV     -26.87 mV     1.797 mV    16           +0.001 mV        3
+slow_cold   +33.28 mV     -21.41 mV     1.764 mV    19           -0.244 mV        4
+fast_hot    +26.70 mV     -30.18 mV     1.835 mV    15           -0.741 mV        3
 ==========  ============  ============  ==========  ===========  ===============  ======
 
 The range and the step come from the model and the residual from the
@@ -220,7 +220,7 @@ from 0.1 to 10 Hz at typical. It was not measured again for the present mirror
 =================
 
 The curves are drawn by the generator cairn_vref/plots.py (make plots) from the
-records of the sign-off run of section 4 (commit 1af7cdb), all with the
+records of the sign-off run of section 4 (commit 4f36464), all with the
 extracted core.
 
 The output after the trim at 27 C is shown against temperature at each corner.
@@ -308,38 +308,38 @@ units of R2a.
 ==========  ==============  ==============  ==============  ======
 Parameter   typical         slow_cold       fast_hot        Unit  
 ==========  ==============  ==============  ==============  ======
-VG          0.987585        0.987796        0.987456        V
-VBE0        0.618726        0.62418         0.615368        V
-XTI         2.88006         2.86434         2.88942
-NF          1.02327         1.02329         1.02326
-TNF         0.000167262     0.000167273     0.00016727      1/K
+VG          0.987641        0.987855        0.987512        V
+VBE0        0.618725        0.624178        0.615367        V
+XTI         2.87797         2.86219         2.88733
+NF          1.02326         1.02327         1.02325
+TNF         0.000167352     0.000167314     0.00016736      1/K
 AREA        8               8               8
-RATIO       0.999911        0.999847        1.00013
+RATIO       0.999929        0.999836        1.00017
 VOS         0               0               0               V
-GAIN        3.19951         3.19929         3.19964
-TGAIN       -1.67072e-07    -2.6173e-07     -1.14018e-07    1/K
-R2B         1.25013         1.25009         1.25064
-LSB         0.0102552       0.0100786       0.0104433
-TLSB        -0.000231162    -0.000206523    -0.000281803    1/K
-RON         0.000317376     0.000383604     0.000173268
-TRON        0.00139365      0.00141973      -0.000837734    1/K
-RFB         33.614          46.7906         16.2337
-TFB1        -0.00023182     -0.00347083     0.00982577      1/K
-TFB2        -1.20608e-06    1.49136e-05     -3.9101e-05     1/K2
+GAIN        3.19945         3.19923         3.1996
+TGAIN       -1.6903e-07     -2.63686e-07    -1.1567e-07     1/K
+R2B         1.2501          1.25007         1.25061
+LSB         0.010256        0.0100794       0.0104441
+TLSB        -0.00023145     -0.000206822    -0.000282091    1/K
+RON         0.000323286     0.000389559     0.000179085
+TRON        0.00132667      0.0013634       -0.000888855    1/K
+RFB         36.2137         43.6123         17.6338
+TFB1        -0.00319303     -0.00420173     0.0071015       1/K
+TFB2        2.27991e-05     3.01597e-05     -2.42072e-05    1/K2
 SHARE       0.5             0.5             0.5
-VSTACK      0.0243552       0.0040005       0.0824816       V
-NSTACK      1.08464         1.01295         1.3042
+VSTACK      0.034067        0.03739         0.0817925       V
+NSTACK      1.11765         1.12139         1.30209
 VDD0        3.3             3               3.6             V
-LINE        0               -3.33333e-06    -3.33333e-06    V/V
-IDD         2.39731e-05     2.16798e-05     2.67471e-05     A
+LINE        -3.33333e-06    -3.33333e-06    -3.33333e-06    V/V
+IDD         2.50033e-05     2.23265e-05     2.82441e-05     A
+IDD_PD      7.13535e-10     6.40778e-10     4.15618e-09     A
 ==========  ==============  ==============  ==============  ======
 
 The correction branch's parameters are effective values that put the lift on
-the core's balance points, not the devices' own. At fast_hot TFB1 ends at the
-bound of the fit (0.01 per K) and NSTACK at 1.30, and the model still meets the
-transistors within 0.1 mV there. LINE reads 0 at typical and -3.3 uV/V at the
-other corners, because the transient's output is printed to 1 uV, so over the
-0.3 V step it resolves only 3.3 uV/V. The supply rejection of section 4 gives the line sensitivity better.
+the core's balance points, not the devices' own. At fast_hot NSTACK reads 1.30,
+and the model still meets the transistors within 0.12 mV there. LINE reads
+-3.3 uV/V at every corner, because the transient's output is printed to 1 uV,
+so over the 0.3 V step it resolves only 3.3 uV/V. The supply rejection of section 4 gives the line sensitivity better.
 
 The model's agreement with the whole reference on transistors and its own
 figures are given in the following table, from the same run. The agreement is
@@ -350,17 +350,17 @@ of the code the model chooses at 27 C.
 ==============================  ===========  ===========  ===========
 Figure                          typical      slow_cold    fast_hot
 ==============================  ===========  ===========  ===========
-Model less transistors, worst   -0.059 mV    -0.071 mV    +0.101 mV
+Model less transistors, worst   -0.060 mV    -0.075 mV    +0.117 mV
 Where                           31, -40 C    31, -40 C    0, 125 C
-Fit less core balance, worst    0.056 mV     0.056 mV     0.080 mV
-Box tempco at code 0            92.5 ppm/C   105.9 ppm/C  85.6 ppm/C
-Box tempco at code 16           4.71 ppm/C   18.61 ppm/C  7.40 ppm/C
-Box tempco at code 31           84.3 ppm/C   66.9 ppm/C   94.0 ppm/C
+Fit less core balance, worst    0.060 mV     0.059 mV     0.073 mV
+Box tempco at code 0            92.5 ppm/C   105.7 ppm/C  85.6 ppm/C
+Box tempco at code 16           4.71 ppm/C   18.39 ppm/C  7.46 ppm/C
+Box tempco at code 31           84.4 ppm/C   67.1 ppm/C   94.0 ppm/C
 Step per code at -40 C          1.402 mV     1.374 mV     1.435 mV
 Step per code at 27 C           1.797 mV     1.764 mV     1.835 mV
 Step per code at 125 C          2.385 mV     2.344 mV     2.428 mV
 Code chosen at 27 C             16           19           15
-Box tempco after that trim      4.71 ppm/C   4.83 ppm/C   3.90 ppm/C
+Box tempco after that trim      4.71 ppm/C   4.83 ppm/C   3.95 ppm/C
 ==============================  ===========  ===========  ===========
 
 With the trim bits 3 and 4 crossed in the top cell (the planted circuit fault),
@@ -534,13 +534,17 @@ Its comparator is a Brokaw pair of 8 and 64 npn13G2 units on a divider of the
 supply, with a hysteresis segment that is shorted while the supply reads low.
 
 Every figure of this section comes from the sign-off run of section 4 (commit
-1af7cdb), the whole reference with the extracted core, except the monitor's own
+4f36464), the whole reference with the extracted core, except the monitor's own
 figures, which come from its block bench in the same run (schematic), and the
 spread of its levels, which comes from make monitor_spread.
 
 The power-down mode is given in the following table; the wake starts from the
 state that a PD pulse of 100 us leaves, and the PD pin figures come from the
-monitor bench, whose PD driver lets go of the pin at 100 us.
+monitor bench, whose PD driver lets go of the pin at 100 us. Over the 30
+mismatch samples at slow_cold the wake comes from the wake bench, which powers
+the reference up with PD high and lowers it at 30 us, and settles in 15.3 to
+16.5 us; the nominal part wakes in 15.69 us there against 15.70 us after the
+100 us pulse.
 
 ========================================  ==========  ==========  ==========  ========
 Parameter                                 typical     slow_cold   fast_hot    Unit

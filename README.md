@@ -56,17 +56,17 @@ reference of its own supply.
 Every figure below comes from the whole reference with the drawn core extracted
 (capacitance only) and the other blocks as schematics, unless it is marked as
 coming from the model, from the sign-off run that `.ci/run` made on a clean
-clone of commit 1af7cdb with an empty HOME: SIGNOFF PASS for brokaw_core and
+clone of commit 4f36464 with an empty HOME: SIGNOFF PASS for brokaw_core and
 SIGNOFF PASS for cairn_vref, 45 of 45 rows met and the three planted faults
 caught. The worst figure of each row is given with its corner; rows marked
 (own) are the project's own.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| tempco_trimmed | at most 20 | 4.448 ppm/C | fast_hot | met |
+| tempco_trimmed | at most 20 | 4.427 ppm/C | fast_hot | met |
 | sigma_untrimmed | at most 8 | 5.372 mV | typical, sigma of 30 samples | met |
 | trim_residual | at least -1.5, at most 1.5 | -0.936 mV | typical sample 27 | met |
-| output_typical | at least -3, at most 3 | 0.0009368 mV | typical | met |
+| output_typical | at least -3, at most 3 | 0.0009364 mV | typical | met |
 | output_every_corner | at least -24, at most 24 | -3.674 mV | fast_hot ramp=10u | met |
 | startup_settle | at most 50 | 18.08 us | slow_cold ramp=10u | met |
 | startup_zero_state | at most 50 | 12.76 us | slow_cold | met |
@@ -74,22 +74,22 @@ caught. The worst figure of each row is given with its corner; rows marked
 | psrr_1k | at least 50 | 84.63 dB | slow_cold | met |
 | supply_current | at most 60 | 25 uA | typical | met |
 | npn_vce | at most 1.2 | 0.7383 V | slow_cold temp=125 vdd=3.6 | met |
-| model_agreement | at most 0.5 | 0.05914 mV | typical | met |
+| model_agreement | at most 0.5 | 0.06034 mV | typical | met |
 | npn_vcb (own) | at least 0 | 0.1734 V | slow_cold | met |
 | restart_output (own) | at least -24, at most 24 | -3.686 mV | fast_hot | met |
 | load_step_recovery (own) | at most 5 | 1.873 us | fast_hot | met |
 | psrr_ac_1k (own) | at least 70 | 84.63 dB | slow_cold | met |
-| model_agreement_every_corner (own) | at most 0.5 | 0.1135 mV | fast_hot | met |
-| noise_resistors (own) | at most 0 | 0  | typical | met |
+| model_agreement_every_corner (own) | at most 0.5 | 0.1173 mV | fast_hot | met |
+| noise_resistors (own) | at most 0 | 0 | typical | met |
 | gain_margin (own) | at least 10 | 17.19 dB | slow_cold | met |
-| tempco_over_mismatch (own) | at most 10 | 8.767 ppm/C | typical sample 20 | met |
+| tempco_over_mismatch (own) | at most 10 | 8.748 ppm/C | typical sample 20 | met |
 | restart_over_mismatch (own) | at most 50 | 13.19 us | slow_cold sample 26 | met |
 | supply_current_every_corner (own) | at most 60 | 36.8 uA | fast_hot | met |
 | trim_every_corner (own) | at least -1.5, at most 1.5 | -0.741 mV | fast_hot | met |
 | startup_overshoot (own) | at most 50 | 15.74 mV | fast_hot ramp=1m | met |
 | restart_overshoot (own) | at most 50 | 36.61 mV | fast_hot | met |
 | phase_margin_60 (own) | at least 60 | 90.16 deg | fast_hot | met |
-| mirror_pole (own) | at least 5 | 8.664  | fast_hot | met |
+| mirror_pole (own) | at least 5 | 8.664 | fast_hot | met |
 | dip_settle (own) | at most 50 | 15.62 us | slow_cold dip=20u | met |
 | dip_overshoot (own) | at most 50 | 12.82 mV | slow_cold dip=20u | met |
 | psrr_1k_70 (own) | at least 70 | 84.63 dB | slow_cold | met |
@@ -104,17 +104,18 @@ caught. The worst figure of each row is given with its corner; rows marked
 | wake_overshoot (own) | at most 50 | 12.82 mV | slow_cold pulse=100u | met |
 | pd_pulse (own) | at least -1, at most 1 | -0.0004339 mV | slow_cold pulse=1u | met |
 | lv_stress (own) | at most 1.32 | 1.32 V | fast_hot pulse=1u | met |
-| wake_over_mismatch (own) | at most 25 | 16.48 us | slow_cold pulse=100u sample 26 | met |
+| wake_over_mismatch (own) | at most 25 | 16.47 us | slow_cold sample 26 | met |
 | release_level (own) | at most 2.95 | 2.838 V | slow_cold | met |
 | hysteresis (own) | at least 50 | 64.6 mV | fast_hot | met |
 | headroom_margin (own) | at least 0.1 | 0.3756 V | slow_cold | met |
-| tempco_typical (stretch) | at most 10 ppm/C | 4.33 ppm/C | typical | met |
+| tempco_typical (stretch) | at most 10 ppm/C | 4.23 ppm/C | typical | met |
 | sigma_untrimmed_stretch (stretch) | at most 5 mV | 5.37 mV | typical, 30 samples | missed; a stretch row gates nothing (design notes, section 21) |
 
 The power-down current is 13.0 nA at typical, 7.2 nA at slow_cold and 26.6 nA at
 fast_hot, and the output in power-down stays within 0.054 mV of ground. The wake
 from PD falling settles within 1 mV in 4.0, 15.7 and 4.9 us at typical,
-slow_cold and fast_hot, and within 16.5 us over 30 samples at slow_cold, with at
+slow_cold and fast_hot, and within 16.5 us over 30 samples at slow_cold (wake
+bench, powered up into power-down), with at
 most 12.8 mV of overshoot; 50 us after PD pulses of 1 and 100 us the output is
 back within 0.001 mV. The supply monitor trips at 2.746, 2.766 and 2.726 V and
 releases at 2.815, 2.838 and 2.791 V (hysteresis 64.6 to 72.1 mV), holds the
@@ -145,9 +146,8 @@ labels the whole reference's rows "on the schematic" because five of its six
 blocks are not drawn yet (signoff/pending, row extracted_label); every bench
 simulates the extracted core.
 
-`.ci/run` took 33.5 minutes on 8 cores (tests and sign-off 1955 s), over the
-30 minutes that the project allows; signoff/pending, row ci_time, gives the
-reasons and what was tried. The open items are listed in signoff/pending. None
+`.ci/run` took 29.3 minutes on 8 cores (tests and sign-off 1700 s), within the
+30 minutes that the project allows (design notes, sections 55, 58 and 60). The open items are listed in signoff/pending. None
 of them is a row of the specification.
 
 ## Model
