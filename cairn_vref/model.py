@@ -18,7 +18,7 @@ import numpy as np
 
 from cairn_vref import blocks, fit, vamodel
 from cairn_vref.measure import MeasurementError, box_tempco_ppm
-from cairn_vref.spice import SWEEP_START_C, SWEEP_TEMPS_C, header, moved, powered_down, settled_line, swept
+from cairn_vref.spice import SWEEP_TEMPS_C, header, moved, powered_down, settled_line, swept
 from cairn_vref.target import vref_target
 from cairn_vref.tempco import TEMPS_C
 from cairn_vref.trimmodel import corner_vdd, fitted
@@ -69,8 +69,7 @@ def main():
     transistors = {}
     for code in COMPARE_CODES:
         transistors[(code, TRIM_TEMP_C)] = states[code]["vref"]
-        cold = moved(states[code], SWEEP_START_C, code, f"code{code}_at_minus_40c", target)
-        volts = swept(cold, code, f"sweep_code{code}", target, (TRIM_TEMP_C, states[code]["vref"]))
+        volts = swept(states[code], TRIM_TEMP_C, code, f"sweep_code{code}", target)
         transistors.update({(code, temp): value for temp, value in zip(SWEEP_TEMPS_C, volts)})
 
     differences = {key: model[key] - volts for key, volts in transistors.items()}

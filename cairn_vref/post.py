@@ -170,6 +170,15 @@ def dip(folder):
     return figures
 
 
+def _woken(t, vref, fall):
+    """Settling and overshoot from PD's fall; an output that does not reach the working state fails."""
+    wake = _settling(t, vref, fall)
+    if not wake["working"]:
+        raise MeasurementError(f"the output rests at {wake['final_v']:.4f} V after the wake, not in the working state")
+    wake["overshoot_mv"] = _overshoot(t, vref, fall)
+    return wake
+
+
 def _lv_stress(folder, record):
     """Largest gate-source, gate-drain and drain-source voltage of any sg13_lv device in the record.
 
@@ -234,9 +243,7 @@ def powerdown(folder):
     if not np.any(before) or not np.any(down):
         raise MeasurementError("no samples before PD rises or before it falls")
     level = _working_level(vref[before], "PD rises")
-    wake = _settling(t, vref, fall)
-    if not wake["working"]:
-        raise MeasurementError(f"the output rests at {wake['final_v']:.4f} V after the wake, not in the working state")
+    wake = _woken(t, vref, fall)
     stress = _lv_stress(folder, record)
     after = fall + PD_AFTER_S
     if after > t[-1]:
@@ -246,7 +253,7 @@ def powerdown(folder):
         "pd_pin_ua":         float(np.mean(record["ipd"][down])) * 1e6,
         "vref_pd_mv":        float(np.max(np.abs(vref[down]))) * 1e3,
         "wake_settle_us":    wake["settle_us"],
-        "wake_overshoot_mv": _overshoot(t, vref, fall),
+        "wake_overshoot_mv": wake["overshoot_mv"],
         "pulse_error_mv":    (float(np.interp(after, t, vref)) - level) * 1e3,
         "lv_stress_v":       _judged_stress(stress),
         "lv_stress_raw_v":   stress,
@@ -272,15 +279,12 @@ def wake(folder):
     if resting > PD_OUTPUT_V:
         raise MeasurementError(f"the output reads up to {resting * 1e3:.3g} mV before PD falls, so it was not "
                                "in power-down")
-    settling = _settling(t, vref, fall)
-    if not settling["working"]:
-        raise MeasurementError(f"the output rests at {settling['final_v']:.4f} V after the wake, "
-                               "not in the working state")
+    wake = _woken(t, vref, fall)
     return {
-        "wake_settle_us":    settling["settle_us"],
-        "wake_overshoot_mv": _overshoot(t, vref, fall),
+        "wake_settle_us":    wake["settle_us"],
+        "wake_overshoot_mv": wake["overshoot_mv"],
         "vref_pd_mv":        resting * 1e3,
-        "final_v":           settling["final_v"],
+        "final_v":           wake["final_v"],
     }
 
 

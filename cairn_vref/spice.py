@@ -11,6 +11,7 @@ from string import Template
 import numpy as np
 
 from cairn_vref.measure import MeasurementError
+from cairn_vref.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 TIMEOUT_S = 600
@@ -347,22 +348,16 @@ SWEEP_BEND_V = 0.3e-3
 
 def read_sweep(path, temps_c):
     """The output at each of temps_c from a sweep's wrdata record, in volts."""
-    try:
-        lines = [line.split() for line in Path(path).read_text().split("\n") if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or lines[0] != ["temp-sweep", "v(vref)"]:
-        raise MeasurementError(f"{path} does not begin with the sweep's column names")
-    try:
-        table = [(float(row[0]), float(row[1])) for row in lines[1:] if len(row) == 2]
-    except ValueError:
-        raise MeasurementError(f"{path} holds a value that is not a number") from None
-    if len(table) != len(lines) - 1 or len(table) != len(temps_c):
-        raise MeasurementError(f"{path} holds {len(lines) - 1} rows for {len(temps_c)} temperatures")
-    for (temp, _), expected in zip(table, temps_c):
+    record = read_wrdata(path, ["v(vref)"])
+    temps = record["scale"]
+    if "temp-sweep" not in record:
+        raise MeasurementError(f"{path} is not a temperature sweep")
+    if len(temps) != len(temps_c):
+        raise MeasurementError(f"{path} holds {len(temps)} rows for {len(temps_c)} temperatures")
+    for temp, expected in zip(temps, temps_c):
         if abs(temp - expected) > 1e-6:
             raise MeasurementError(f"{path} holds {temp:g} C where the sweep has {expected:g} C")
-    return [volts for _, volts in table]
+    return [float(volts) for volts in record["v(vref)"]]
 
 
 def check_sweep(tag, volts, start, anchor, target):
@@ -391,13 +386,14 @@ def check_sweep(tag, volts, start, anchor, target):
                                "settled, so it is not the same state")
 
 
-def swept(state, code, tag, target, anchor, cell=TOP_CELL):
+def swept(state, temp_c, code, tag, target, cell=TOP_CELL):
     """Output of one code at every temperature of SWEEP_TEMPS_C, in volts.
 
-    state is settled at SWEEP_START_C, and anchor holds the temperature and
-    output of the same code settled elsewhere inside the sweep, as check_sweep
-    takes them.
+    state is the code's state settled at temp_c inside the sweep. It is carried
+    to SWEEP_START_C by a transient, the sweep starts from there, and
+    check_sweep holds it to both settled states.
     """
+    cold = moved(state, SWEEP_START_C, code, f"{tag}_start", target, cell=cell)
     fields = {
         "header":   header(SWEEP_START_C),
         "options":  NEWTON_OPTIONS,
@@ -406,7 +402,7 @@ def swept(state, code, tag, target, anchor, cell=TOP_CELL):
         "top":      str(_top_file(cell)),
         "code":     code,
         "cell":     cell,
-        "nodesets": nodesets(state["nodes"]),
+        "nodesets": nodesets(cold["nodes"]),
         "start":    f"{SWEEP_START_C:g}",
         "stop":     f"{SWEEP_STOP_C:g}",
         "step":     f"{SWEEP_STEP_C:g}",
@@ -419,7 +415,7 @@ def swept(state, code, tag, target, anchor, cell=TOP_CELL):
     output = run(tag, Template(text).substitute(fields))
     check_newton(output, tag)
     volts = read_sweep(Path(_environment("SIGNOFF_DIR")) / f"{tag}.txt", SWEEP_TEMPS_C)
-    check_sweep(tag, volts, state["vref"], anchor, target)
+    check_sweep(tag, volts, cold["vref"], (temp_c, state["vref"]), target)
     return volts
 
 

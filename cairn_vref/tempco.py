@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from cairn_vref.measure import MeasurementError, box_tempco_ppm
-from cairn_vref.spice import ON_CELL, SWEEP_START_C, SWEEP_TEMPS_C, moved, settled, swept
+from cairn_vref.spice import ON_CELL, SWEEP_TEMPS_C, moved, settled, swept
 from cairn_vref.target import vref_target
 from cairn_vref.trimmodel import TRIM_PAIRS, corner_vdd, fitted, predictor
 from cairn_vref.trimsearch import CODE_CENTRE, TRIM_TEMP_C
@@ -59,8 +59,7 @@ def main():
     state = centre if code == CODE_CENTRE else moved(centre, TRIM_TEMP_C, code, f"code{code}_at_27c", target,
                                                      cell=ON_CELL)
     error = state["vref"] - target
-    cold = moved(state, SWEEP_START_C, code, "at_minus_40c", target, cell=ON_CELL)
-    curve = np.array(swept(cold, code, "sweep", target, (TRIM_TEMP_C, state["vref"]), cell=ON_CELL))
+    curve = np.array(swept(state, TRIM_TEMP_C, code, "sweep", target, cell=ON_CELL))
     write_curve(Path(os.environ["SIGNOFF_DIR"]) / CURVE_FILE, code, TEMPS_C, curve)
 
     return {

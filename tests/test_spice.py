@@ -122,13 +122,20 @@ def test_sweep_that_stopped_early_fails(tmp_path):
 
 
 @pytest.mark.parametrize("names, value, match", [
-    ("temp-sweep v(out)", "1.04", "column names"),
-    ("temp-sweep v(vref)", "1.0x4", "not a number"),
+    ("temp-sweep v(out)", "1.04", r"lacks v\(vref\)"),
+    ("temp-sweep v(vref)", "1.0x4", "not numeric"),
 ], ids=["of_another_vector", "with_a_garbled_value"])
 def test_garbled_sweep_fails(tmp_path, names, value, match):
     rows = [f"{temp:g} {value}" for temp in SWEEP_TEMPS_C]
     (tmp_path / "sweep.txt").write_text("\n".join([names] + rows) + "\n")
     with pytest.raises(MeasurementError, match=match):
+        read_sweep(tmp_path / "sweep.txt", SWEEP_TEMPS_C)
+
+
+def test_record_of_another_scale_fails(tmp_path):
+    rows = [f"{index * 1e-6:g} 1.04" for index in range(len(SWEEP_TEMPS_C))]
+    (tmp_path / "sweep.txt").write_text("\n".join(["time v(vref)"] + rows) + "\n")
+    with pytest.raises(MeasurementError, match="not a temperature sweep"):
         read_sweep(tmp_path / "sweep.txt", SWEEP_TEMPS_C)
 
 
