@@ -821,7 +821,8 @@ The sweeps read about 10 uV below the transients at most temperatures, whose
 samples at typical read 3.44 to 8.75 ppm/C (worst sample 20), against 8.77 ppm/C
 for sample 20 before; at typical 4.23 against 4.33 ppm/C, at slow_cold 4.26 and
 at fast_hot 4.43 against 4.45 ppm/C (signoff sim of the tempco bench, schematic
-blocks with the extracted core).
+blocks with the extracted core). On 30 samples of seed 11, which CI does not
+use, every sweep passed its checks and the tempco read 3.75 to 9.35 ppm/C.
 
 The trim search and the model bench reach their other codes at 27 C from the
 settled mid-code state by a transient of 60 us, where each was settled from
@@ -874,6 +875,8 @@ powers the reference up with PD high and lowers PD at 30 us. Every node is held
 in power-down, so it wakes from the state that a pulse leaves: at slow_cold it
 settled in 15.693 us with 12.816 mV of overshoot, against 15.703 us and
 12.820 mV after the 100 us pulse of the power-down bench, in 41 s against 83 s.
+On 30 samples of seed 11, which CI does not use, the wake bench read 15.26 to
+16.52 us at slow_cold, against 15.29 to 16.47 us on CI's samples.
 The output bench averages its last 20 us of 120 us instead of 200 us, and the
 settled states of the command benches the last 20 us of 100 us instead of
 150 us; the reference settles within 20 us of the supply ramp at every corner,
