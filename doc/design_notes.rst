@@ -882,3 +882,9 @@ settled states of the command benches the last 20 us of 100 us instead of
 150 us; the reference settles within 20 us of the supply ramp at every corner,
 and the command benches still fail a state that moves by more than 50 uV in its
 window.
+
+The sign-off run on a clean clone of commit 4f36464 then took 29.3 minutes, with
+11,700 s of simulation in its run folders. A later run of the same circuits and
+benches, on commit 1424972, took 32.2 minutes (the reference's rows 1644 s
+against 1509 s), so the run sits at the limit within the machine's spread from
+one run to the next.

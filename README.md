@@ -146,8 +146,10 @@ labels the whole reference's rows "on the schematic" because five of its six
 blocks are not drawn yet (signoff/pending, row extracted_label); every bench
 simulates the extracted core.
 
-`.ci/run` took 29.3 minutes on 8 cores (tests and sign-off 1700 s), within the
-30 minutes that the project allows (design notes, sections 55, 58 and 60). The open items are listed in signoff/pending. None
+`.ci/run` took 29.3 minutes on 8 cores on commit 4f36464 (tests and sign-off
+1700 s) and 32.2 minutes on commit 1424972 (1867 s), whose circuits and benches
+are the same, so it sits at the 30 minutes that the project allows
+(signoff/pending, row ci_time; design notes, sections 55, 58 and 60). The open items are listed in signoff/pending. None
 of them is a row of the specification.
 
 ## Model
