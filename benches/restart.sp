@@ -39,11 +39,12 @@ cload vref 0 5p
 + v(xdut.xamp.vrefd)=0
 + v(xdut.xstart.sref)={vdd} v(xdut.xstart.ref)=0 v(xdut.xstart.sense)=0 v(xdut.xstart.tail1)=0
 + v(xdut.xstart.tail2)=0 v(xdut.xstart.sn1)={vdd} v(xdut.xstart.lift)=0
++ v(xdut.xtrim.msb)=0
 
 * ---- Release -------------------------------------------------------------------------
 .save v(vdd) v(vref) v(xdut.z) v(xdut.vcas) v(xdut.vcg) v(xdut.nb) v(xdut.x) v(xdut.y) v(xdut.c1) v(xdut.c2)
 + v(xdut.xmirror.s1) v(xdut.xmirror.s2) v(xdut.xamp.sa) v(xdut.xstart.ref) v(xdut.xstart.sense)
-+ v(xdut.rst) v(xdut.rstb)
++ v(xdut.xtrim.msb) v(xdut.rst) v(xdut.rstb)
 + @n.xdut.xstart.xmnsw1.nsg13_hv_nmos[ids] @n.xdut.xstart.xmnsw2.nsg13_hv_nmos[ids]
 + @n.xdut.xmirror.xmc1.nsg13_hv_nmos[ids] @n.xdut.xmirror.xmc2.nsg13_hv_nmos[ids]
 * Larger step limits let mismatch samples step into the npn units' turn-on and
@@ -57,7 +58,7 @@ run
 let trickle = @n.xdut.xstart.xmnsw1.nsg13_hv_nmos[ids] + @n.xdut.xstart.xmnsw2.nsg13_hv_nmos[ids]
 let core = @n.xdut.xmirror.xmc1.nsg13_hv_nmos[ids] + @n.xdut.xmirror.xmc2.nsg13_hv_nmos[ids]
 wrdata restart.txt v(vdd) v(vref) trickle core v(xdut.vcas)
-wrdata restart_nodes.txt v(vref) v(xdut.z) v(xdut.vcas) v(xdut.vcg) v(xdut.nb) v(xdut.x) v(xdut.y) v(xdut.c1) v(xdut.c2) v(xdut.xmirror.s1) v(xdut.xmirror.s2) v(xdut.xamp.sa) v(xdut.xstart.ref) v(xdut.xstart.sense) v(xdut.rst) v(xdut.rstb)
+wrdata restart_nodes.txt v(vref) v(xdut.z) v(xdut.vcas) v(xdut.vcg) v(xdut.nb) v(xdut.x) v(xdut.y) v(xdut.c1) v(xdut.c2) v(xdut.xmirror.s1) v(xdut.xmirror.s2) v(xdut.xamp.sa) v(xdut.xstart.ref) v(xdut.xstart.sense) v(xdut.xtrim.msb) v(xdut.rst) v(xdut.rstb)
 .endc
 
 .end

@@ -13,7 +13,7 @@ xcore c1 c2 vref g5 g4 g3 g2 g1 vss brokaw_core
 xmirror vdd vss x y c1 c2 vref vcas vcg rst rstb load_mirror
 xamp vdd vss x y z vb_drive nb c1 rst error_amplifier
 xstart vdd vss c1 c2 nb vcas vcg rst startup
-xtrim g5 g4 g3 g2 g1 vss trim4 trim3 trim2 trim1 trim0 trim_switches
+xtrim g5 g4 g3 g2 g1 vdd vss trim4 trim3 trim2 trim1 trim0 rst trim_switches
 xmon vdd vss pd rst_monitor rstb_monitor ready supply_monitor
 vrst rst vss 0
 vrstb vdd rstb 0

@@ -4,8 +4,8 @@
 
 .include trim_code.inc
 
-vtrim4 drive4 0 {vdd_core*bit4}
-vtrim3 drive3 0 {vdd_core*bit3}
-vtrim2 drive2 0 {vdd_core*bit2}
-vtrim1 drive1 0 {vdd_core*bit1}
-vtrim0 drive0 0 {vdd_core*bit0}
+vtrim4 drive4 0 {vdd_core*pin4}
+vtrim3 drive3 0 {vdd_core*pin3}
+vtrim2 drive2 0 {vdd_core*pin2}
+vtrim1 drive1 0 {vdd_core*pin1}
+vtrim0 drive0 0 {vdd_core*pin0}

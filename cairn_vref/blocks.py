@@ -35,6 +35,11 @@ def bits(code):
     return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
+def pins(code):
+    """The trim pins' levels from trim4 down: the code less mid code in two's complement, so mid code is every pin low."""
+    return bits(code ^ CODE_CENTRE)
+
+
 def logic_level(text):
     """The trim pins' high level, the .param vdd_core of the run's header."""
     found = re.findall(r"(?im)^\.param\s+vdd_core\s*=\s*(\S+)\s*$", text)
@@ -60,7 +65,7 @@ def _deck(title, sweeps, step=STEP_V):
     high = logic_level(header())
     lines = []
     for code, temp_c, start, stop, name in sweeps:
-        lines += [f"alter vt{4 - index} dc = {high * bit:g}" for index, bit in enumerate(bits(code))]
+        lines += [f"alter vt{4 - index} dc = {high * level:g}" for index, level in enumerate(pins(code))]
         lines += [f"set temp = {temp_c:g}",
                   f"dc vb {start:.6f} {stop + step / 4:.6f} {step:g}",
                   f"wrdata {name} {' '.join(PROBES)}"]
@@ -75,7 +80,8 @@ vlift lift 0 {COLLECTOR_V}
 vc1 c c1 0
 vc2 c c2 0
 xcore c1 c2 vref g5 g4 g3 g2 g1 0 brokaw_core
-xtrim g5 g4 g3 g2 g1 0 t4 t3 t2 t1 t0 trim_switches
+xtrim g5 g4 g3 g2 g1 vdrive 0 t4 t3 t2 t1 t0 0 trim_switches
+vdrive vdrive 0 {{vdd}}
 vt4 t4 0 0
 vt3 t3 0 0
 vt2 t2 0 0

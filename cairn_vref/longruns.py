@@ -22,7 +22,7 @@ from scipy.optimize import least_squares
 from scipy.stats import chi2
 
 from cairn_vref import fit
-from cairn_vref.blocks import bits
+from cairn_vref.blocks import pins as trim_pins
 from cairn_vref.measure import MeasurementError, box_tempco_ppm
 from cairn_vref.spice import run
 from cairn_vref.target import vref_target
@@ -170,7 +170,7 @@ def draw_terms(terms, count=DRAWS, seed=DRAW_SEED):
 def _draw_deck(cards, instances, temps_c, vdd, title):
     lines = [title, *cards, f"vsupply vdd 0 {vdd:g}", f"vhigh high 0 {LOGIC_HIGH:g}"]
     for name, card, code in instances:
-        pins = " ".join("high" if bit else "0" for bit in bits(code))
+        pins = " ".join("high" if level else "0" for level in trim_pins(code))
         lines.append(f"n{name} vdd 0 out_{name} {pins} {card}")
     probes = [f"v(out_{name})" for name, _, _ in instances]
     control = []

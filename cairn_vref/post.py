@@ -40,6 +40,8 @@ PD_WINDOW_S = 10e-6        # power-down current and output, averaged before PD f
 PD_AFTER_S = 50e-6         # a PD pulse is judged this long after PD falls
 PD_START_SHARE = 0.05      # PD has started to rise above this share of the supply
 PD_OUTPUT_V = 10e-3        # the output in power-down, as pd_output bounds it
+CODE_HIGH_V = 0.5          # a trim pin above this has taken a code
+CODE_LEVEL_S = 5e-6        # averaged before the code loads for the output's level
 LV_DEVICE = "sg13_lv_"     # the kit's 1.2 V devices
 LV_RESOLUTION_V = 1e-3     # the stress is judged to the millivolt
 IMPOSED_S = 50e-9          # the imposed state must keep every node within the rails this long
@@ -95,14 +97,41 @@ def _handover(t, trickle, core, start):
     return figures
 
 
+def _code_load(t, vref, pins, final):
+    """The output before the trim pins take their code, and the settling and overshoot after it.
+
+    The code loads where the first pin passes half its high level. The
+    overshoot is the output's excursion past its final value in the direction
+    of the step that the code makes.
+    """
+    high = max(float(np.max(pin)) for pin in pins)
+    load = min(crossing_time(t, pin, 0.5 * high) for pin in pins if np.max(pin) > 0.5 * high)
+    before = (t >= load - CODE_LEVEL_S) & (t < load)
+    if not np.any(before):
+        raise MeasurementError(f"no samples in the {CODE_LEVEL_S * 1e6:g} us before the code loads")
+    level = float(np.mean(vref[before]))
+    after = vref[t >= load]
+    beyond = after.max() - final if final > level else final - after.min()
+    return {
+        "vref_before_code_mv": (level - vref_target()) * 1e3,
+        "code_step_mv":        (final - level) * 1e3,
+        "code_settle_us":      settle_time(t, vref, load, SETTLE_BAND_V, final) * 1e6,
+        "code_overshoot_mv":   max(float(beyond), 0.0) * 1e3,
+    }
+
+
 def startup(folder):
-    record = read_wrdata(folder / "startup.txt", ["v(vdd)", "v(vref)", "trickle", "core"])
+    """Settling, overshoot and hand-over from the supply's ramp, and the trim code's load where a pin rises."""
+    pins = [f"v(drive{bit})" for bit in (4, 3, 2, 1, 0)]
+    record = read_wrdata(folder / "startup.txt", ["v(vdd)", "v(vref)", "trickle", "core"] + pins)
     t, vref = record["time"], record["v(vref)"]
     vdd = record["v(vdd)"]
     valid = crossing_time(t, vdd, SUPPLY_VALID_V)
     figures = _settling(t, vref, valid)
     figures["overshoot_mv"] = _overshoot(t, vref, crossing_time(t, vdd, SUPPLY_RISING_SHARE * vdd.max()))
     figures.update(_handover(t, record["trickle"], record["core"], valid))
+    if figures["working"] and max(float(np.max(record[pin])) for pin in pins) > CODE_HIGH_V:
+        figures.update(_code_load(t, vref, [record[pin] for pin in pins], figures["final_v"]))
     return figures
 
 

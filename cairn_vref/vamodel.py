@@ -5,7 +5,7 @@
 import re
 
 from cairn_vref import fit
-from cairn_vref.blocks import bits
+from cairn_vref.blocks import pins as trim_pins
 from cairn_vref.measure import MeasurementError
 from cairn_vref.spice import run
 
@@ -17,8 +17,8 @@ def deck(p, temps_c, codes, vdd, logic_high, title="cairn-vref model output"):
     """One deck with an instance of the model per code, solved at every temperature."""
     lines = [title, fit.card(p, CARD), f"vsupply vdd 0 {vdd:g}"]
     for code in codes:
-        for index, bit in enumerate(bits(code)):
-            lines.append(f"vtrim{4 - index}_{code} trim{4 - index}_{code} 0 {logic_high * bit:g}")
+        for index, level in enumerate(trim_pins(code)):
+            lines.append(f"vtrim{4 - index}_{code} trim{4 - index}_{code} 0 {logic_high * level:g}")
         pins = " ".join(f"trim{4 - index}_{code}" for index in range(5))
         lines.append(f"nmodel{code} vdd 0 vref{code} {pins} 0 ready{code} {CARD}")
     control = []

@@ -76,7 +76,9 @@ Pin            Direction  Level            Function
 VDD            supply     3.0 to 3.6 V     analog supply
 VSS            supply     0 V              ground and substrate
 VREF           output     1.0421 V         reference, for 5 pF and high-impedance loads
-TRIM4..TRIM0   input      1.2 V logic      trim code, static after power-up
+TRIM4..TRIM0   input      1.2 V logic      trim offset from mid code in two's
+                                           complement, TRIM4 the sign (section 5);
+                                           every pin low gives mid code
 PD             input      VDD logic        power-down, active high; held low inside
                                            by about 0.1 uA when undriven (section 12)
 READY          output     VDD logic        high while the reference is out of its
@@ -165,8 +167,29 @@ untrimmed sigma over 200 samples is given in section 9.
 5. Trim
 =======
 
-A high trim bit shorts its segment, so code 0 gives the highest output and code
-31 the lowest. Mid code 16 is the untrimmed setting. The trim is made at 27 C.
+The code runs from 0 to 31, and a set bit of the code shorts its segment, so
+code 0 gives the highest output and code 31 the lowest. Mid code 16 is the
+untrimmed setting. The pins carry the code less 16 as a two's-complement offset
+from -16 to +15: TRIM4 is the inverse of the code's top bit and TRIM3 to TRIM0
+are its lower bits, so every pin low gives mid code. The pins are low from
+power-up until the 1.2 V domain has loaded its trim register, and the 1.2 V
+LDO, which starts from VREF, then sees the untrimmed output, not that of code 0
+(26 to 67 mV higher). The MSB's switch is an sg13_hv device whose gate a ratioed
+stage drives to VDD while TRIM4 is low; the stage draws about 1.1 uA from VDD
+while TRIM4 is high, which the supply current includes, and it is cut in
+power-down. Some codes and their pins are given in the following table.
+
+=====  ============  ============  ================================
+Code   Offset        TRIM4..0      Output against mid code
+=====  ============  ============  ================================
+0      -16           10000         about +16 steps, the highest
+15     -1            11111         about +1 step
+16     0             00000         untrimmed
+17     +1            00001         about -1 step
+31     +15           01111         about -15 steps, the lowest
+=====  ============  ============  ================================
+
+The trim is made at 27 C.
 The model is fitted from the core at 27 C and pinned on the part's own output
 at mid code, it predicts the code, and that code and its two neighbours are
 measured on the transistors. Where the best measured code lies at an end of the
@@ -286,8 +309,9 @@ across R2a. With T0 = 27 C, t = T/T0 and dT = T - T0, the model reads:
    u        = (VBE2 + A - Vs) / (RFB (1 + TFB1 dT + TFB2 dT^2))      feed resistor
    VREF     = VBE2 + A + R(code) (A + u) + LINE (VDD - VDD0)
 
-The stack voltage Vs is an internal node that the simulator solves. A bit is
-high above 0.55 V on its pin, through a logistic of 10 mV. The trim step is
+The stack voltage Vs is an internal node that the simulator solves. A pin is
+high above 0.55 V, through a logistic of 10 mV; bits 3 to 0 of the code are
+their pins, and bit 4 is high while TRIM4 is low (section 5). The trim step is
 A(T) times the segment, so it is PTAT, and the lift of the correction is u
 times R(code), so it depends on the code.
 
@@ -461,8 +485,9 @@ limit. The core draws no TopMetal2.
   moved by 21 uV at 27 C, 20 uV at 60 C and 30 uV at 125 C (typical, schematic).
   Magic's extraction drops the parameter, and it is put back before the
   extracted core is simulated.
-* The trim switches leak up to 145 nA across their segments at ff and 125 C,
-  which lowers VREF by 0.33 mV with code 0. The effect is part of every fast_hot
+* The trim switches leak across their segments at ff and 125 C, up to 84 nA
+  for the lv switch of the 8-unit segment and 4.8 nA for the MSB's hv switch
+  (switch bench at fast_hot, schematic). The effect is part of every fast_hot
   figure.
 * The kit's mismatch cards place every rppd and rhigh resistor one sigma high
   on average, so the mean output of the mismatch samples sits about 0.17 mV

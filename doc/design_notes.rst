@@ -871,3 +871,45 @@ settled states of the command benches the last 20 us of 100 us instead of
 150 us; the reference settles within 20 us of the supply ramp at every corner,
 and the command benches still fail a state that moves by more than 50 uV in its
 window.
+
+61. The trim pins' mid-code default
+===================================
+
+The trim pins are low from power-up until the 1.2 V domain has loaded its trim
+register, and with the old mapping the reference then ran at code 0, 26 to
+67 mV above its trimmed output, while the 1.2 V LDO came up on it. The pins now
+carry the code less 16 as a two's-complement offset: TRIM4 is the inverse of the
+code's top bit, so every pin low gives mid code. The MSB's switch must then be
+on while TRIM4 is low and the 1.2 V domain is still off, so its gate is driven
+from VDD by a ratioed stage: a 0.5 um by 40 um PMOS pulls it up with about
+1.1 uA at every corner, and a 4 um by 0.5 um NMOS on TRIM4 pulls it within 2 mV
+of ground at 1.08 V and -40 C. The switch itself became an sg13_hv NMOS of
+260 um by 0.45 um in 26 fingers, 8.4 Ohm at ss, 125 C and 3.0 V against the lv
+cell's 8.6 Ohm, and it leaks 4.8 nA across its segment at fast_hot against
+84 nA for the 8-unit segment's lv switch (switch bench, schematic). rst cuts
+the pull-up and grounds the gate in power-down and in the reset, so a code with
+TRIM4 high draws nothing there: with code 15 (every pin high) held through the
+100 us pulse at fast_hot, the power-down current read 0.0237 uA against
+0.0210 uA at mid code.
+
+The switch's junction areas first followed the lv cell's rule of thumb, about
+10 % below the kit's own values for 26 fingers, and the restart bench's held
+operating point at fast_hot then failed source stepping into NaN; with the
+kit's formula (the values its subcircuit computes when none are given) it
+converged. The restart bench imposes the MSB's gate at ground, where the reset
+leaves it. With the MSB's switch off until its gate has charged, the restart
+at fast_hot overshoots by 5.0 mV against 36.6 mV before and settles in 3.1 us
+against 2.3 us.
+
+The pins' drivers in every transient bench now hold the pins low until the 1.2 V
+domain loads the code, 30 us after a 10 us ramp, and the start-up bench loads
+code 6 (offset -10, TRIM4 high) after a 10 us ramp in one more run at each
+corner, with rows of the project's own on the settling and the excursion after
+the load. At typical the output read +0.007 mV against the target at mid code
+before the load, stepped by 18.1 mV and settled within 1 mV in 1.7 us with
+1.1 mV of overshoot.
+
+The trim_bits_crossed fault crosses TRIM4 and TRIM3 at the top cell. Every pin
+low still gives mid code, so output_typical no longer catches it; codes 0 and 31
+then set the strings of codes 24 and 7, about 43 mV from the model, and the
+fault now aims at model_agreement.

@@ -164,8 +164,11 @@ P2     The Miller capacitor on X draws Cc dV/dt on every supply    serious   Cc 
 
 The findings P1 (the amplifier and the start-up stay on in power-down and X
 floats) and P3 (a power-down pin from the 1.2 V domain) are met by the power-down
-mode (section 7). P4 (power-up at trim code 0) and P5 (the macro's area budget)
-belong to the trim pins' default and the drawn macro, and are open. So are V9 (wiring resistance in
+mode (section 7). P4 (power-up at trim code 0) is met by the pins' two's-complement
+mapping, in which every pin low gives mid code, with the MSB's switch driven
+from VDD (design note 61; rows output_every_corner at mid code with the pins
+low, code_load_settle and code_load_overshoot). P5 (the macro's area budget)
+belongs to the drawn macro and is open. So are V9 (wiring resistance in
 the resistor ratio), V10 (asymmetric collector tracks), V11 (one ground for the
 ties and the resistor string) and V12 (the array's second moments and its plain
 dummies), which belong to the redrawn core.
@@ -230,8 +233,8 @@ W3     A switch that bypasses the gate filter, with MNK on, would  serious   No 
        pull VREF up through MCR                                              note 38)
 W4     The reset blinds the brown-out detector, whose domain runs  serious   A pin ready, at VDD level and buffered for 1 pF, is high    monitor bench (pd_ready_us, hold_us); datasheet
        from VREF and cannot tell a reference in reset                        only out of the reset
-W5     The trim's MSB driver at VDD level must be cut in power-    serious   Belongs to the trim pins' default, which adds that driver;  the power-down rows, once that driver exists
-       down                                                                  open until then
+W5     The trim's MSB driver at VDD level must be cut in power-    serious   rst cuts the driver's pull-up and grounds the switch's      rows pd_current and pd_current_typical; power-down bench with
+       down                                                                  gate (design note 61)                                       code 15 at fast_hot, 0.0237 uA (design note 61)
 W6     A keeper on PD alone is a half latch: a PD pin left open    minor     A weak pull-down, a 1500 um long NMOS gated by the supply,  monitor bench (pd_release_us, pd_pin_ua); the start-up bench
        after a high level stays high                                         about 0.1 uA, takes an undriven PD low                      runs with PD undriven
 W7     C1 and C2 float in power-down                               minor     A matched pair of switches takes them to ground (design     rows pd_pulse and wake_settle; restart bench

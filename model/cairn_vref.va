@@ -77,7 +77,9 @@ module cairn_vref(vdd, vss, vref, trim4, trim3, trim2, trim1, trim0, pd, ready);
 
         // ---- Trim string --------------------------------------------------------
         // A high bit shorts its segment through its switch, so the segment is
-        // left in parallel with the switch's on resistance.
+        // left in parallel with the switch's on resistance. The pins carry the
+        // code less mid code in two's complement, so the MSB's switch is on
+        // while trim4 is low.
         rlow = r2b;
         for (bit = 0; bit < 5; bit = bit + 1) begin
             segment = (1 << bit) * lsb * (1 + tlsb * dt);
@@ -86,7 +88,7 @@ module cairn_vref(vdd, vss, vref, trim4, trim3, trim2, trim1, trim0, pd, ready);
                 1: on = 1 / (1 + exp(-(V(trim1, vss) - vth) / vlogic));
                 2: on = 1 / (1 + exp(-(V(trim2, vss) - vth) / vlogic));
                 3: on = 1 / (1 + exp(-(V(trim3, vss) - vth) / vlogic));
-                default: on = 1 / (1 + exp(-(V(trim4, vss) - vth) / vlogic));
+                default: on = 1 / (1 + exp((V(trim4, vss) - vth) / vlogic));
             endcase
             rlow = rlow + (1 - on) * segment + on * segment * ron * (1 + tron * dt) / (segment + ron * (1 + tron * dt));
         end

@@ -199,6 +199,15 @@ def test_bits_most_significant_first():
     assert blocks.bits(5) == [0, 0, 1, 0, 1]
 
 
+@pytest.mark.parametrize("code, levels", [
+    (16, [0, 0, 0, 0, 0]), (0, [1, 0, 0, 0, 0]), (31, [0, 1, 1, 1, 1]), (15, [1, 1, 1, 1, 1]), (19, [0, 0, 0, 1, 1]),
+], ids=["mid_code_every_pin_low", "lowest_offset", "highest_offset", "one_below_mid", "three_above_mid"])
+def test_pins_carry_the_offset_from_mid_code_in_twos_complement(code, levels):
+    assert blocks.pins(code) == levels
+    offset = -16 * levels[0] + sum(level << bit for level, bit in zip(levels[1:], (3, 2, 1, 0)))
+    assert offset == code - 16
+
+
 # ---- Model-driven search ----------------------------------------------------------------
 
 def linear(offset):

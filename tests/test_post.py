@@ -66,6 +66,16 @@ def test_target_missing_file(tmp_path):
 # Start-up and restart
 # ----------------------------------------------------------------------------
 
+def write_startup(folder, columns, code_at=None, pins=(0, 0, 0, 0, 0), high=1.2):
+    """The start-up bench's record, with the trim pins' drivers low or taking pins at code_at."""
+    t = columns["time"]
+    for bit, level in zip((4, 3, 2, 1, 0), pins):
+        drive = np.zeros_like(t) if code_at is None else np.interp(t, [0, code_at, code_at + 0.1e-6, 1],
+                                                                      [0, 0, high * level, high * level])
+        columns[f"v(drive{bit})"] = drive
+    write_record(folder / "startup.txt", columns)
+
+
 def startup_record(folder, offset, tau=5e-6, name="startup.txt"):
     t = np.linspace(0, 200e-6, 4001)
     vdd = np.minimum(t / 10e-6, 1) * 3.3
@@ -73,7 +83,11 @@ def startup_record(folder, offset, tau=5e-6, name="startup.txt"):
     vref = TARGET + offset * np.exp(-np.maximum(t - valid, 0) / tau)
     trickle = np.interp(t, [0, 5e-6, 15e-6, 200e-6], [0, 1e-6, 0, 0])
     core = np.interp(t, [0, 20e-6, 200e-6], [0, 11e-6, 11e-6])
-    write_record(folder / name, {"time": t, "v(vdd)": vdd, "v(vref)": vref, "trickle": trickle, "core": core})
+    columns = {"time": t, "v(vdd)": vdd, "v(vref)": vref, "trickle": trickle, "core": core}
+    if name == "startup.txt":
+        write_startup(folder, columns)
+    else:
+        write_record(folder / name, columns)
     return valid
 
 
@@ -96,7 +110,7 @@ def test_startup_slower_settling_reads_longer(tmp_path):
 def test_startup_that_never_settles_reads_the_whole_record(tmp_path):
     t = np.linspace(0, 100e-6, 1001)
     vref = TARGET + 5e-3 * np.sin(2 * np.pi * t / 10e-6)
-    write_record(tmp_path / "startup.txt", {"time": t, "v(vdd)": np.minimum(t / 10e-6, 1) * 3.3, "v(vref)": vref,
+    write_startup(tmp_path, {"time": t, "v(vdd)": np.minimum(t / 10e-6, 1) * 3.3, "v(vref)": vref,
                                             "trickle": np.interp(t, [0, 5e-6, 15e-6], [0, 1e-6, 0]), "core": t})
     figures = post.startup(tmp_path)
     assert figures["working"] == 0
@@ -104,9 +118,55 @@ def test_startup_that_never_settles_reads_the_whole_record(tmp_path):
     assert figures["settle_us"] == pytest.approx(100 - 3.0 / 3.3 * 10, abs=1e-3)
 
 
-def test_startup_with_a_dead_trickle_has_no_handover(tmp_path):
+def code_load_record(folder, step, tau=2e-6, ring=0.0, pins=(1, 0, 1, 1, 0)):
+    """A start-up whose output rests at the target until the code loads at 40 us and then steps by step.
+
+    ring adds a bump of that height 20 us after the load, once the step has settled.
+    """
+    t = np.linspace(0, 160e-6, 16001)
+    since = np.maximum(t - 40.05e-6, 0)
+    loaded = t >= 40.05e-6
+    vref = TARGET + np.where(loaded, step * (1 - np.exp(-since / tau)) + ring * np.exp(-((since - 20e-6) / tau) ** 2),
+                             0.0)
+    write_startup(folder, {"time": t, "v(vdd)": np.minimum(t / 10e-6, 1) * 3.3, "v(vref)": vref,
+                           "trickle": np.interp(t, [0, 5e-6, 15e-6], [0, 1e-6, 0]), "core": t},
+                  code_at=40e-6, pins=pins)
+
+
+@pytest.mark.parametrize("step", [18e-3, -20e-3])
+def test_startup_reads_the_code_load(tmp_path, step):
+    code_load_record(tmp_path, step)
+    figures = post.startup(tmp_path)
+    assert figures["vref_before_code_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["code_step_mv"] == pytest.approx(step * 1e3, abs=1e-3)
+    assert figures["code_settle_us"] == pytest.approx(2 * math.log(abs(step) / 1e-3), abs=0.02)
+    assert figures["code_overshoot_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("step", [18e-3, -20e-3])
+def test_startup_code_overshoot_lies_past_the_final_value(tmp_path, step):
+    code_load_record(tmp_path, step, ring=math.copysign(4e-3, step))
+    figures = post.startup(tmp_path)
+    assert figures["code_overshoot_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["code_settle_us"] > 20
+
+
+def test_startup_at_mid_code_has_no_code_load(tmp_path):
+    startup_record(tmp_path, 5e-3)
+    assert "code_settle_us" not in post.startup(tmp_path)
+
+
+def test_startup_without_its_pin_drivers_fails(tmp_path):
     t = np.linspace(0, 100e-6, 1001)
     write_record(tmp_path / "startup.txt", {"time": t, "v(vdd)": np.minimum(t / 10e-6, 1) * 3.3,
+                                            "v(vref)": np.full_like(t, TARGET), "trickle": t, "core": t})
+    with pytest.raises(MeasurementError, match="drive"):
+        post.startup(tmp_path)
+
+
+def test_startup_with_a_dead_trickle_has_no_handover(tmp_path):
+    t = np.linspace(0, 100e-6, 1001)
+    write_startup(tmp_path, {"time": t, "v(vdd)": np.minimum(t / 10e-6, 1) * 3.3,
                                             "v(vref)": np.full_like(t, TARGET), "trickle": np.zeros_like(t), "core": t})
     figures = post.startup(tmp_path)
     assert figures["trickle_peak_ua"] == 0
@@ -185,7 +245,7 @@ def test_restart_inside_the_range_but_still_moving_is_not_working(tmp_path):
 @pytest.mark.parametrize("offset", [23e-3, -23e-3])
 def test_startup_inside_the_trim_range_passes(tmp_path, offset):
     t = np.linspace(0, 200e-6, 4001)
-    write_record(tmp_path / "startup.txt", {"time": t, "v(vdd)": np.minimum(t / 10e-6, 1) * 3.3,
+    write_startup(tmp_path, {"time": t, "v(vdd)": np.minimum(t / 10e-6, 1) * 3.3,
                                             "v(vref)": np.full_like(t, TARGET + offset),
                                             "trickle": np.interp(t, [0, 5e-6, 15e-6, 200e-6], [0, 1e-6, 0, 0]),
                                             "core": np.full_like(t, 11e-6)})
@@ -197,7 +257,7 @@ def test_startup_overshoot_is_the_peak_above_the_final_value(tmp_path):
     t = np.linspace(0, 200e-6, 4001)
     rise = t >= 12e-6
     vref = np.where(rise, TARGET + 30e-3 * np.exp(-(t - 12e-6) / 5e-6), 0.5 * t / 12e-6)
-    write_record(tmp_path / "startup.txt", {"time": t, "v(vdd)": np.minimum(t / 10e-6, 1) * 3.3, "v(vref)": vref,
+    write_startup(tmp_path, {"time": t, "v(vdd)": np.minimum(t / 10e-6, 1) * 3.3, "v(vref)": vref,
                                             "trickle": np.interp(t, [0, 5e-6, 15e-6], [0, 1e-6, 0]), "core": t})
     assert post.startup(tmp_path)["overshoot_mv"] == pytest.approx(30.0, abs=0.01)
 

@@ -43,7 +43,7 @@ as a wake.
 | VDD | supply | 3.0 to 3.6 V | analog supply |
 | VSS | supply | 0 V | ground and substrate |
 | VREF | output | 1.0421 V | reference, for 5 pF and high-impedance loads; pulled to VSS in power-down |
-| TRIM4..TRIM0 | input | 1.2 V logic | trim code, static after power-up |
+| TRIM4..TRIM0 | input | 1.2 V logic | trim offset from mid code in two's complement (TRIM4 the sign), static once loaded; every pin low, as the pins sit while the 1.2 V domain is off, gives mid code |
 | PD | input | VDD logic, from the always-on domain | power-down, active high; an undriven PD is held low inside by about 0.1 uA, so the reference starts by itself |
 | READY | output | VDD logic, 1 pF | high while the reference is out of its reset (power-down, supply collapse and the 1.7 us hold after it) |
 
