@@ -909,6 +909,12 @@ the load. At typical the output read +0.007 mV against the target at mid code
 before the load, stepped by 18.1 mV and settled within 1 mV in 1.7 us with
 1.1 mV of overshoot.
 
+At mid code no lv switch has its pin high, so the largest voltage on an
+sg13_lv device over the power-down run fell from 1.3207 to 1.3209 V at the four
+crossings at 3.6 V and -40 C (section 54) to 0.396 to 0.458 V there (power-down
+bench, make crossings' configuration, those four crossings only). A code with
+an lv pin high still puts the 1.2 V domain's level on that switch's gate.
+
 The trim_bits_crossed fault crosses TRIM4 and TRIM3 at the top cell. Every pin
 low still gives mid code, so output_typical no longer catches it; codes 0 and 31
 then set the strings of codes 24 and 7, about 43 mV from the model, and the
