@@ -107,7 +107,7 @@ The crossings document gives that run.
 =============================
 
 The figures of the following table come from the sign-off run that `.ci/run`
-made on a clean clone of commit 4f36464 (verdicts SIGNOFF PASS for brokaw_core
+made on a clean clone of commit 05aaa2a (verdicts SIGNOFF PASS for brokaw_core
 and for cairn_vref). Each gives the least and the greatest value over the three
 corners, or over the 30 mismatch samples where noted. The source column says
 whether a figure comes from the whole reference with the extracted core (ext)
@@ -117,36 +117,36 @@ typical and 2 uA at every corner.
 =====================================  =========  =========  =======  ======  ==========================
 Parameter                              Least      Greatest   Unit     Source  Limit
 =====================================  =========  =========  =======  ======  ==========================
-Output at mid code, typical            1042.10    1042.10    mV       ext     target 1042.1
-Output at mid code, corners            1038.43    1045.18    mV       ext     within 24 of target
+Output at mid code, typical            1042.09    1042.09    mV       ext     target 1042.1
+Output at mid code, corners            1038.34    1045.16    mV       ext     within 24 of target
 Output sigma before trim, 30 samples   5.37                  mV       ext     at most 8
-Residual after trim, 30 samples        -0.936     +0.709     mV       ext     within 1.5
+Residual after trim, 30 samples        -0.949     +0.700     mV       ext     within 1.5
 Chosen code, 30 samples                11         22                  ext
-Box tempco after trim                  4.23       4.43       ppm/C    ext     at most 20
-Box tempco after trim, 30 samples      3.44       8.75       ppm/C    ext     at most 10 (own row)
-Model less transistors, -40 to 125 C   -0.075     +0.117     mV       both    at most 0.5
+Box tempco after trim                  3.60       4.27       ppm/C    ext     at most 20
+Box tempco after trim, 30 samples      3.43       8.79       ppm/C    ext     at most 10 (own row)
+Model less transistors, -40 to 125 C   -0.095     -0.067     mV       both    at most 0.5
 Settling from a 10 us or 1 ms ramp     0          18.1       us       ext     at most 50
-Overshoot from a 10 us or 1 ms ramp    0.35       15.7       mV       ext     at most 50 (own row)
-Settling from the zero-current state   1.8        12.8       us       ext     at most 25 (own row)
+Overshoot from a 10 us or 1 ms ramp    0.74       17.0       mV       ext     at most 50 (own row)
+Settling from the zero-current state   1.7        12.8       us       ext     at most 25 (own row)
 Same, 30 samples at slow_cold          12.2       13.2       us       ext     at most 50 (own row)
-Overshoot from the zero-current state  0.32       36.6       mV       ext     at most 50 (own row)
+Overshoot from the zero-current state  0.77       12.8       mV       ext     at most 50 (own row)
 Settling after any supply dip          0          15.6       us       ext     at most 50 (own rows)
-Overshoot after any supply dip         0.29       12.8       mV       ext     at most 50 (own rows)
-Wake from power-down                   4.0        15.7       us       ext     at most 25 (own row)
-Same, 30 samples at slow_cold          15.3       16.5       us       ext     at most 25 (own row)
-Overshoot of the wake                  0.29       12.8       mV       ext     at most 50 (own row)
-Supply current in power-down           7.2        26.6       nA       ext     at most 100 typical, 2000
+Overshoot after any supply dip         0.66       12.8       mV       ext     at most 50 (own rows)
+Wake from power-down                   3.8        15.7       us       ext     at most 25 (own row)
+Same, 30 samples at slow_cold          15.4       16.3       us       ext     at most 25 (own row)
+Overshoot of the wake                  0.65       12.8       mV       ext     at most 50 (own row)
+Supply current in power-down           8.2        23.7       nA       ext     at most 100 typical, 2000
 VREF in power-down                     0.002      0.054      mV       ext     at most 10 (own row)
 Phase margin, 5 pF                     90.2       94.4       deg      ext     at least 60 (own row)
 Gain margin, 5 pF                      17.2       18.6       dB       ext     at least 10 (own row)
 Unity-gain frequency                   0.95       1.18       MHz      ext
-Pole at Y over unity-gain frequency    8.66       9.75                ext     at least 5 (own row)
+Pole at Y over unity-gain frequency    8.66       9.74                ext     at least 5 (own row)
 Recovery from a 2 uA load step         0.98       1.87       us       ext     at most 5 (own row)
-PSRR at 1 kHz, supply ripple           84.6       90.6       dB       ext     at least 70 (own row)
-PSRR at 1 kHz, AC analysis             84.6       90.6       dB       ext     at least 70 (own row)
-PSRR at 10 kHz, AC analysis            64.8       70.7       dB       ext
-PSRR at DC, AC analysis                108.8      110.6      dB       ext
-Line regulation, 3.0 to 3.6 V          -0.0036    -0.0031    mV/V     ext
+PSRR at 1 kHz, supply ripple           83.2       87.3       dB       ext     at least 70 (own row)
+PSRR at 1 kHz, AC analysis             83.2       87.4       dB       ext     at least 70 (own row)
+PSRR at 10 kHz, AC analysis            63.4       68.4       dB       ext
+PSRR at DC, AC analysis                94.0       100.8      dB       ext
+Line regulation, 3.0 to 3.6 V          -0.0251    -0.0071    mV/V     ext
 Supply current                         17.6       36.8       uA       ext     at most 60 (own row)
 Supply current, typical                25.0                  uA       ext     at most 60
 Largest npn Vce, 3.6 V and 125 C       0.737      0.738      V        ext     at most 1.2
@@ -158,7 +158,7 @@ Noise from 10 Hz to 100 kHz, rms       44.3       54.1       uV       ext
 =====================================  =========  =========  =======  ======  ==========================
 
 The stretch goal of 5 mV on the untrimmed sigma is missed on these 30 samples
-(5.37 mV), and the stretch goal of 10 ppm/C at typical is met (4.33 ppm/C). The
+(5.37 mV), and the stretch goal of 10 ppm/C at typical is met (4.23 ppm/C). The
 rows marked as the project's own are held by the sign-off configuration in
 addition to the specification's. The agreement of the model is held at typical
 by the specification and at every corner by a row of the project's own. The
@@ -202,9 +202,9 @@ less the target, and the step is the mean of one code at 27 C.
 ==========  ============  ============  ==========  ===========  ===============  ======
 Corner      Code 0        Code 31       Step        Chosen code  Residual         Runs
 ==========  ============  ============  ==========  ===========  ===============  ======
-typical     +28.84 mV     -26.87 mV     1.797 mV    16           +0.001 mV        3
-slow_cold   +33.28 mV     -21.41 mV     1.764 mV    19           -0.244 mV        4
-fast_hot    +26.70 mV     -30.18 mV     1.835 mV    15           -0.741 mV        3
+typical     +28.85 mV     -26.87 mV     1.798 mV    16           -0.012 mV        3
+slow_cold   +33.28 mV     -21.42 mV     1.764 mV    19           -0.258 mV        4
+fast_hot    +26.72 mV     -30.20 mV     1.836 mV    15           -0.731 mV        3
 ==========  ============  ============  ==========  ===========  ===============  ======
 
 The range and the step come from the model and the residual from the
@@ -243,7 +243,7 @@ from 0.1 to 10 Hz at typical. It was not measured again for the present mirror
 =================
 
 The curves are drawn by the generator cairn_vref/plots.py (make plots) from the
-records of the sign-off run of section 4 (commit 4f36464), all with the
+records of the sign-off run of section 4 (commit 05aaa2a), all with the
 extracted core.
 
 The output after the trim at 27 C is shown against temperature at each corner.
@@ -338,32 +338,33 @@ XTI         2.87797         2.86219         2.88733
 NF          1.02326         1.02327         1.02325
 TNF         0.000167352     0.000167314     0.00016736      1/K
 AREA        8               8               8
-RATIO       0.999929        0.999836        1.00017
+RATIO       0.999861        0.999895        0.999762
 VOS         0               0               0               V
 GAIN        3.19945         3.19923         3.1996
-TGAIN       -1.6903e-07     -2.63686e-07    -1.1567e-07     1/K
-R2B         1.2501          1.25007         1.25061
-LSB         0.010256        0.0100794       0.0104441
-TLSB        -0.00023145     -0.000206822    -0.000282091    1/K
-RON         0.000323286     0.000389559     0.000179085
-TRON        0.00132667      0.0013634       -0.000888855    1/K
-RFB         36.2137         43.6123         17.6338
-TFB1        -0.00319303     -0.00420173     0.0071015       1/K
-TFB2        2.27991e-05     3.01597e-05     -2.42072e-05    1/K2
+TGAIN       -1.68524e-07    -2.63685e-07    -1.15662e-07    1/K
+R2B         1.24991         1.24976         1.25
+LSB         0.0102669       0.0100867       0.0104923
+TLSB        -0.000221728    -0.000209787    -0.000230685    1/K
+RON         0.000371974     0.000424634     0.000403851
+TRON        0.0021687       0.00107963      0.0044791       1/K
+RFB         38.6934         41.5938         43.9383
+TFB1        -0.00377858     -0.0038379      -0.00596822     1/K
+TFB2        2.49228e-05     2.89446e-05     2.63479e-05     1/K2
 SHARE       0.5             0.5             0.5
-VSTACK      0.034067        0.03739         0.0817925       V
-NSTACK      1.11765         1.12139         1.30209
+VSTACK      0.031621        0.0386022       -0.00113179     V
+NSTACK      1.10277         1.13081         0.976801
 VDD0        3.3             3               3.6             V
-LINE        -3.33333e-06    -3.33333e-06    -3.33333e-06    V/V
-IDD         2.50033e-05     2.23265e-05     2.82441e-05     A
-IDD_PD      7.13535e-10     6.40778e-10     4.15618e-09     A
+LINE        -1.33333e-05    -1.33333e-05    -1.33333e-05    V/V
+IDD         2.50033e-05     2.23265e-05     2.82442e-05     A
+IDD_PD      7.33418e-10     6.58782e-10     4.1922e-09      A
 ==========  ==============  ==============  ==============  ======
 
 The correction branch's parameters are effective values that put the lift on
-the core's balance points, not the devices' own. At fast_hot NSTACK reads 1.30,
-and the model still meets the transistors within 0.12 mV there. LINE reads
--3.3 uV/V at every corner, because the transient's output is printed to 1 uV,
-so over the 0.3 V step it resolves only 3.3 uV/V. The supply rejection of section 4 gives the line sensitivity better.
+the core's balance points, not the devices' own. The model meets the
+transistors within 0.1 mV at every corner. LINE is resolved only to 3.3 uV/V,
+because the transient's output is printed to 1 uV over a 0.3 V step; since the
+MSB's switch is driven from VDD, it reads -13.3 uV/V at every corner (design
+notes, section 61). The supply rejection of section 4 gives the line sensitivity better.
 
 The model's agreement with the whole reference on transistors and its own
 figures are given in the following table, from the same run. The agreement is
@@ -374,23 +375,24 @@ of the code the model chooses at 27 C.
 ==============================  ===========  ===========  ===========
 Figure                          typical      slow_cold    fast_hot
 ==============================  ===========  ===========  ===========
-Model less transistors, worst   -0.060 mV    -0.075 mV    +0.117 mV
-Where                           31, -40 C    31, -40 C    0, 125 C
-Fit less core balance, worst    0.060 mV     0.059 mV     0.073 mV
-Box tempco at code 0            92.5 ppm/C   105.7 ppm/C  85.6 ppm/C
-Box tempco at code 16           4.71 ppm/C   18.39 ppm/C  7.46 ppm/C
-Box tempco at code 31           84.4 ppm/C   67.1 ppm/C   94.0 ppm/C
-Step per code at -40 C          1.402 mV     1.374 mV     1.435 mV
-Step per code at 27 C           1.797 mV     1.764 mV     1.835 mV
-Step per code at 125 C          2.385 mV     2.344 mV     2.428 mV
+Model less transistors, worst   -0.074 mV    -0.067 mV    -0.095 mV
+Where                           31, -40 C    31, -40 C    31, -40 C
+Fit less core balance, worst    0.064 mV     0.060 mV     0.072 mV
+Box tempco at code 0            92.6 ppm/C   105.8 ppm/C  86.4 ppm/C
+Box tempco at code 16           4.76 ppm/C   18.52 ppm/C  8.30 ppm/C
+Box tempco at code 31           84.4 ppm/C   66.9 ppm/C   94.2 ppm/C
+Step per code at -40 C          1.402 mV     1.375 mV     1.435 mV
+Step per code at 27 C           1.798 mV     1.764 mV     1.836 mV
+Step per code at 125 C          2.386 mV     2.344 mV     2.433 mV
 Code chosen at 27 C             16           19           15
-Box tempco after that trim      4.71 ppm/C   4.83 ppm/C   3.95 ppm/C
+Box tempco after that trim      4.76 ppm/C   4.80 ppm/C   4.09 ppm/C
 ==============================  ===========  ===========  ===========
 
-With the trim bits 3 and 4 crossed in the top cell (the planted circuit fault),
-the model bench at typical pins a ratio of 1.0735 in place of 0.9999 and
-disagrees with the transistors by 21.0 mV (a run on a patched copy). The sign-off
-configuration catches that fault through output_typical, which reads 14.5 mV.
+With TRIM4 and TRIM3 crossed in the top cell (the planted circuit fault), every
+pin low still gives mid code, so the untrimmed rows pass, but codes 0 and 31
+set the strings of codes 24 and 7. The sign-off configuration catches that fault
+through model_agreement, which read 57.5 mV at typical in the sign-off run of
+section 4.
 
 9. Records outside CI
 =====================
@@ -523,12 +525,13 @@ its pending list and are listed below.
 Item                    State
 ======================  ==================================================================
 extracted_label         five of the six blocks are not drawn yet, above
-msb_driver_power_down   the trim pins' default adds a VDD-level driver for the MSB, which
-                        must be cut in power-down; not built yet
-crossings_*             three rows missed at crossings that they do not bind: the
+dip_shallow_no_reset_   a 2 us dip to 30 mV above the trip level still resets the
+fast_hot                reference at fast_hot (section 12)
+draws_rerun             the model draws and make sigma of section 9 come from an earlier
+                        design and were not rerun
+crossings_*             two rows missed at crossings that they do not bind: the
                         cascodes' saturation margin and the pole at Y with slow devices at
-                        3.0 V and 125 C, and 0.8 mV over 1.32 V on an lv switch at 3.6 V
-                        and -40 C (crossings record)
+                        3.0 V and 125 C (crossings record)
 kit_resistor_mismatch   the kit's resistor mismatch cards, above; not the project's to change
 kit_drc_wide_spacing    the kit's DRC deck measures wide-line spacing with shielding, so the
                         space between two wide lines is never checked there; the project's
@@ -559,7 +562,7 @@ Its comparator is a Brokaw pair of 8 and 64 npn13G2 units on a divider of the
 supply, with a hysteresis segment that is shorted while the supply reads low.
 
 Every figure of this section comes from the sign-off run of section 4 (commit
-4f36464), the whole reference with the extracted core, except the monitor's own
+05aaa2a), the whole reference with the extracted core, except the monitor's own
 figures, which come from its block bench in the same run (schematic), and the
 spread of its levels, which comes from make monitor_spread.
 
@@ -574,13 +577,13 @@ the reference up with PD high and lowers it at 30 us, and settles in 15.3 to
 ========================================  ==========  ==========  ==========  ========
 Parameter                                 typical     slow_cold   fast_hot    Unit
 ========================================  ==========  ==========  ==========  ========
-Supply current in power-down              13.0        7.2         26.6        nA
+Supply current in power-down              10.9        8.2         23.7        nA
 VREF in power-down, largest               0.006       0.002       0.054       mV
-Wake, PD falling to within 1 mV           4.0         15.7        4.9         us
-Wake overshoot, 1 and 100 us pulses       0.40        12.82       3.59        mV
+Wake, PD falling to within 1 mV           3.8         15.7        5.1         us
+Wake overshoot, 1 and 100 us pulses       0.86        12.80       5.35        mV
 Error 50 us after a 1 us pulse            -0.0000     -0.0004     +0.0000     mV
 Error 50 us after a 100 us pulse          -0.0000     -0.0004     -0.0000     mV
-Largest voltage on an sg13_lv device      1.2004      1.0808      1.3201      V
+Largest voltage on an sg13_lv device      0.3643      0.4137      0.2762      V
 PD pin current, PD high                   0.104       0.096       0.099       uA
 PD released to low, undriven pin          19.4        18.9        21.0        us
 READY high after the driver lets go       21.4        21.7        22.9        us

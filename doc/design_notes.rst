@@ -890,7 +890,9 @@ cell's 8.6 Ohm, and it leaks 4.8 nA across its segment at fast_hot against
 the pull-up and grounds the gate in power-down and in the reset, so a code with
 TRIM4 high draws nothing there: with code 15 (every pin high) held through the
 100 us pulse at fast_hot, the power-down current read 0.0237 uA against
-0.0210 uA at mid code.
+0.0210 uA at mid code, both with the switch's first junction areas below,
+where the uncut stage would draw 1.1 uA. With the final junction areas the
+sign-off run of commit 05aaa2a read 0.0237 uA at mid code.
 
 The switch's junction areas first followed the lv cell's rule of thumb, about
 10 % below the kit's own values for 26 fingers, and the restart bench's held
@@ -915,7 +917,15 @@ crossings at 3.6 V and -40 C (section 54) to 0.396 to 0.458 V there (power-down
 bench, make crossings' configuration, those four crossings only). A code with
 an lv pin high still puts the 1.2 V domain's level on that switch's gate.
 
+The MSB's switch now takes its gate from VDD, so the supply reaches VREF
+through its on resistance. In the sign-off run of commit 05aaa2a the line
+regulation read -0.0125 mV/V at typical (-0.0033 before), the supply rejection
+at 1 kHz 83.2 to 87.4 dB (84.6 to 90.6 before) and at DC 94.0 to 100.8 dB
+(108.8 to 110.6 before), all on the AC analysis; every bound still holds with
+at least 13 dB to spare. A gate level taken from a regulated node would remove
+that path and was not tried.
+
 The trim_bits_crossed fault crosses TRIM4 and TRIM3 at the top cell. Every pin
 low still gives mid code, so output_typical no longer catches it; codes 0 and 31
-then set the strings of codes 24 and 7, about 43 mV from the model, and the
-fault now aims at model_agreement.
+then set the strings of codes 24 and 7, and the fault now aims at
+model_agreement, which read 57.5 mV at typical in that run.
