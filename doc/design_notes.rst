@@ -847,8 +847,16 @@ The change traded the wake for that dip. In the sign-off run of commit 064c4a8
 on a clean clone the wake from PD at slow_cold took 31.96 us, against 15.70 us
 with 0.7 pF, and 29.5 to 33.9 us over the 30 samples, so wake_settle and
 wake_over_mismatch (at most 25 us) failed. The capacitor is back at 0.7 pF, and
-the shallow dip at fast_hot stays an open item; a value between the two, or a
-divider whose fast ratio follows the supply in both directions, was not tried.
+the shallow dip at fast_hot stays an open item.
+
+Two values between were tried on the circuits of commit 1aa3944 (signoff sim,
+nominal parts): with 0.66 pF the dip at fast_hot returned without the reset
+(VREF down to 1.0225 V) and the wake at slow_cold took 17.3 us; with 0.62 pF the
+dip also returned without it, but the wake took 27.2 us. Both effects switch
+within a few tens of fF of each other, so a mismatch sample or a process corner
+would cross one of them, and neither value was kept. A divider whose fast ratio
+follows the supply in both directions, or a wake that presets the pair's base,
+would be the next attempt.
 
 60. Run time of the sign-off run, second pass
 =============================================
