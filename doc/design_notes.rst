@@ -888,3 +888,61 @@ The sign-off run on a clean clone of commit 4f36464 then took 29.3 minutes, with
 benches, on commit 1424972, took 32.2 minutes (the reference's rows 1644 s
 against 1509 s), so the run sits at the limit within the machine's spread from
 one run to the next.
+
+61. The trim pins' mid-code default
+===================================
+
+The trim pins are low from power-up until the 1.2 V domain has loaded its trim
+register, and with the old mapping the reference then ran at code 0, 26 to
+67 mV above its trimmed output, while the 1.2 V LDO came up on it. The pins now
+carry the code less 16 as a two's-complement offset: TRIM4 is the inverse of the
+code's top bit, so every pin low gives mid code. The MSB's switch must then be
+on while TRIM4 is low and the 1.2 V domain is still off, so its gate is driven
+from VDD by a ratioed stage: a 0.5 um by 40 um PMOS pulls it up with about
+1.1 uA at every corner, and a 4 um by 0.5 um NMOS on TRIM4 pulls it within 2 mV
+of ground at 1.08 V and -40 C. The switch itself became an sg13_hv NMOS of
+260 um by 0.45 um in 26 fingers, 8.4 Ohm at ss, 125 C and 3.0 V against the lv
+cell's 8.6 Ohm, and it leaks 4.8 nA across its segment at fast_hot against
+84 nA for the 8-unit segment's lv switch (switch bench, schematic). rst cuts
+the pull-up and grounds the gate in power-down and in the reset, so a code with
+TRIM4 high draws nothing there: with code 15 (every pin high) held through the
+100 us pulse at fast_hot, the power-down current read 0.0237 uA against
+0.0210 uA at mid code, both with the switch's first junction areas below,
+where the uncut stage would draw 1.1 uA. With the final junction areas the
+sign-off run of commit 05aaa2a read 0.0237 uA at mid code.
+
+The switch's junction areas first followed the lv cell's rule of thumb, about
+10 % below the kit's own values for 26 fingers, and the restart bench's held
+operating point at fast_hot then failed source stepping into NaN; with the
+kit's formula (the values its subcircuit computes when none are given) it
+converged. The restart bench imposes the MSB's gate at ground, where the reset
+leaves it. With the MSB's switch off until its gate has charged, the restart
+at fast_hot overshoots by 5.0 mV against 36.6 mV before and settles in 3.1 us
+against 2.3 us.
+
+The pins' drivers in every transient bench now hold the pins low until the 1.2 V
+domain loads the code, 30 us after a 10 us ramp, and the start-up bench loads
+code 6 (offset -10, TRIM4 high) after a 10 us ramp in one more run at each
+corner, with rows of the project's own on the settling and the excursion after
+the load. At typical the output read +0.007 mV against the target at mid code
+before the load, stepped by 18.1 mV and settled within 1 mV in 1.7 us with
+1.1 mV of overshoot.
+
+At mid code no lv switch has its pin high, so the largest voltage on an
+sg13_lv device over the power-down run fell from 1.3207 to 1.3209 V at the four
+crossings at 3.6 V and -40 C (section 54) to 0.396 to 0.458 V there (power-down
+bench, make crossings' configuration, those four crossings only). A code with
+an lv pin high still puts the 1.2 V domain's level on that switch's gate.
+
+The MSB's switch now takes its gate from VDD, so the supply reaches VREF
+through its on resistance. In the sign-off run of commit 05aaa2a the line
+regulation read -0.0125 mV/V at typical (-0.0033 before), the supply rejection
+at 1 kHz 83.2 to 87.4 dB (84.6 to 90.6 before) and at DC 94.0 to 100.8 dB
+(108.8 to 110.6 before), all on the AC analysis; every bound still holds with
+at least 13 dB to spare. A gate level taken from a regulated node would remove
+that path and was not tried.
+
+The trim_bits_crossed fault crosses TRIM4 and TRIM3 at the top cell. Every pin
+low still gives mid code, so output_typical no longer catches it; codes 0 and 31
+then set the strings of codes 24 and 7, and the fault now aims at
+model_agreement, which read 57.5 mV at typical in that run.
