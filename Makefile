@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 OPENVAF ?= openvaf
 
-.PHONY: all netlist gds extracted model typical test crossings long sigma monitor_spread draws plots clean
+.PHONY: all netlist gds extracted model typical test crossings long sigma monitor_spread tempco_groups draws plots clean
 
 all: typical
 
@@ -89,7 +89,16 @@ SIGMA_SAMPLES := 200
 MONITOR_SAMPLES := 100
 MONITOR_SEED    := 7
 
-long: sigma draws
+# tempco_groups runs the tempco bench on 100 mismatch samples at typical with a
+# seed that CI does not use, once with every device varied and once for each
+# device group alone (benches/spread/tempco_groups.toml), and apportions the
+# spread of the trimmed residual slope among the groups and the trim's steps.
+GROUP_SAMPLES := 100
+GROUP_SEED    := 11
+GROUP_JOBS    ?= 8
+GROUPS        := npn_pair resistors mirror cascodes sense_pair correction
+
+long: sigma tempco_groups draws
 
 sigma: netlist extracted model
 	mkdir -p build/long
@@ -104,6 +113,17 @@ monitor_spread: netlist extracted model
 	  --seed $(MONITOR_SEED) -j $(CROSSING_JOBS) --out build/long/monitor > build/long/monitor.log 2>&1
 	$(PYTHON) -m cairn_vref.longruns monitor build/long/monitor $(MONITOR_SAMPLES) > build/long/monitor.txt
 	cat build/long/monitor.txt
+
+tempco_groups: netlist extracted model
+	mkdir -p build/long/groups
+	-$(SIGNOFF) sim benches/spread/tempco_groups.toml tempco --corner typical --samples $(GROUP_SAMPLES) \
+	  --seed $(GROUP_SEED) -j $(GROUP_JOBS) --out build/long/groups/all > build/long/groups/all.log 2>&1
+	for group in $(GROUPS); do \
+	  $(SIGNOFF) sim benches/spread/tempco_groups.toml tempco_$$group --corner typical --samples $(GROUP_SAMPLES) \
+	    --seed $(GROUP_SEED) -j $(GROUP_JOBS) --out build/long/groups/$$group > build/long/groups/$$group.log 2>&1; \
+	done; true
+	$(PYTHON) -m cairn_vref.longruns groups build/long/groups $(GROUP_SAMPLES) > build/long/groups.txt
+	cat build/long/groups.txt
 
 draws: model
 	rm -rf build/long/draws && mkdir -p build/long/draws

@@ -1,7 +1,12 @@
 # ----------------------------------------------------------------------------
 # longruns.py  Records too long for CI: sigma and model draws
 # ----------------------------------------------------------------------------
-"""Run by make sigma, make monitor_spread and make draws, never by signoff.
+"""Run by make sigma, make monitor_spread, make tempco_groups and make draws,
+never by signoff.
+
+groups reads the tempco bench's mismatch samples with every device varied and
+with each device group alone (make tempco_groups) and apportions the spread of
+the trimmed residual slope among the groups and the trim's quantisation.
 
 monitor reads the supply monitor's trip and release levels and hysteresis of
 every mismatch sample of a monitor bench run and gives their mean, sigma with a
@@ -55,12 +60,12 @@ def _samples(folder, pattern=SAMPLE_FOLDER):
 # Untrimmed sigma
 # ----------------------------------------------------------------------------
 
-def _sample_logs(folder, pattern=SAMPLE_FOLDER):
-    """The run.log text of every sample folder of one bench run, by sample number."""
+def _sample_logs(folder, pattern=SAMPLE_FOLDER, log="run.log"):
+    """The log text of every sample folder of one bench run, by sample number."""
     logs = {}
     for number, path in _samples(folder, pattern).items():
         try:
-            logs[number] = (path / "run.log").read_text()
+            logs[number] = (path / log).read_text()
         except OSError as error:
             raise MeasurementError(f"cannot read the log of sample {number}: {error.strerror}") from None
     return logs
@@ -138,6 +143,77 @@ def monitor_main(folder, expected):
     figures["trip_v_min"] = float(table[:, 0].min())
     figures["hysteresis_mv_min"] = float(table[:, 2].min())
     return figures
+
+
+# ----------------------------------------------------------------------------
+# Trimmed tempco by device group
+# ----------------------------------------------------------------------------
+
+GROUP_NAMES = ("npn_pair", "resistors", "mirror", "cascodes", "sense_pair", "correction")
+TRIM_TEMP_K = TRIM_TEMP_C + 273.15
+
+
+def trimmed_samples(folder):
+    """Each sample's box tempco (ppm/C), trim error (mV), least-squares slope (uV/C)
+    and the box tempco and slope that a continuous trim would leave, by sample number.
+
+    The trim step is PTAT, so a trim error e at 27 C carries a slope of e over
+    the absolute temperature of the trim; a continuous trim would remove both."""
+    logs = _sample_logs(folder, log="command.log")
+    found = {}
+    for number, path in _samples(folder).items():
+        _, temps, volts = read_curve(path / CURVE_FILE)
+        error = _printed(number, logs[number], "trim_error_mv") * 1e-3
+        continuous = volts - error * (temps + 273.15) / TRIM_TEMP_K
+        found[number] = (box_tempco_ppm(temps, volts), error * 1e3, np.polyfit(temps, volts, 1)[0] * 1e6,
+                         box_tempco_ppm(temps, continuous), np.polyfit(temps, continuous, 1)[0] * 1e6)
+    return found
+
+
+def _population(folder, expected):
+    samples = trimmed_samples(folder)
+    if len(samples) != expected:
+        raise MeasurementError(f"{folder} holds {len(samples)} samples, {expected} were asked for")
+    return np.array(list(samples.values()))
+
+
+def groups_main(folder, expected):
+    """The table of shares, one row a group, then the quantisation and every device."""
+    folder = Path(folder)
+    every = _population(folder / "all" / "spec" / "tempco", expected)
+    quantisation = every[:, 1] * 1e3 / TRIM_TEMP_K
+    total = float(every[:, 2].var(ddof=1))
+    gain = float(np.polyfit(every[:, 1] * 1e-3, every[:, 2] * 1e-6, 1)[0])
+    rows = []
+    for name in GROUP_NAMES:
+        table = _population(folder / name / "spec" / f"tempco_{name}", expected)
+        rows.append((name, table))
+    lines = [f"samples a group: {expected} at typical, seed of the run folder's command line",
+             f"slope variance with every device: sigma {np.sqrt(total):.3f} uV/C",
+             f"slope per mV of trim error over every device: {gain:.4g} /K (a PTAT step gives 1/{TRIM_TEMP_K:.2f} K = {1 / TRIM_TEMP_K:.4g} /K)",
+             "",
+             "group        tempco_p50  tempco_p90  tempco_max  cont_p90  slope_sigma_uv_c  share_pct"]
+
+    def row(name, table, sigma):
+        return (f"{name:<12} {np.percentile(table[:, 0], 50):10.2f}  {np.percentile(table[:, 0], 90):10.2f}  "
+                f"{table[:, 0].max():10.2f}  {np.percentile(table[:, 3], 90):8.2f}  {sigma:16.3f}  "
+                f"{100 * sigma ** 2 / total:9.1f}")
+
+    shares = 0.0
+    for name, table in rows:
+        sigma = float(table[:, 4].std(ddof=1))
+        shares += sigma ** 2 / total
+        lines.append(row(name, table, sigma))
+    sigma_q = float(quantisation.std(ddof=1))
+    shares += sigma_q ** 2 / total
+    lines.append(f"{'quantisation':<12} {'':10}  {'':10}  {'':10}  {'':8}  {sigma_q:16.3f}  {100 * sigma_q ** 2 / total:9.1f}")
+    lines.append(row("all", every, float(every[:, 2].std(ddof=1))))
+    lines.append(f"sum of the shares: {100 * shares:.1f} %")
+    worst = int(np.argmax(every[:, 0]))
+    lines.append(f"all: worst {every[worst, 0]:.2f} ppm/C, p99 {np.percentile(every[:, 0], 99):.2f}, "
+                 f"p90 {np.percentile(every[:, 0], 90):.2f}, above 10 ppm/C {int(np.sum(every[:, 0] > 10))} "
+                 f"of {len(every)}")
+    return lines
 
 
 # ----------------------------------------------------------------------------
@@ -257,10 +333,13 @@ def main(argv):
     if len(argv) >= 2 and argv[0] == "monitor":
         expected = int(argv[2]) if len(argv) > 2 else 100
         return monitor_main(argv[1], expected)
+    if len(argv) >= 2 and argv[0] == "groups":
+        expected = int(argv[2]) if len(argv) > 2 else 100
+        return groups_main(argv[1], expected)
     if len(argv) == 2 and argv[0] == "draws":
         return draws_main(argv[1])
     raise MeasurementError("usage: python3 -m cairn_vref.longruns sigma RUN_FOLDER [SAMPLES] | "
-                           "monitor RUN_FOLDER [SAMPLES] | draws RECORDS_FOLDER")
+                           "monitor RUN_FOLDER [SAMPLES] | groups RUN_FOLDER [SAMPLES] | draws RECORDS_FOLDER")
 
 
 if __name__ == "__main__":
@@ -269,5 +348,8 @@ if __name__ == "__main__":
     except MeasurementError as error:
         print(f"longruns: {error}", file=sys.stderr)
         sys.exit(1)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    if isinstance(figures, list):
+        print("\n".join(figures))
+    else:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")

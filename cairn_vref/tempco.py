@@ -8,14 +8,21 @@ the code, reached from mid code by a transient at 27 C. That state is carried
 to -40 C by a transient, and one DC sweep from there gives the curve, so no run
 passes through start-up away from 27 C. Every
 run uses the top cell ON_CELL, without the supply monitor, since the bench
-judges VREF alone (benches/newton_top.inc)."""
+judges VREF alone (benches/newton_top.inc).
 
+With --only GROUP the bench varies one device group's mismatch alone
+(cairn_vref/groups.py): the netlist that signoff supplies is written to the
+run's folder with mm_ok=0 on every other kit device, and every deck of the run
+includes that copy. make tempco_groups runs it, never CI."""
+
+import argparse
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from cairn_vref.groups import only
 from cairn_vref.measure import MeasurementError, box_tempco_ppm
 from cairn_vref.spice import ON_CELL, SWEEP_TEMPS_C, moved, settled, swept
 from cairn_vref.target import vref_target
@@ -50,7 +57,21 @@ def read_curve(path):
     return int(words[1]), table[:, 0], table[:, 1]
 
 
-def main():
+def vary_only(group):
+    """Point SIGNOFF_NETLIST at a copy whose devices outside group have no mismatch."""
+    source = Path(os.environ["SIGNOFF_NETLIST"])
+    text, kept, cut = only(source.read_text(), group)
+    copy = Path(os.environ["SIGNOFF_DIR"]) / f"cells_{group}.spice"
+    copy.write_text(f"* {source.name} with mm_ok=0 on {cut} kit devices outside {group} ({kept} devices)\n" + text)
+    os.environ["SIGNOFF_NETLIST"] = str(copy)
+
+
+def main(argv=()):
+    options = argparse.ArgumentParser(prog="python3 -m cairn_vref.tempco")
+    options.add_argument("--only", metavar="GROUP", help="vary this device group's mismatch alone")
+    arguments = options.parse_args(argv)
+    if arguments.only:
+        vary_only(arguments.only)
     target = vref_target()
     parameters, _, _ = fitted((TRIM_TEMP_C,), TRIM_PAIRS, target)
     predict = predictor(parameters, target, corner_vdd(), Path(os.environ["SIGNOFF_DIR"]))
@@ -69,6 +90,7 @@ def main():
         "vref_min_v":    float(curve.min()),
         "vref_max_v":    float(curve.max()),
         "slope_mv":      float(curve[-1] - curve[0]) * 1e3,
+        "fit_slope_uv_c": float(np.polyfit(TEMPS_C, curve, 1)[0]) * 1e6,
         "vref_cold_v":   float(curve[0]),
         "vref_hot_v":    float(curve[-1]),
     }
@@ -76,7 +98,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        figures = main()
+        figures = main(sys.argv[1:])
     except MeasurementError as error:
         print(f"tempco: {error}", file=sys.stderr)
         sys.exit(1)
