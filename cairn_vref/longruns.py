@@ -47,6 +47,8 @@ PRINT_GROUP = 50
 def _samples(folder, pattern=SAMPLE_FOLDER):
     """Sample folders of one bench run, by sample number."""
     found = {}
+    if not Path(folder).is_dir():
+        raise MeasurementError(f"{folder} holds no folder like {pattern.pattern}: it is not a folder")
     for path in Path(folder).iterdir():
         match = pattern.match(path.name)
         if match and path.is_dir():
@@ -247,7 +249,7 @@ def _draw_deck(cards, instances, temps_c, vdd, title):
     lines = [title, *cards, f"vsupply vdd 0 {vdd:g}", f"vhigh high 0 {LOGIC_HIGH:g}"]
     for name, card, code in instances:
         pins = " ".join("high" if level else "0" for level in trim_pins(code))
-        lines.append(f"n{name} vdd 0 out_{name} {pins} {card}")
+        lines.append(f"n{name} vdd 0 out_{name} {pins} 0 ready_{name} {card}")
     probes = [f"v(out_{name})" for name, _, _ in instances]
     control = []
     for number, temp in enumerate(temps_c):
@@ -299,16 +301,23 @@ def model_draws(typical, drawn, target, vdd):
     return np.array(results)
 
 
-def draws_main(records):
-    records = Path(records)
-    typical = fit.read_parameters(records / "spec" / "model" / "typical" / "parameters.txt")
-    curves = [read_curve(path / CURVE_FILE) for path in _samples(records / "spec" / "tempco").values()]
+def draws_main(records, population):
+    """records: a whole run's records, for the model's typical parameters;
+    population: a tempco bench run's folder of transistor samples, to fit the draws to."""
+    typical = fit.read_parameters(Path(records) / "spec" / "model" / "typical" / "parameters.txt")
+    folders = _samples(population)
+    curves = [read_curve(path / CURVE_FILE) for path in folders.values()]
+    transistors = np.array([box_tempco_ppm(temps, volts) for _, temps, volts in curves])
     terms = sample_terms(typical, curves)
     drawn = draw_terms(terms)
     results = model_draws(typical, drawn, vref_target(), typical["vdd0"])
     codes, errors, tempcos = results[:, 0], results[:, 1], results[:, 2]
     return {
         "samples":                len(terms),
+        "samples_p90_ppm":        float(np.percentile(transistors, 90)),
+        "samples_p99_ppm":        float(np.percentile(transistors, 99)),
+        "samples_worst_ppm":      float(transistors.max()),
+        "samples_over_10":        int(np.sum(transistors > 10)),
         "sample_fit_worst_mv":    float(terms[:, 2].max() * 1e3),
         "ratio_mean":             float(terms[:, 0].mean()),
         "ratio_sigma":            float(terms[:, 0].std(ddof=1)),
@@ -320,8 +329,10 @@ def draws_main(records):
         "trimmed_error_worst_mv": float(errors[np.argmax(np.abs(errors))]),
         "trimmed_error_sigma_mv": float(errors.std(ddof=1)),
         "tempco_median_ppm":      float(np.median(tempcos)),
+        "tempco_p90_ppm":         float(np.percentile(tempcos, 90)),
         "tempco_p99_ppm":         float(np.percentile(tempcos, 99)),
         "tempco_worst_ppm":       float(tempcos.max()),
+        "tempco_over_10_pct":     float(100 * np.mean(tempcos > 10)),
         "tempco_over_20":         int(np.sum(tempcos > 20)),
     }
 
@@ -336,10 +347,10 @@ def main(argv):
     if len(argv) >= 2 and argv[0] == "groups":
         expected = int(argv[2]) if len(argv) > 2 else 100
         return groups_main(argv[1], expected)
-    if len(argv) == 2 and argv[0] == "draws":
-        return draws_main(argv[1])
+    if len(argv) == 3 and argv[0] == "draws":
+        return draws_main(argv[1], argv[2])
     raise MeasurementError("usage: python3 -m cairn_vref.longruns sigma RUN_FOLDER [SAMPLES] | "
-                           "monitor RUN_FOLDER [SAMPLES] | groups RUN_FOLDER [SAMPLES] | draws RECORDS_FOLDER")
+                           "monitor RUN_FOLDER [SAMPLES] | groups RUN_FOLDER [SAMPLES] | draws RECORDS_FOLDER TEMPCO_RUN_FOLDER")
 
 
 if __name__ == "__main__":

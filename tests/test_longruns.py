@@ -133,3 +133,70 @@ def test_draws_from_two_samples_raise():
 def test_unknown_command_raises():
     with pytest.raises(MeasurementError, match="usage"):
         longruns.main(["plot"])
+
+
+# ---- Trimmed tempco by device group ------------------------------------------------------
+
+TEMPS = np.arange(-40, 126, 11)
+
+
+def write_tempco_sample(folder, number, slope_uv_c, error_mv, bow_mv=0.5):
+    """A tempco sample: a bow, a slope and a trim error that is PTAT."""
+    path = folder / f"typical_sample_{number}"
+    path.mkdir(parents=True)
+    centred = (TEMPS - 42.5) / 82.5
+    volts = (1.042 + bow_mv * 1e-3 * (1 - centred ** 2) + slope_uv_c * 1e-6 * (TEMPS - 27)
+             + error_mv * 1e-3 * (TEMPS + 273.15) / 300.15)
+    lines = ["code 16", "temp_c vref_v"] + [f"{temp:g} {volt:.9g}" for temp, volt in zip(TEMPS, volts)]
+    (path / "curve.txt").write_text("\n".join(lines) + "\n")
+    (path / "command.log").write_text(f"box_ppm = 1\ncode = 16\ntrim_error_mv = {error_mv:.3f}\n")
+
+
+def test_trimmed_samples_take_the_trim_error_out_of_the_slope(tmp_path):
+    write_tempco_sample(tmp_path, 1, 3.0, 0.6)
+    write_tempco_sample(tmp_path, 2, -2.0, 0.0)
+    found = longruns.trimmed_samples(tmp_path)
+    box, error, slope, box_continuous, slope_continuous = found[1]
+    assert error == pytest.approx(0.6)
+    assert slope == pytest.approx(3.0 + 600 / 300.15, abs=1e-3)
+    assert slope_continuous == pytest.approx(3.0, abs=1e-3)
+    assert box > box_continuous
+    assert found[2][4] == pytest.approx(-2.0, abs=1e-3)
+
+
+def test_groups_apportion_the_slope_variance(tmp_path):
+    rng = np.random.default_rng(2)
+    spreads = {"npn_pair": 0.5, "resistors": 0.3, "mirror": 2.0, "cascodes": 0.2, "sense_pair": 0.4,
+               "correction": 0.3}
+    count = 100
+    errors = rng.uniform(-0.8, 0.8, count)
+    total = np.sqrt(sum(value ** 2 for value in spreads.values()))
+    for number in range(count):
+        write_tempco_sample(tmp_path / "all" / "spec" / "tempco", number, rng.normal(0, total), errors[number])
+    for name, spread in spreads.items():
+        for number in range(count):
+            write_tempco_sample(tmp_path / name / "spec" / f"tempco_{name}", number, rng.normal(0, spread),
+                                rng.uniform(-0.8, 0.8))
+    lines = longruns.groups_main(tmp_path, count)
+    table = {line.split()[0]: line.split() for line in lines if line and line.split()[0] in spreads}
+    shares = {name: float(row[-1]) for name, row in table.items()}
+    assert max(shares, key=shares.get) == "mirror"
+    assert shares["mirror"] > 50
+    quantisation = next(line for line in lines if line.startswith("quantisation")).split()
+    assert float(quantisation[1]) == pytest.approx(0.8 / np.sqrt(3) * 1e3 / 300.15, rel=0.2)
+    with pytest.raises(MeasurementError, match="100 samples, 101 were asked for"):
+        longruns.groups_main(tmp_path, 101)
+
+
+def test_groups_without_a_group_raise(tmp_path):
+    for number in range(3):
+        write_tempco_sample(tmp_path / "all" / "spec" / "tempco", number, 1.0 * number, 0.1 * number)
+    with pytest.raises(MeasurementError, match="tempco_npn_pair holds no folder"):
+        longruns.groups_main(tmp_path, 3)
+
+
+def test_draw_deck_gives_the_model_every_pin():
+    deck = longruns._draw_deck([".model draw0 cairn_vref"], [("d0", "draw0", 16)], [27], 3.3, "title")
+    instance = next(line for line in deck.split("\n") if line.startswith("nd0 "))
+    # vdd, vss, vref, five trim pins, pd and ready, then the card
+    assert instance.split() == ["nd0", "vdd", "0", "out_d0", "0", "0", "0", "0", "0", "0", "ready_d0", "draw0"]
