@@ -5,8 +5,12 @@
 .subckt load_mirror vdd vss x y c1 c2 vref vcas vcg rst rstb
 
 * ---- Mirror -----------------------------------------------------------------
-xmp2 y y s2 vdd sg13_hv_pmos w=14u l=3.5u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ 49 um2, small at Y, so its pole stays five times above crossover
-xmp1 x y s1 vdd sg13_hv_pmos w=14u l=3.5u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ copies Q2's current into X
+* MP1's and MP2's threshold mismatch is the largest share of the trimmed
+* slope's spread (make tempco_groups). At 74 um2 each, 1.5 times the 49 um2
+* before, it falls by a third; the pole at Y then stands 5.7 times above the
+* crossover at fast_hot (8.7 before). 98 um2 with Cc at 2 pF left 5.4.
+xmp2 y y s2 vdd sg13_hv_pmos w=17.2u l=4.3u as=5.85p ad=5.85p ps=35.08u pd=35.08u $ 74 um2, W/L 4 as before, so the sense pair keeps the mirror's density
+xmp1 x y s1 vdd sg13_hv_pmos w=17.2u l=4.3u as=5.85p ad=5.85p ps=35.08u pd=35.08u $ copies Q2's current into X
 
 * ---- Source resistors ---------------------------------------------------------
 * About 0.25 V across each at 27 C. The threshold mismatch of MP1 and MP2 gives a
@@ -27,7 +31,7 @@ xmc2 y vcg c2 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 
 xmc1 x vcg c1 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ takes the supply off Q1's collector
 
 * ---- Cascode bias -------------------------------------------------------------
-xmpc vcas y sc vdd sg13_hv_pmos w=2.8u l=3.5u as=0.95p ad=0.95p ps=6.08u pd=6.08u $ 1 uA copy of Q2's current
+xmpc vcas y sc vdd sg13_hv_pmos w=3.44u l=4.3u as=1.17p ad=1.17p ps=7.56u pd=7.56u $ 1 uA copy of Q2's current, at MP2's length
 xrsc_0 vdd    rsc__1 vss rppd w=1u l=176u b=0 $ five times the mirror's resistor, for the same density
 xrsc_1 rsc__1 rsc__2 vss rppd w=1u l=176u b=0
 xrsc_2 rsc__2 rsc__3 vss rppd w=1u l=176u b=0
