@@ -81,9 +81,10 @@ crossings: netlist extracted
 # sigma runs the output bench on 200 mismatch samples at typical, eight at a
 # time. signoff sim exits with 1 when a row misses, the stretch sigma among
 # them, so its status is not used; the script fails unless every sample printed.
-# draws needs the records of a whole run (make test) for the model's parameters
-# and the population of make tempco_groups for the samples it fits its draws to,
-# and runs the compiled model.
+# draws needs the records of a whole run (make test, or DRAWS_RECORDS) for the
+# model's typical parameters and the population of make tempco_groups (or
+# DRAWS_POPULATION) for the samples it fits its draws to, and runs the compiled
+# model.
 SIGMA_SAMPLES := 200
 
 # monitor_spread runs the supply monitor's bench on 100 mismatch samples at
@@ -127,12 +128,14 @@ tempco_groups: netlist extracted model
 	$(PYTHON) -m cairn_vref.longruns groups build/long/groups $(GROUP_SAMPLES) > build/long/groups.txt
 	cat build/long/groups.txt
 
+DRAWS_RECORDS    ?= build/signoff/cairn_vref
+DRAWS_POPULATION ?= build/long/groups/all/spec/tempco
+
 draws: model
 	rm -rf build/long/draws && mkdir -p build/long/draws
 	printf 'set num_threads=1\nosdi %s\n' "$(CURDIR)/build/model/cairn_vref.osdi" > build/long/draws/.spiceinit
 	SIGNOFF_DIR=$(CURDIR)/build/long/draws SPICE_USERINIT_DIR=$(CURDIR)/build/long/draws \
-	  $(PYTHON) -m cairn_vref.longruns draws build/signoff/cairn_vref build/long/groups/all/spec/tempco \
-	  > build/long/draws.txt
+	  $(PYTHON) -m cairn_vref.longruns draws $(DRAWS_RECORDS) $(DRAWS_POPULATION) > build/long/draws.txt
 	cat build/long/draws.txt
 
 # ---- Datasheet plots ----------------------------------------------------------------

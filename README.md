@@ -196,7 +196,8 @@ PASS, the last line of `signoff run`, is signed off.
 | `make model` | compiles the Verilog-A model with OpenVAF |
 | `make test` | runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make sigma` | runs the output bench on 200 mismatch samples at typical and gives the untrimmed sigma with its 95 % interval (about 8 minutes on 8 cores) |
-| `make draws` | fits each mismatch sample of the last `make test` with the model's two mismatch terms and runs 1000 model draws through the trim and over temperature (about a minute) |
+| `make tempco_groups` | runs the tempco bench on 100 mismatch samples at typical (seed 11) with every device varied, and again with each device group's mismatch alone, and gives each group's share of the trimmed slope's spread (about 1 h 45 min on 8 cores) |
+| `make draws` | fits each sample of the population of `make tempco_groups` with the model's two mismatch terms, using the model's typical parameters from the last `make test` (DRAWS_RECORDS), runs 1000 model draws through the trim and over temperature, and prints the percentiles of both (about a minute) |
 | `make plots` | draws the datasheet curves from the records of the last `make test` |
 | `make crossings` | runs the start-up, restart, dip, shallow dip, power-down, monitor, output, headroom, loop, supply-rejection and trim switch benches at the 15 crossings of the specification's ranges, outside CI (CROSSING_JOBS runs at a time) |
 | `make monitor_spread` | runs the supply monitor's bench on 100 mismatch samples at slow_cold with a seed that CI does not use, and gives the spread of its levels |
