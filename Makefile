@@ -96,10 +96,12 @@ MONITOR_SEED    := 7
 # seed that CI does not use, once with every device varied and once for each
 # device group alone (benches/spread/tempco_groups.toml), and apportions the
 # spread of the trimmed residual slope among the groups and the trim's steps.
+# GROUPS=mirror, for instance, runs every device and that group alone.
 GROUP_SAMPLES := 100
 GROUP_SEED    := 11
 GROUP_JOBS    ?= 8
-GROUPS        := npn_pair resistors mirror cascodes sense_pair correction
+GROUPS        ?= npn_pair resistors mirror cascodes sense_pair correction
+GROUP_DIR     ?= build/long/groups
 
 long: sigma tempco_groups draws
 
@@ -118,18 +120,18 @@ monitor_spread: netlist extracted model
 	cat build/long/monitor.txt
 
 tempco_groups: netlist extracted model
-	mkdir -p build/long/groups
+	rm -rf $(GROUP_DIR) && mkdir -p $(GROUP_DIR)
 	-$(SIGNOFF) sim benches/spread/tempco_groups.toml tempco --corner typical --samples $(GROUP_SAMPLES) \
-	  --seed $(GROUP_SEED) -j $(GROUP_JOBS) --out build/long/groups/all > build/long/groups/all.log 2>&1
+	  --seed $(GROUP_SEED) -j $(GROUP_JOBS) --out $(GROUP_DIR)/all > $(GROUP_DIR)/all.log 2>&1
 	for group in $(GROUPS); do \
 	  $(SIGNOFF) sim benches/spread/tempco_groups.toml tempco_$$group --corner typical --samples $(GROUP_SAMPLES) \
-	    --seed $(GROUP_SEED) -j $(GROUP_JOBS) --out build/long/groups/$$group > build/long/groups/$$group.log 2>&1; \
+	    --seed $(GROUP_SEED) -j $(GROUP_JOBS) --out $(GROUP_DIR)/$$group > $(GROUP_DIR)/$$group.log 2>&1; \
 	done; true
-	$(PYTHON) -m cairn_vref.longruns groups build/long/groups $(GROUP_SAMPLES) > build/long/groups.txt
-	cat build/long/groups.txt
+	$(PYTHON) -m cairn_vref.longruns groups $(GROUP_DIR) $(GROUP_SAMPLES) $(GROUP_SEED) $(GROUPS) > $(GROUP_DIR).txt
+	cat $(GROUP_DIR).txt
 
 DRAWS_RECORDS    ?= build/signoff/cairn_vref
-DRAWS_POPULATION ?= build/long/groups/all/spec/tempco
+DRAWS_POPULATION ?= $(GROUP_DIR)/all/spec/tempco
 
 draws: model
 	rm -rf build/long/draws && mkdir -p build/long/draws

@@ -179,18 +179,21 @@ def _population(folder, expected):
     return np.array(list(samples.values()))
 
 
-def groups_main(folder, expected):
+def groups_main(folder, expected, seed, names=GROUP_NAMES):
     """The table of shares, one row a group, then the quantisation and every device."""
     folder = Path(folder)
+    unknown = [name for name in names if name not in GROUP_NAMES]
+    if unknown or not names:
+        raise MeasurementError(f"no device group {', '.join(unknown)}; the groups are {', '.join(GROUP_NAMES)}")
     every = _population(folder / "all" / "spec" / "tempco", expected)
     quantisation = every[:, 1] * 1e3 / TRIM_TEMP_K
     total = float(every[:, 2].var(ddof=1))
     gain = float(np.polyfit(every[:, 1] * 1e-3, every[:, 2] * 1e-6, 1)[0])
     rows = []
-    for name in GROUP_NAMES:
+    for name in names:
         table = _population(folder / name / "spec" / f"tempco_{name}", expected)
         rows.append((name, table))
-    lines = [f"samples a group: {expected} at typical, seed of the run folder's command line",
+    lines = [f"samples a group: {expected} at typical, seed {seed}",
              f"slope variance with every device: sigma {np.sqrt(total):.3f} uV/C",
              f"slope per mV of trim error over every device: {gain:.4g} /K (a PTAT step gives 1/{TRIM_TEMP_K:.2f} K = {1 / TRIM_TEMP_K:.4g} /K)",
              "",
@@ -210,7 +213,7 @@ def groups_main(folder, expected):
     shares += sigma_q ** 2 / total
     lines.append(f"{'quantisation':<12} {'':10}  {'':10}  {'':10}  {'':8}  {sigma_q:16.3f}  {100 * sigma_q ** 2 / total:9.1f}")
     lines.append(row("all", every, float(every[:, 2].std(ddof=1))))
-    lines.append(f"sum of the shares: {100 * shares:.1f} %")
+    lines.append(f"sum of the shares: {100 * shares:.1f} % ({', '.join(names)} and the quantisation)")
     worst = int(np.argmax(every[:, 0]))
     lines.append(f"all: worst {every[worst, 0]:.2f} ppm/C, p99 {np.percentile(every[:, 0], 99):.2f}, "
                  f"p90 {np.percentile(every[:, 0], 90):.2f}, above 10 ppm/C {int(np.sum(every[:, 0] > 10))} "
@@ -344,13 +347,12 @@ def main(argv):
     if len(argv) >= 2 and argv[0] == "monitor":
         expected = int(argv[2]) if len(argv) > 2 else 100
         return monitor_main(argv[1], expected)
-    if len(argv) >= 2 and argv[0] == "groups":
-        expected = int(argv[2]) if len(argv) > 2 else 100
-        return groups_main(argv[1], expected)
+    if len(argv) >= 4 and argv[0] == "groups":
+        return groups_main(argv[1], int(argv[2]), int(argv[3]), tuple(argv[4:]) or GROUP_NAMES)
     if len(argv) == 3 and argv[0] == "draws":
         return draws_main(argv[1], argv[2])
     raise MeasurementError("usage: python3 -m cairn_vref.longruns sigma RUN_FOLDER [SAMPLES] | "
-                           "monitor RUN_FOLDER [SAMPLES] | groups RUN_FOLDER [SAMPLES] | draws RECORDS_FOLDER TEMPCO_RUN_FOLDER")
+                           "monitor RUN_FOLDER [SAMPLES] | groups RUN_FOLDER SAMPLES SEED [GROUP ...] | draws RECORDS_FOLDER TEMPCO_RUN_FOLDER")
 
 
 if __name__ == "__main__":

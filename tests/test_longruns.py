@@ -177,7 +177,7 @@ def test_groups_apportion_the_slope_variance(tmp_path):
         for number in range(count):
             write_tempco_sample(tmp_path / name / "spec" / f"tempco_{name}", number, rng.normal(0, spread),
                                 rng.uniform(-0.8, 0.8))
-    lines = longruns.groups_main(tmp_path, count)
+    lines = longruns.groups_main(tmp_path, count, 11)
     table = {line.split()[0]: line.split() for line in lines if line and line.split()[0] in spreads}
     shares = {name: float(row[-1]) for name, row in table.items()}
     assert max(shares, key=shares.get) == "mirror"
@@ -185,14 +185,17 @@ def test_groups_apportion_the_slope_variance(tmp_path):
     quantisation = next(line for line in lines if line.startswith("quantisation")).split()
     assert float(quantisation[1]) == pytest.approx(0.8 / np.sqrt(3) * 1e3 / 300.15, rel=0.2)
     with pytest.raises(MeasurementError, match="100 samples, 101 were asked for"):
-        longruns.groups_main(tmp_path, 101)
+        longruns.groups_main(tmp_path, 101, 11)
+    assert longruns.groups_main(tmp_path, count, 11, ("mirror",))[-2].startswith("sum of the shares")
+    with pytest.raises(MeasurementError, match="no device group nokit"):
+        longruns.groups_main(tmp_path, count, 11, ("nokit",))
 
 
 def test_groups_without_a_group_raise(tmp_path):
     for number in range(3):
         write_tempco_sample(tmp_path / "all" / "spec" / "tempco", number, 1.0 * number, 0.1 * number)
     with pytest.raises(MeasurementError, match="tempco_npn_pair holds no folder"):
-        longruns.groups_main(tmp_path, 3)
+        longruns.groups_main(tmp_path, 3, 11)
 
 
 def test_draw_deck_gives_the_model_every_pin():
