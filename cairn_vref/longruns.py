@@ -12,10 +12,13 @@ monitor reads the supply monitor's trip and release levels and hysteresis of
 every mismatch sample of a monitor bench run and gives their mean, sigma with a
 95 % interval, and the worst sample. sigma reads the untrimmed output of every mismatch sample of an output bench run
 and gives its sigma with a 95 % interval. draws fits each transistor sample of a
-tempco bench run with the model's two mismatch terms (the pair's ratio, which
-adds a PTAT part to delta VBE, and vos, a constant part), draws 1000 pairs from
-their spread, trims every draw at 27 C with the model and runs it from -40 to
-125 C in ngspice."""
+tempco bench run (the population of make tempco_groups) with the model's two
+mismatch terms (the pair's ratio, which adds a PTAT part to delta VBE, and vos,
+a constant part), after taking off the nominal part's shape (its curve on
+transistors less the model's), draws 1000 pairs from their spread, trims every
+draw at 27 C with the model, runs it from -40 to 125 C in ngspice and adds the
+shape back, and compares the percentiles of the draws' tempco with the
+samples'."""
 
 import os
 import re
@@ -225,10 +228,15 @@ def groups_main(folder, expected, seed, names=GROUP_NAMES):
 # Model draws
 # ----------------------------------------------------------------------------
 
-def sample_terms(typical, curves):
-    """Each sample's ratio and vos that put the model on its trimmed curve on transistors."""
+def sample_terms(typical, curves, shape=None):
+    """Each sample's ratio and vos that put the model on its trimmed curve on transistors.
+
+    shape, where given, is the nominal part's curve less the model's at the
+    same temperatures, taken off every sample's curve before the fit."""
     terms = []
     for code, temps, volts in curves:
+        volts = np.asarray(volts) - (0 if shape is None else shape)
+
         def error(x):
             p = dict(typical, ratio=x[0], vos=x[1])
             return [fit.vref(p, temp, code) - volt for temp, volt in zip(temps, volts)]
@@ -277,8 +285,10 @@ def _read_points(folder, temps_c, names):
     return found
 
 
-def model_draws(typical, drawn, target, vdd):
-    """Trim code, trimmed error at 27 C and trimmed box tempco of every draw, from the compiled model."""
+def model_draws(typical, drawn, target, vdd, shape=0):
+    """Trim code, trimmed error at 27 C and trimmed box tempco of every draw, from the compiled model.
+
+    shape is added to every draw's trimmed curve (see sample_terms)."""
     cards = [fit.card(dict(typical, ratio=ratio, vos=vos), f"draw{index}") for index, (ratio, vos) in enumerate(drawn)]
     folder = Path(os.environ["SIGNOFF_DIR"])
     names = [f"d{index}" for index in range(len(drawn))]
@@ -299,9 +309,21 @@ def model_draws(typical, drawn, target, vdd):
     curves = _read_points(folder, TEMPS_C, [name for name, _, _ in instances])
     results = []
     for index, code in enumerate(chosen):
-        volts = np.array([curves[(f"d{index}", temp)] for temp in TEMPS_C])
+        volts = np.array([curves[(f"d{index}", temp)] for temp in TEMPS_C]) + shape
         results.append((code, (trim[(f"d{index}", code)] - target) * 1e3, box_tempco_ppm(np.array(TEMPS_C), volts)))
     return np.array(results)
+
+
+def nominal_shape(typical, path):
+    """The nominal part's trimmed curve on transistors less the model's at its code, at TEMPS_C.
+
+    The model's typical parameters come from the core's balance states and
+    leave a few tens of uV of shape that the box tempco still sees; the draws
+    carry the nominal part's own shape on top of the model's mismatch terms."""
+    code, temps, volts = read_curve(path)
+    if len(temps) != len(TEMPS_C) or not np.allclose(temps, TEMPS_C):
+        raise MeasurementError(f"{path} is not on the tempco bench's temperatures")
+    return np.asarray(volts) - np.array([fit.vref(typical, temp, code) for temp in TEMPS_C])
 
 
 def draws_main(records, population):
@@ -311,9 +333,10 @@ def draws_main(records, population):
     folders = _samples(population)
     curves = [read_curve(path / CURVE_FILE) for path in folders.values()]
     transistors = np.array([box_tempco_ppm(temps, volts) for _, temps, volts in curves])
-    terms = sample_terms(typical, curves)
+    shape = nominal_shape(typical, Path(population) / "typical" / CURVE_FILE)
+    terms = sample_terms(typical, curves, shape)
     drawn = draw_terms(terms)
-    results = model_draws(typical, drawn, vref_target(), typical["vdd0"])
+    results = model_draws(typical, drawn, vref_target(), typical["vdd0"], shape)
     codes, errors, tempcos = results[:, 0], results[:, 1], results[:, 2]
     return {
         "samples":                len(terms),
@@ -322,6 +345,7 @@ def draws_main(records, population):
         "samples_worst_ppm":      float(transistors.max()),
         "samples_over_10":        int(np.sum(transistors > 10)),
         "sample_fit_worst_mv":    float(terms[:, 2].max() * 1e3),
+        "nominal_shape_worst_mv": float(np.abs(shape).max() * 1e3),
         "ratio_mean":             float(terms[:, 0].mean()),
         "ratio_sigma":            float(terms[:, 0].std(ddof=1)),
         "vos_mean_uv":            float(terms[:, 1].mean() * 1e6),
@@ -336,6 +360,8 @@ def draws_main(records, population):
         "tempco_p99_ppm":         float(np.percentile(tempcos, 99)),
         "tempco_worst_ppm":       float(tempcos.max()),
         "tempco_over_10_pct":     float(100 * np.mean(tempcos > 10)),
+        "p90_draws_less_samples": float(np.percentile(tempcos, 90) - np.percentile(transistors, 90)),
+        "p99_draws_less_samples": float(np.percentile(tempcos, 99) - np.percentile(transistors, 99)),
         "tempco_over_20":         int(np.sum(tempcos > 20)),
     }
 

@@ -946,3 +946,88 @@ The trim_bits_crossed fault crosses TRIM4 and TRIM3 at the top cell. Every pin
 low still gives mid code, so output_typical no longer catches it; codes 0 and 31
 then set the strings of codes 24 and 7, and the fault now aims at
 model_agreement, which read 57.5 mV at typical in that run.
+
+62. Model draws: the deck lacked two pins
+=========================================
+
+The cause given in note 57 was wrong. The first deck of make draws wrote each
+model instance with the eight pins of the model before the power-down mode
+(VDD, VSS, VREF and the five trim pins), while the compiled model has had ten
+since then (PD and READY after the trim pins). ngspice took the model card's
+name as a node, found no model for the instance, and its operating point
+failed; the sign-off options play no part, since the draws' decks do not
+include the header. The draws' deck now gives PD at ground and READY a node of
+its own, as the model bench's deck does, and a test checks the instance's
+pins. On the records of the sign-off run of commit 1424972 the 1000 draws then
+ran in 42 s.
+
+63. The trimmed tempco over a population, by device group
+=========================================================
+
+CI's 30 samples of tempco_over_mismatch read 3.55 to 8.82 ppm/C, but a seed
+that CI does not use put three of 32 samples above 10 ppm/C. make
+tempco_groups (cairn_vref/longruns.py, benches/spread/tempco_groups.toml) runs
+the tempco bench on 100 samples at typical with seed 11, once with every
+device varied and once for each device group alone, by setting the kit's
+mm_ok=0 on every device outside the group (cairn_vref/groups.py). ngspice draws
+no number for a device with mm_ok=0, so a group's sample n is another draw than
+sample n with every device varied, and the groups are compared by their
+variances. The residual slope is the least-squares slope of the trimmed curve.
+The trim's step is PTAT, so a trim error e at 27 C carries a slope of e over
+300.15 K: the table takes that part out of each group's slope (the slope that
+a continuous trim would leave) and gives it as the quantisation's own row,
+from the run with every device. Over the 100 samples the slope moved by
+2.85 uV/C per mV of trim error, against 3.33 for a PTAT step. On the circuits
+of commit acdee87 (the trim pins' default merged onto the sweep and wake
+benches; every line is from the transistors):
+
+============  ==========  ==========  ==========  ===========  =======
+Group         Tempco      Tempco      Tempco      Slope sigma  Share
+              median      90th pct.   worst       (uV/C)       (%)
+============  ==========  ==========  ==========  ===========  =======
+npn pair      4.46        5.49        7.46        1.172        10.6
+R1, R2, trim  4.31        4.98        6.47        0.185        0.3
+mirror        4.70        9.18        11.40       3.023        70.9
+cascodes      4.43        4.43        4.44        0.001        0.0
+sense pair    4.43        4.43        4.43        0.002        0.0
+correction    4.43        4.43        4.43        0.116        0.1
+quantisation                                      1.792        24.9
+every device  4.57        6.82        13.14       3.592        100
+============  ==========  ==========  ==========  ===========  =======
+
+The shares add up to 106.8 %, within what 100 samples can tell (a variance
+from 100 samples is known to about 14 %). The tempco columns of a group include
+a shift common to all groups: the kit's resistor cards put every resistor with
+mm_ok=0 one sigma high (signoff/pending, row kit_resistor_mismatch), so a
+group's nominal sits at 4.43 ppm/C rather than 4.23. MP1's and MP2's threshold
+mismatch is the largest share, as the plan expected: it is a constant error in
+the mirror's ratio divided by the PTAT drop across the source resistors, so it
+enters delta VBE as a constant, which the PTAT trim turns into slope. The npn
+pair's area error is PTAT in delta VBE, and what the trim leaves of it was not
+traced to a term of the device model. The cascodes, the sense pair and the
+correction branch move the slope by a few nV/C to 0.12 uV/C. With every device
+varied, 2 of the 100 samples lie above 10 ppm/C (13.14 and 11.35 ppm/C).
+
+The tempco bench trimmed each sample with the model's code alone, without the
+neighbouring codes that the trim bench measures, so its trim error reached
+1.21 mV (sample 110088) where the part's own trim at test leaves about half a
+step. It now runs the trim bench's search, two or three more transient runs a
+sample.
+
+MP1 and MP2 now have 1.5 times their area, W 17.2 um and L 4.3 um (74 um2, W/L
+4 as before, so the sense pair keeps the mirror's current density), and the
+VCAS replica MPC the same length. The mirror's own slope scales as one over the
+root of the area: sample 110001 of the mirror alone read a continuous-trim
+slope of 8.65 uV/C before and 7.06 uV/C after (0.816 of it; the same draws,
+since the instance list is unchanged). 98 um2 with Cc at 2 pF was tried and
+left the pole at Y 5.38 times above crossover at fast_hot, so it was not kept.
+The trade, at the sign-off corners on nominal parts (signoff sim, the stability,
+restart, wake and headroom benches): the pole at Y falls from 8.66 to 5.70
+times the crossover at fast_hot (5.85 typical, 6.23 slow_cold), the gain margin
+at slow_cold from 17.19 to 15.39 dB and the phase margin at fast_hot from 90.2
+to 84.4 degrees; the restart at slow_cold settles in 12.41 us (12.76 before)
+with 15.59 mV of overshoot (12.82 before), and the wake in 15.36 us (15.70)
+with 15.59 mV (12.82); the cascodes' margin at slow_cold is 0.374 V (0.376).
+At the crossing with slow devices at 3.0 V and 125 C and fast passives the
+pole stands 3.78 times above crossover (4.86 before) and the cascodes' margin
+is -0.044 V (-0.041 V), both open items already.

@@ -203,3 +203,24 @@ def test_draw_deck_gives_the_model_every_pin():
     instance = next(line for line in deck.split("\n") if line.startswith("nd0 "))
     # vdd, vss, vref, five trim pins, pd and ready, then the card
     assert instance.split() == ["nd0", "vdd", "0", "out_d0", "0", "0", "0", "0", "0", "0", "ready_d0", "draw0"]
+
+
+def test_nominal_shape_is_the_transistors_less_the_model(tmp_path):
+    bump = 20e-6 * np.sin(np.array(longruns.TEMPS_C) / 30.0)
+    volts = [fit.vref(TYPICAL, temp, 16) + extra for temp, extra in zip(longruns.TEMPS_C, bump)]
+    path = tmp_path / "curve.txt"
+    path.write_text("code 16\ntemp_c vref_v\n" + "".join(f"{temp:g} {volt:.12g}\n"
+                                                           for temp, volt in zip(longruns.TEMPS_C, volts)))
+    assert longruns.nominal_shape(TYPICAL, path) == pytest.approx(bump, abs=1e-9)
+    path.write_text("code 16\ntemp_c vref_v\n-40 1.04\n27 1.042\n125 1.041\n")
+    with pytest.raises(MeasurementError, match="not on the tempco bench's temperatures"):
+        longruns.nominal_shape(TYPICAL, path)
+
+
+def test_sample_terms_take_the_shape_off_first():
+    temps = list(longruns.TEMPS_C)
+    shape = np.linspace(-30e-6, 30e-6, len(temps)) ** 2 * 1e4
+    volts = [fit.vref(dict(TYPICAL, ratio=1.01, vos=20e-6), temp, 15) for temp in temps] + shape
+    terms = longruns.sample_terms(TYPICAL, [(15, temps, volts)], shape)
+    assert terms[0][0] == pytest.approx(1.01, abs=1e-5)
+    assert terms[0][1] == pytest.approx(20e-6, abs=1e-7)
