@@ -398,64 +398,126 @@ section 4.
 =====================
 
 The following records are too long for CI. Each is a make target, and its
-result is given with the command that made it.
+result is given with the command that made it. Every figure of this section
+comes from the transistors on the whole reference with the extracted core and
+the other blocks as schematics, unless it is marked as coming from the model.
+
+Trimmed tempco over a population
+--------------------------------
+
+`make tempco_groups` runs the tempco bench (each sample's own trim search at
+27 C, then -40 to 125 C) on 100 mismatch samples at typical with seed 11, which
+CI does not use, once with every device varied and once with each device
+group's mismatch alone (design notes, section 63). The residual slope is the
+least-squares slope of the trimmed curve. The trim's step is PTAT, so a trim
+error e at 27 C carries a slope of e over 300.15 K; each group's slope is given
+without that part, which has its own row. The shares are of the variance of
+the slope with every device varied, which adds up over independent groups. The
+following table was made before the mirror's devices grew (commit acdee87,
+``make tempco_groups``).
+
+============  ==========  ==========  ==========  ===========  =======
+Group         Tempco      Tempco      Tempco      Slope sigma  Share
+              median      90th pct.   worst       (uV/C)       (%)
+============  ==========  ==========  ==========  ===========  =======
+npn pair      4.46        5.49        7.46        1.172        10.6
+R1, R2, trim  4.31        4.98        6.47        0.185        0.3
+mirror        4.70        9.18        11.40       3.023        70.9
+cascodes      4.43        4.43        4.44        0.001        0.0
+sense pair    4.43        4.43        4.43        0.002        0.0
+correction    4.43        4.43        4.43        0.116        0.1
+quantisation                                      1.792        24.9
+every device  4.57        6.82        13.14       3.592        100
+============  ==========  ==========  ==========  ===========  =======
+
+The tempco columns are in ppm/C. The groups are the npn pair (Q1, Q2 and the
+balance units), R1, R2 and the trim segments, MP1 and MP2 with their source
+resistors, the cascodes with the VCAS replica, the sense pair with its NMOS
+load, and the correction's diode stacks and Rfb. A group's tempco columns
+include a common shift of +0.2 ppm/C from the kit's resistor cards, which put
+every resistor outside the group one sigma high. MP1 and MP2 then took 1.5
+times their area, and the same command on the final circuits, with the mirror
+alone and every device (``make tempco_groups GROUPS=mirror
+GROUP_DIR=build/long/groups_final``, commit 809ee5d), gave the following.
+
+============  ==========  ==========  ==========  ===========  =======
+Group         Tempco      Tempco      Tempco      Slope sigma  Share
+              median      90th pct.   worst       (uV/C)       (%)
+============  ==========  ==========  ==========  ===========  =======
+mirror        4.51        8.64        11.16       2.458        57.9
+quantisation                                      1.688        27.3
+every device  4.45        6.33        13.13       3.230        100
+============  ==========  ==========  ==========  ===========  =======
+
+The mirror's slope sigma fell by the factor 0.813, against one over the root of
+1.5, 0.816, and the slope's sigma with every device from 3.59 to 3.23 uV/C. The
+trim is now the trim search, so the quantisation's sigma of 1.69 uV/C is that
+of a uniform half step. Over these 100 samples the trimmed tempco reads 3.44 to
+13.13 ppm/C: the 90th percentile is 6.33 ppm/C, the 99th 9.30 ppm/C, and one
+sample, 110036, lies above 10 ppm/C (1 %, at the bound of at most 1 % of the
+population). That sample reads 13.13 ppm/C, with a continuous-trim
+slope of 7.64 uV/C (9.14 before the mirror grew) and a trim error of +0.84 mV,
+which adds 2.8 uV/C. Before the mirror grew, two samples lay above 10 ppm/C
+(13.14 and 11.35), the 90th percentile was 6.82 and the 99th 11.37 ppm/C, with
+the model's code alone as the trim.
+
+Model draws
+-----------
+
+`make draws` fits each of those 100 transistor samples of the final circuits
+with the model's two mismatch terms, the pair's ratio (a PTAT part of delta
+VBE) and VOS (a constant part), after taking off the nominal part's shape: its
+trimmed curve on transistors less the model's, at most 0.067 mV, which the
+model's typical fit from the core's balance states leaves and which the box
+tempco still sees (4.76 ppm/C from the model at mid code, 4.23 from the
+transistors). The model then lies within 0.030 mV of every sample's trimmed
+curve. The ratio came out at 1.0011 with a sigma of 0.021, and VOS at +18 uV
+with a sigma of 95 uV. 1000 pairs drawn from a normal law with that mean and
+covariance (seed 1) are each trimmed at 27 C by the model alone, run from -40
+to 125 C in ngspice, and given the nominal shape back. The command was ``make
+draws DRAWS_RECORDS=@@RECORDS@@``, with the model's typical parameters from
+@@RECORDSTEXT@@.
+
+==========================================  ===========  ===========
+Trimmed tempco (ppm/C)                      Transistors  Model
+                                            (100)        (1000)
+==========================================  ===========  ===========
+Median                                      4.45         4.49
+90th percentile                             6.33         7.08
+99th percentile                             9.30         9.99
+Worst                                       13.13        13.93
+Above 10 ppm/C                              1 %          1.0 %
+==========================================  ===========  ===========
+
+The 90th percentiles agree within 0.74 ppm/C and the 99th within 0.69 ppm/C.
+Without the nominal shape the model's median lay 0.50 ppm/C above the
+transistors' and its 90th percentile 1.05 ppm/C above. The draws' trim residual
+reached 0.966 mV with a sigma of 0.538 mV, and their codes ran from 7 to 23.
+
+Untrimmed sigma
+---------------
 
 The untrimmed sigma over 200 mismatch samples at typical comes from
-`make sigma` (the output bench through `signoff sim` with 200 samples, on the
-whole reference with the extracted core).
+`make sigma` (the output bench through `signoff sim` with 200 samples and CI's
+seed, on the whole reference with the extracted core), run on the circuits of
+commit 809ee5d.
 
 ==========================================  ===========
 Figure over 200 mismatch samples            Value
 ==========================================  ===========
-Untrimmed sigma                             4.58 mV
-95 % interval of the sigma                  4.17 to 5.08 mV
-Mean less the target                        +0.75 mV
-Worst output less the target                -12.76 mV
+Untrimmed sigma                             4.54 mV
+95 % interval of the sigma                  4.14 to 5.04 mV
+Mean less the target                        +0.73 mV
+Worst output less the target                -12.60 mV
 ==========================================  ===========
 
 The interval comes from the chi-square law of the sample variance with 199
-degrees of freedom. The 30 samples of the sign-off run read 5.37 mV, which lies
-above this interval's upper end, so those 30 draw high. The stretch row is
-judged on the sign-off run's 30 samples and stays missed. The mean includes the
-+0.17 mV that the kit's resistor mismatch cards add (section 11). The run was
-made on commit 8ed1a95, before the power-down mode and the supply monitor, and
-was not rerun on the circuits of section 4.
-
-The trimmed tempco and the trimmed output over 1000 model draws come from
-`make draws`, run on the records of the sign-off run of commit 5ddd611, before
-the power-down mode. Run on the records of the sign-off run of section 4, its
-first model deck failed its operating point under the new sign-off options
-(design notes, section 45), so the figures below were not remade
-(signoff/pending, row draws_rerun). Each of the
-30 transistor samples of the tempco bench is fitted with the model's two
-mismatch terms, the pair's ratio (a PTAT part of delta VBE) and VOS (a constant
-part), which put the model within 0.112 mV of the sample's trimmed curve. The
-ratio came out at 1.0037 with a sigma of 0.025, and VOS at -13 uV with a sigma
-of 94 uV. 1000 pairs drawn from a normal law with that mean and covariance
-(seed 1) are each trimmed at 27 C by the model alone and run from -40 to 125 C
-in ngspice. All figures of the following table come from the model.
-
-==========================================  ===========
-Figure over 1000 model draws                Value
-==========================================  ===========
-Chosen codes                                4 to 25
-Residual after trim, worst                  -0.983 mV
-Residual after trim, sigma                  0.517 mV
-Box tempco after trim, median               4.97 ppm/C
-Box tempco after trim, 99th percentile      10.68 ppm/C
-Box tempco after trim, worst                12.43 ppm/C
-Draws above 20 ppm/C                        0
-==========================================  ===========
-
-The 99th percentile of the draws, 10.68 ppm/C, lies above the 10 ppm/C of the
-row of the project's own on the 30 transistor samples, whose worst read
-8.82 ppm/C in that run and 8.77 ppm/C in the run of section 4. The draws carry
-only the ratio and VOS, so a mirror error that is constant in the output rather
-than in delta VBE is carried as VOS.
-
-The trim of the draws is the model's prediction alone, without the check of
-the neighbouring codes on the transistors, so their residual is up to half a
-step, where the transistor search leaves at most 0.93 mV on the 30 samples.
+degrees of freedom. The goal of 4.0 mV lies below the interval: the npn array's
+area spread sets most of it (4.3 mV in the architecture plan's budget, section 6
+"Mismatch"), which the
+mirror's larger devices do not touch (4.58 mV before them, on the circuits
+before the power-down mode). The mean includes the +0.17 mV that the kit's
+resistor mismatch cards add (section 11).
 
 10. Layout
 ==========
@@ -515,8 +577,9 @@ limit. The core draws no TopMetal2.
   settled at -40 C, at the sign-off options' reltol of 1e-4. Its points agree
   with a sweep at a reltol of 1e-6 within about 10 uV.
 * The model draws of section 9 carry the spread of the pair's ratio and of a
-  constant offset in delta VBE, fitted to the 30 transistor samples. Their
-  other parameters are the typical fit's.
+  constant offset in delta VBE, fitted to the 100 transistor samples of make
+  tempco_groups, and the nominal part's shape on transistors. Their other
+  parameters are the typical fit's.
 
 No row of the specification is open. The open items of the project are kept in
 its pending list and are listed below.
@@ -527,8 +590,6 @@ Item                    State
 extracted_label         five of the six blocks are not drawn yet, above
 dip_shallow_no_reset_   a 2 us dip to 30 mV above the trip level still resets the
 fast_hot                reference at fast_hot (section 12)
-draws_rerun             the model draws and make sigma of section 9 come from an earlier
-                        design and were not rerun
 crossings_*             two rows missed at crossings that they do not bind: the
                         cascodes' saturation margin and the pole at Y with slow devices at
                         3.0 V and 125 C (crossings record)

@@ -1031,3 +1031,28 @@ with 15.59 mV (12.82); the cascodes' margin at slow_cold is 0.374 V (0.376).
 At the crossing with slow devices at 3.0 V and 125 C and fast passives the
 pole stands 3.78 times above crossover (4.86 before) and the cascodes' margin
 is -0.044 V (-0.041 V), both open items already.
+
+On the final circuits (commit 809ee5d; make tempco_groups GROUPS=mirror
+GROUP_DIR=build/long/groups_final, the same seed and samples) the mirror's own
+slope sigma fell from 3.023 to 2.458 uV/C, the factor 0.813 against 0.816 for
+one over the root of 1.5, and the slope's sigma with every device from 3.592 to
+3.230 uV/C; the mirror's share is now 57.9 % and the quantisation's 27.3 %.
+With every device varied the trimmed tempco reads 3.44 to 13.13 ppm/C: the
+90th percentile 6.33 ppm/C (6.82 before), the 99th 9.30 ppm/C (11.37), and one
+sample of the 100 above 10 ppm/C (two before), which is the bound of at most
+1 %. That sample, 110036, reads 13.13 ppm/C: its continuous-trim slope fell
+from 9.14 to 7.64 uV/C, but its trim error moved from +0.39 to +0.84 mV with
+the output's shift, which adds 1.5 uV/C of slope. The trim step's half is the
+next share, and it is fixed by the five pins' range: a finer step would need a
+sixth bit.
+
+The model's draws were then fitted to this population (make draws, section 62
+for the deck): with the model's typical parameters alone, the model's median
+lay 0.50 ppm/C and its 90th percentile 1.05 ppm/C above the transistors',
+because the model's typical fit leaves up to 0.067 mV of shape at mid code
+(4.76 ppm/C from the model against 4.23 from the transistors). The draws now
+take the nominal part's shape (its trimmed curve on transistors less the
+model's) off every sample before fitting its two mismatch terms, and add it
+back to every draw: the samples are then fitted within 0.030 mV (0.074 before),
+and the model's 90th and 99th percentiles, 7.08 and 9.99 ppm/C, lie 0.74 and
+0.69 ppm/C above the transistors' 6.33 and 9.30.

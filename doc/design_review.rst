@@ -167,7 +167,14 @@ floats) and P3 (a power-down pin from the 1.2 V domain) are met by the power-dow
 mode (section 7). P4 (power-up at trim code 0) is met by the pins' two's-complement
 mapping, in which every pin low gives mid code, with the MSB's switch driven
 from VDD (design note 61; rows output_every_corner at mid code with the pins
-low, code_load_settle and code_load_overshoot). P5 (the macro's area budget)
+low, code_load_settle and code_load_overshoot). V19 (the trimmed tempco's
+bound held on one seed only) is covered by make tempco_groups, 100 samples of a
+seed that CI does not use with every device and with each device group alone:
+the mirror's threshold mismatch was 71 % of the trimmed slope's variance, MP1
+and MP2 took 1.5 times their area, and one sample of the 100 now lies above
+10 ppm/C (datasheet, section 9; design note 63). make draws fits the model's
+draws to that population, and the row tempco_over_mismatch still judges CI's
+30 samples. P5 (the macro's area budget)
 belongs to the drawn macro and is open. So are V9 (wiring resistance in
 the resistor ratio), V10 (asymmetric collector tracks), V11 (one ground for the
 ties and the resistor string) and V12 (the array's second moments and its plain

@@ -136,9 +136,24 @@ sections 4 and 12). In the on state the power-down devices move VREF by less
 than 0.01 uV at fast_hot (design notes, section 50).
 
 The model's own figures at typical (model bench, from the model): box tempco
-92.5, 4.71 and 84.4 ppm/C at codes 0, 16 and 31. The figures of make sigma and
-make draws in the datasheet, section 9, come from the circuits before the
-power-down mode (commit 5ddd611) and were not rerun on this design.
+92.5, 4.71 and 84.4 ppm/C at codes 0, 16 and 31.
+
+Trimmed tempco over a population (make tempco_groups, 100 mismatch samples at
+typical with seed 11, which CI does not use, each trimmed by the trim search at
+27 C; transistors): before MP1 and MP2 took 1.5 times their area, their
+threshold mismatch was 71 % of the variance of the trimmed slope, the npn pair
+11 % and the trim step's quantisation 25 %, every other group below 0.5 %, and
+two samples lay above 10 ppm/C. On the final circuits (commit 809ee5d) the
+trimmed tempco reads 3.44 to 13.13 ppm/C, median 4.45, 90th percentile 6.33,
+99th 9.30 ppm/C, with one sample of the 100 (sample 110036, 13.13 ppm/C) above
+10 ppm/C, which is the bound of at most 1 %. The model's 1000 draws fitted to
+that population (make draws, from the model) read 7.08 and 9.99 ppm/C at the
+90th and 99th percentiles, with 1.0 % above 10 ppm/C (datasheet, section 9;
+design note 63).
+
+make sigma (200 samples at typical, CI's seed, transistors, commit 809ee5d)
+gives an untrimmed sigma of 4.54 mV, 4.14 to 5.04 mV at 95 %, against the goal
+of 4.0 mV.
 
 The configuration brokaw_core signs off the drawn core alone: zero DRC errors,
 an LVS match of 743 devices and 9 ports, a core area of 43,240 um2, and the
