@@ -107,7 +107,7 @@ The crossings document gives that run.
 =============================
 
 The figures of the following table come from the sign-off run that `.ci/run`
-made on a clean clone of commit 05aaa2a (verdicts SIGNOFF PASS for brokaw_core
+made on a clean clone of commit 2b6c709 (verdicts SIGNOFF PASS for brokaw_core
 and for cairn_vref). Each gives the least and the greatest value over the three
 corners, or over the 30 mismatch samples where noted. The source column says
 whether a figure comes from the whole reference with the extracted core (ext)
@@ -119,46 +119,46 @@ Parameter                              Least      Greatest   Unit     Source  Li
 =====================================  =========  =========  =======  ======  ==========================
 Output at mid code, typical            1042.09    1042.09    mV       ext     target 1042.1
 Output at mid code, corners            1038.34    1045.16    mV       ext     within 24 of target
-Output sigma before trim, 30 samples   5.37                  mV       ext     at most 8
-Residual after trim, 30 samples        -0.949     +0.700     mV       ext     within 1.5
+Output sigma before trim, 30 samples   5.32                  mV       ext     at most 8
+Residual after trim, 30 samples        -1.032     +1.023     mV       ext     within 1.5
 Chosen code, 30 samples                11         22                  ext
 Box tempco after trim                  3.60       4.27       ppm/C    ext     at most 20
-Box tempco after trim, 30 samples      3.43       8.79       ppm/C    ext     at most 10 (own row)
-Model less transistors, -40 to 125 C   -0.095     -0.067     mV       both    at most 0.5
-Settling from a 10 us or 1 ms ramp     0          18.1       us       ext     at most 50
-Overshoot from a 10 us or 1 ms ramp    0.74       17.0       mV       ext     at most 50 (own row)
-Settling from the zero-current state   1.7        12.8       us       ext     at most 25 (own row)
-Same, 30 samples at slow_cold          12.2       13.2       us       ext     at most 50 (own row)
-Overshoot from the zero-current state  0.77       12.8       mV       ext     at most 50 (own row)
-Settling after any supply dip          0          15.6       us       ext     at most 50 (own rows)
-Overshoot after any supply dip         0.66       12.8       mV       ext     at most 50 (own rows)
-Wake from power-down                   3.8        15.7       us       ext     at most 25 (own row)
-Same, 30 samples at slow_cold          15.4       16.3       us       ext     at most 25 (own row)
-Overshoot of the wake                  0.65       12.8       mV       ext     at most 50 (own row)
-Supply current in power-down           8.2        23.7       nA       ext     at most 100 typical, 2000
+Box tempco after trim, 30 samples      3.51       8.81       ppm/C    ext     at most 10 (own row)
+Model less transistors, -40 to 125 C   -0.096     -0.067     mV       both    at most 0.5
+Settling from a 10 us or 1 ms ramp     0          17.7       us       ext     at most 50
+Overshoot from a 10 us or 1 ms ramp    1.01       20.3       mV       ext     at most 50 (own row)
+Settling from the zero-current state   1.6        12.4       us       ext     at most 25 (own row)
+Same, 30 samples at slow_cold          11.9       12.8       us       ext     at most 50 (own row)
+Overshoot from the zero-current state  1.02       15.6       mV       ext     at most 50 (own row)
+Settling after any supply dip          0.18       15.3       us       ext     at most 50 (own rows)
+Overshoot after any supply dip         0.89       15.6       mV       ext     at most 50 (own rows)
+Wake from power-down                   3.6        15.4       us       ext     at most 25 (own row)
+Same, 30 samples at slow_cold          15.1       16.0       us       ext     at most 25 (own row)
+Overshoot of the wake                  0.89       15.6       mV       ext     at most 50 (own row)
+Supply current in power-down           9.1        21.0       nA       ext     at most 100 typical, 2000
 VREF in power-down                     0.002      0.054      mV       ext     at most 10 (own row)
-Phase margin, 5 pF                     90.2       94.4       deg      ext     at least 60 (own row)
-Gain margin, 5 pF                      17.2       18.6       dB       ext     at least 10 (own row)
-Unity-gain frequency                   0.95       1.18       MHz      ext
-Pole at Y over unity-gain frequency    8.66       9.74                ext     at least 5 (own row)
-Recovery from a 2 uA load step         0.98       1.87       us       ext     at most 5 (own row)
+Phase margin, 5 pF                     84.4       89.8       deg      ext     at least 60 (own row)
+Gain margin, 5 pF                      15.4       17.0       dB       ext     at least 10 (own row)
+Unity-gain frequency                   0.91       1.13       MHz      ext
+Pole at Y over unity-gain frequency    5.70       6.23                ext     at least 5 (own row)
+Recovery from a 2 uA load step         1.18       1.83       us       ext     at most 5 (own row)
 PSRR at 1 kHz, supply ripple           83.2       87.3       dB       ext     at least 70 (own row)
 PSRR at 1 kHz, AC analysis             83.2       87.4       dB       ext     at least 70 (own row)
 PSRR at 10 kHz, AC analysis            63.4       68.4       dB       ext
 PSRR at DC, AC analysis                94.0       100.8      dB       ext
 Line regulation, 3.0 to 3.6 V          -0.0251    -0.0071    mV/V     ext
-Supply current                         17.6       36.8       uA       ext     at most 60 (own row)
-Supply current, typical                25.0                  uA       ext     at most 60
+Supply current                         17.7       36.9       uA       ext     at most 60 (own row)
+Supply current, typical                25.1                  uA       ext     at most 60
 Largest npn Vce, 3.6 V and 125 C       0.737      0.738      V        ext     at most 1.2
 Smallest npn Vcb                       0.173      0.273      V        ext     at least 0
-Least saturation margin                0.376      0.570      V        ext     at least 0.1 (own row)
-Noise density at 1 kHz                 162        218        nV/rtHz  ext
-Noise from 0.1 to 10 Hz, rms           10.6       16.6       uV       ext
-Noise from 10 Hz to 100 kHz, rms       44.3       54.1       uV       ext
+Least saturation margin                0.374      0.568      V        ext     at least 0.1 (own row)
+Noise density at 1 kHz                 153        201        nV/rtHz  ext
+Noise from 0.1 to 10 Hz, rms           8.6        13.5       uV       ext
+Noise from 10 Hz to 100 kHz, rms       44.0       53.5       uV       ext
 =====================================  =========  =========  =======  ======  ==========================
 
 The stretch goal of 5 mV on the untrimmed sigma is missed on these 30 samples
-(5.37 mV), and the stretch goal of 10 ppm/C at typical is met (4.23 ppm/C). The
+(5.32 mV), and the stretch goal of 10 ppm/C at typical is met (4.23 ppm/C). The
 rows marked as the project's own are held by the sign-off configuration in
 addition to the specification's. The agreement of the model is held at typical
 by the specification and at every corner by a row of the project's own. The
@@ -209,7 +209,7 @@ fast_hot    +26.72 mV     -30.20 mV     1.836 mV    15           -0.731 mV      
 
 The range and the step come from the model and the residual from the
 transistors. Over the 30 mismatch samples at typical the model predicted the
-chosen code in every sample, the codes ran from 11 to 22, and each sample took
+chosen code in 29 samples, the codes ran from 11 to 22, and each sample took
 three transistor runs (10 samples) or four (20 samples).
 
 6. Output noise
@@ -220,7 +220,7 @@ by Newton's method from a nodeset of its settled state, fails when ngspice falls
 back to its transient method, and runs one noise analysis from 0.05 Hz to 1 MHz
 at 20 points a decade. The density is integrated in Python over the
 per-frequency curves, because ngspice 45's integrated summary gives wrong
-per-device totals for the kit's resistors. Every one of the 73 poly resistors
+per-device totals for the kit's resistors. Every one of the 74 poly resistors
 with its two ends on different nets makes noise at every corner (the 4 dummy
 resistors of the core have both ends on VSS). The figures of the following
 table come from the sign-off run of section 4. The peak-to-peak value is taken
@@ -229,21 +229,22 @@ as 6.6 times rms.
 ==========  ==============  ===================  ===================  ======================
 Corner      At 1 kHz        0.1 to 10 Hz, rms    0.1 to 10 Hz, p-p    10 Hz to 100 kHz, rms
 ==========  ==============  ===================  ===================  ======================
-typical     183 nV/rtHz     12.9 uV              84.9 uV              48.0 uV
-slow_cold   162 nV/rtHz     10.6 uV              69.9 uV              43.7 uV
-fast_hot    218 nV/rtHz     16.6 uV              109.8 uV             54.3 uV
+typical     172 nV/rtHz     10.5 uV              69.1 uV              47.9 uV
+slow_cold   153 nV/rtHz     8.6 uV               56.9 uV              44.0 uV
+fast_hot    201 nV/rtHz     13.5 uV              89.4 uV              53.5 uV
 ==========  ==============  ===================  ===================  ======================
 
 The share of each device was measured on the earlier mirror (100 um2 devices
 over 22.8 kOhm), where the flicker noise of MP1 and MP2 made 98 % of the power
 from 0.1 to 10 Hz at typical. It was not measured again for the present mirror
-(0.1 to 10 Hz: 12.9 uV rms at typical, against 13.4 uV before).
+(0.1 to 10 Hz at typical: 13.4 uV rms then, 12.9 uV with 49 um2 devices over
+45.6 kOhm, 10.5 uV with the present 74 um2 devices).
 
 7. Typical curves
 =================
 
 The curves are drawn by the generator cairn_vref/plots.py (make plots) from the
-records of the sign-off run of section 4 (commit 05aaa2a), all with the
+records of the sign-off run of section 4 (commit 2b6c709), all with the
 extracted core.
 
 The output after the trim at 27 C is shown against temperature at each corner.
@@ -354,17 +355,17 @@ SHARE       0.5             0.5             0.5
 VSTACK      0.031621        0.0386022       -0.00113179     V
 NSTACK      1.10277         1.13081         0.976801
 VDD0        3.3             3               3.6             V
-LINE        -1.33333e-05    -1.33333e-05    -1.33333e-05    V/V
-IDD         2.50033e-05     2.23265e-05     2.82442e-05     A
-IDD_PD      7.33418e-10     6.58782e-10     4.1922e-09      A
+LINE        -1e-05          -1.33333e-05    -1.33333e-05    V/V
+IDD         2.50534e-05     2.2369e-05      2.83035e-05     A
+IDD_PD      7.33532e-10     6.58782e-10     4.20885e-09     A
 ==========  ==============  ==============  ==============  ======
 
 The correction branch's parameters are effective values that put the lift on
 the core's balance points, not the devices' own. The model meets the
 transistors within 0.1 mV at every corner. LINE is resolved only to 3.3 uV/V,
 because the transient's output is printed to 1 uV over a 0.3 V step; since the
-MSB's switch is driven from VDD, it reads -13.3 uV/V at every corner (design
-notes, section 61). The supply rejection of section 4 gives the line sensitivity better.
+MSB's switch is driven from VDD, it reads -10.0 uV/V at typical and -13.3 uV/V
+at the other corners (design notes, section 61). The supply rejection of section 4 gives the line sensitivity better.
 
 The model's agreement with the whole reference on transistors and its own
 figures are given in the following table, from the same run. The agreement is
@@ -475,8 +476,10 @@ curve. The ratio came out at 1.0011 with a sigma of 0.021, and VOS at +18 uV
 with a sigma of 95 uV. 1000 pairs drawn from a normal law with that mean and
 covariance (seed 1) are each trimmed at 27 C by the model alone, run from -40
 to 125 C in ngspice, and given the nominal shape back. The command was ``make
-draws DRAWS_RECORDS=@@RECORDS@@``, with the model's typical parameters from
-@@RECORDSTEXT@@.
+draws DRAWS_POPULATION=build/long/groups_final/all/spec/tempco``, with
+DRAWS_RECORDS at the records of the sign-off run of section 4 (commit 2b6c709)
+for the model's typical parameters; the same command with the model bench's
+records of commit c9f61ca (signoff sim, typical) gave the same figures.
 
 ==========================================  ===========  ===========
 Trimmed tempco (ppm/C)                      Transistors  Model
@@ -588,6 +591,8 @@ its pending list and are listed below.
 Item                    State
 ======================  ==================================================================
 extracted_label         five of the six blocks are not drawn yet, above
+ci_time                 the sign-off run takes 31.7 minutes on 8 cores against the
+                        project's 30 minutes
 dip_shallow_no_reset_   a 2 us dip to 30 mV above the trip level still resets the
 fast_hot                reference at fast_hot (section 12)
 crossings_*             two rows missed at crossings that they do not bind: the
@@ -623,7 +628,7 @@ Its comparator is a Brokaw pair of 8 and 64 npn13G2 units on a divider of the
 supply, with a hysteresis segment that is shorted while the supply reads low.
 
 Every figure of this section comes from the sign-off run of section 4 (commit
-05aaa2a), the whole reference with the extracted core, except the monitor's own
+2b6c709), the whole reference with the extracted core, except the monitor's own
 figures, which come from its block bench in the same run (schematic), and the
 spread of its levels, which comes from make monitor_spread.
 
@@ -631,17 +636,18 @@ The power-down mode is given in the following table; the wake starts from the
 state that a PD pulse of 100 us leaves, and the PD pin figures come from the
 monitor bench, whose PD driver lets go of the pin at 100 us. Over the 30
 mismatch samples at slow_cold the wake comes from the wake bench, which powers
-the reference up with PD high and lowers it at 30 us, and settles in 15.3 to
-16.5 us; the nominal part wakes in 15.69 us there against 15.70 us after the
-100 us pulse.
+the reference up with PD high and lowers it at 30 us, and settles in 15.1 to
+16.0 us. The nominal part woke in 15.69 us on that bench against 15.70 us after
+the 100 us pulse, on the circuits before the mirror's larger devices (design
+notes, section 60).
 
 ========================================  ==========  ==========  ==========  ========
 Parameter                                 typical     slow_cold   fast_hot    Unit
 ========================================  ==========  ==========  ==========  ========
-Supply current in power-down              10.9        8.2         23.7        nA
+Supply current in power-down              11.2        9.1         21.0        nA
 VREF in power-down, largest               0.006       0.002       0.054       mV
-Wake, PD falling to within 1 mV           3.8         15.7        5.1         us
-Wake overshoot, 1 and 100 us pulses       0.86        12.80       5.35        mV
+Wake, PD falling to within 1 mV           3.6         15.4        3.9         us
+Wake overshoot, 1 and 100 us pulses       1.04        15.60       1.27        mV
 Error 50 us after a 1 us pulse            -0.0000     -0.0004     +0.0000     mV
 Error 50 us after a 100 us pulse          -0.0000     -0.0004     -0.0000     mV
 Largest voltage on an sg13_lv device      0.3643      0.4137      0.2762      V
@@ -691,32 +697,32 @@ so the hysteresis hardly spreads. The run was made on commit 1af7cdb.
 The recovery from supply dips and the start-ups are given in the following
 tables. The shallow dip's level is 30 mV above the corner's trip level (2.776,
 2.796 and 2.758 V at typical, slow_cold and fast_hot). At typical and slow_cold
-that dip returns without a reset (VREF stays above 1.039 V); at fast_hot it
+that dip returns without a reset (VREF stays above 1.038 V); at fast_hot it
 still resets the reference (VREF falls to 0.10 V) and returns as a wake (signoff/pending,
 row dip_shallow_no_reset_fast_hot, and design notes, section 59).
 
 ========================================  ==========  ==========  ==========  ========
 Parameter                                 typical     slow_cold   fast_hot    Unit
 ========================================  ==========  ==========  ==========  ========
-Settling after 2 us to 1.0 V              3.7         15.0        4.7         us
-Overshoot after 2 us to 1.0 V             0.36        12.81       3.82        mV
-Settling after 20 us to 1.0 V             3.8         15.6        4.7         us
-Overshoot after 20 us to 1.0 V            0.29        12.82       3.87        mV
-Settling after 2 us to 1.8 V              3.6         15.4        4.8         us
-Overshoot after 2 us to 1.8 V             0.37        12.81       3.79        mV
-Settling, 2 us to 30 mV over the trip      0.9         0.0         4.7         us
-Overshoot, 2 us to 30 mV over the trip     2.05        0.96        3.64        mV
+Settling after 2 us to 1.0 V              3.4         14.7        3.7         us
+Overshoot after 2 us to 1.0 V             0.97        15.57       1.46        mV
+Settling after 20 us to 1.0 V             3.4         15.3        3.7         us
+Overshoot after 20 us to 1.0 V            0.89        15.60       1.48        mV
+Settling after 2 us to 1.8 V              3.2         15.1        3.8         us
+Overshoot after 2 us to 1.8 V             0.98        15.58       1.44        mV
+Settling, 2 us to 30 mV over the trip      1.2         0.2         3.7         us
+Overshoot, 2 us to 30 mV over the trip     2.67        1.23        1.31        mV
 ========================================  ==========  ==========  ==========  ========
 
 ========================================  ==========  ==========  ==========  ========
 Parameter                                 typical     slow_cold   fast_hot    Unit
 ========================================  ==========  ==========  ==========  ========
-Restart from the zero-current state       1.8         12.8        2.3         us
-Restart overshoot                         0.32        12.82       36.61       mV
-Imposed nodes beyond the rails, 50 ns     0.55        0.55        0.42        mV
-Settling from the 10 us ramp              7.8         18.1        10.0        us
-Overshoot on the 10 us ramp               0.35        12.82       3.53        mV
-Overshoot on the 1 ms ramp                14.41       14.75       15.74       mV
+Restart from the zero-current state       2.1         12.4        1.6         us
+Restart overshoot                         1.02        15.59       1.02        mV
+Imposed nodes beyond the rails, 50 ns     0.47        0.48        0.35        mV
+Settling from the 10 us ramp              8.0         17.7        8.9         us
+Overshoot on the 10 us ramp               1.01        15.59       1.22        mV
+Overshoot on the 1 ms ramp                15.09       15.26       20.29       mV
 ========================================  ==========  ==========  ==========  ========
 
 .. image:: figures/powerdown.png

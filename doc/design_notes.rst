@@ -1056,3 +1056,10 @@ model's) off every sample before fitting its two mismatch terms, and add it
 back to every draw: the samples are then fitted within 0.030 mV (0.074 before),
 and the model's 90th and 99th percentiles, 7.08 and 9.99 ppm/C, lie 0.74 and
 0.69 ppm/C above the transistors' 6.33 and 9.30.
+
+The sign-off run on a clean clone of commit 2b6c709, with the trim search in
+the tempco bench's 33 runs and the larger mirror, took 31.7 minutes on 8 cores
+(tests and sign-off 1844 s, the reference's rows 1554 s, its faults 237 s),
+against 34.8 minutes for commit 05aaa2a, before the temperature sweep of
+section 58 reached the trim pins' default. No attempt on the run time was made
+after it, so the open item stays.
