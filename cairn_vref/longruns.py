@@ -31,6 +31,7 @@ from scipy.stats import chi2
 
 from cairn_vref import fit
 from cairn_vref.blocks import pins as trim_pins
+from cairn_vref.groups import GROUPS
 from cairn_vref.measure import MeasurementError, box_tempco_ppm
 from cairn_vref.spice import run
 from cairn_vref.target import vref_target
@@ -154,8 +155,8 @@ def monitor_main(folder, expected):
 # Trimmed tempco by device group
 # ----------------------------------------------------------------------------
 
-GROUP_NAMES = ("npn_pair", "resistors", "mirror", "cascodes", "sense_pair", "correction")
-TRIM_TEMP_K = TRIM_TEMP_C + 273.15
+GROUP_NAMES = tuple(GROUPS)
+TRIM_TEMP_K = TRIM_TEMP_C + fit.CELSIUS_0
 
 
 def trimmed_samples(folder):
@@ -169,7 +170,7 @@ def trimmed_samples(folder):
     for number, path in _samples(folder).items():
         _, temps, volts = read_curve(path / CURVE_FILE)
         error = _printed(number, logs[number], "trim_error_mv") * 1e-3
-        continuous = volts - error * (temps + 273.15) / TRIM_TEMP_K
+        continuous = volts - error * (temps + fit.CELSIUS_0) / TRIM_TEMP_K
         found[number] = (box_tempco_ppm(temps, volts), error * 1e3, np.polyfit(temps, volts, 1)[0] * 1e6,
                          box_tempco_ppm(temps, continuous), np.polyfit(temps, continuous, 1)[0] * 1e6)
     return found

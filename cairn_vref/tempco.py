@@ -2,11 +2,12 @@
 # tempco.py  Trim at 27 C, then the box tempco from -40 to 125 C
 # ----------------------------------------------------------------------------
 """Command bench, run by signoff once for each corner and mismatch sample at the
-corner's supply. The trim is the trim bench's search: the model, fitted from
-the core at 27 C and pinned on the output at mid code, which is settled from
-rest at 27 C, predicts the code, and that code and its neighbours are measured
-on the transistors, each reached from mid code by a transient at 27 C, so the
-trim leaves at most about half a step, as the part's own trim at test does.
+corner's supply. The trim is the trim bench's search (cairn_vref/trim.py): the
+model, fitted from the core at 27 C and pinned on the output at mid code, which
+is settled from rest at 27 C, predicts the code, and that code and its
+neighbours are measured on the transistors, each reached from mid code by a
+transient at 27 C, so the trim leaves at most about half a step, as the part's
+own trim at test does.
 The chosen code's state is carried
 to -40 C by a transient, and one DC sweep from there gives the curve, so no run
 passes through start-up away from 27 C. Every
@@ -27,10 +28,10 @@ import numpy as np
 
 from cairn_vref.groups import only
 from cairn_vref.measure import MeasurementError, box_tempco_ppm
-from cairn_vref.spice import ON_CELL, SWEEP_TEMPS_C, moved, settled, swept
+from cairn_vref.spice import ON_CELL, SWEEP_TEMPS_C, swept
 from cairn_vref.target import vref_target
-from cairn_vref.trimmodel import TRIM_PAIRS, corner_vdd, fitted, predictor
-from cairn_vref.trimsearch import CODE_CENTRE, TRIM_TEMP_C, model_search
+from cairn_vref.trim import search
+from cairn_vref.trimsearch import TRIM_TEMP_C
 
 TEMPS_C = SWEEP_TEMPS_C
 CURVE_FILE = "curve.txt"
@@ -76,18 +77,7 @@ def main(argv=()):
     if arguments.only:
         vary_only(arguments.only)
     target = vref_target()
-    parameters, _, _ = fitted((TRIM_TEMP_C,), TRIM_PAIRS, target)
-    predict = predictor(parameters, target, corner_vdd(), Path(os.environ["SIGNOFF_DIR"]))
-    centre = settled(TRIM_TEMP_C, CODE_CENTRE, f"settle_code{CODE_CENTRE}", cell=ON_CELL)
-    states = {CODE_CENTRE: centre}
-
-    def measure(code):
-        if code not in states:
-            states[code] = moved(centre, TRIM_TEMP_C, code, f"code{code}_at_27c", target, cell=ON_CELL)
-        return states[code]["vref"]
-
-    code, error, measured, _ = model_search(measure, predict, target)
-    state = states[code]
+    code, error, measured, _, state = search(target)
     curve = np.array(swept(state, TRIM_TEMP_C, code, "sweep", target, cell=ON_CELL))
     write_curve(Path(os.environ["SIGNOFF_DIR"]) / CURVE_FILE, code, TEMPS_C, curve)
 

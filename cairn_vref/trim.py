@@ -21,19 +21,28 @@ from cairn_vref.trimmodel import TRIM_PAIRS, corner_vdd, fitted, predictor
 from cairn_vref.trimsearch import CODE_CENTRE, TRIM_TEMP_C, model_search
 
 
-def main():
-    target = vref_target()
+def search(target):
+    """The trim search at 27 C on this run's sample.
+
+    Returns the chosen code, its error in volts, every measured output by code,
+    the model's predicted code and the settled state of the chosen code, which
+    the tempco bench carries on over temperature."""
     parameters, _, _ = fitted((TRIM_TEMP_C,), TRIM_PAIRS, target)
     predict = predictor(parameters, target, corner_vdd(), Path(os.environ["SIGNOFF_DIR"]))
-
     centre = settled(TRIM_TEMP_C, CODE_CENTRE, f"settle_code{CODE_CENTRE}", cell=ON_CELL)
+    states = {CODE_CENTRE: centre}
 
     def measure(code):
-        if code == CODE_CENTRE:
-            return centre["vref"]
-        return moved(centre, TRIM_TEMP_C, code, f"code{code}_at_27c", target, cell=ON_CELL)["vref"]
+        if code not in states:
+            states[code] = moved(centre, TRIM_TEMP_C, code, f"code{code}_at_27c", target, cell=ON_CELL)
+        return states[code]["vref"]
 
     code, error, measured, predicted = model_search(measure, predict, target)
+    return code, error, measured, predicted, states[code]
+
+
+def main():
+    code, error, measured, predicted, _ = search(vref_target())
     return {
         "error_mv":        error * 1e3,
         "code":            code,
