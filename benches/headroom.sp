@@ -18,8 +18,9 @@ vsupply vdd 0 dc 0 pwl(0 0 10u {vdd})
 xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pd ready cairn_vref
 cload vref 0 5p
 
-* Every figure is read at the last point of a 100 us transient from rest, with
-* the supply monitor in place. The operating point by ngspice's transient
+* The figures are read at the last point of a 100 us transient from rest, with
+* the supply monitor in place, except the largest npn Vce, which post takes over
+* the whole run. The operating point by ngspice's transient
 * method (optran) ran for over 20 minutes at fast_hot without an end once the
 * monitor drove the reset, and stopped with "timestep too small" with the reset
 * lines at their on-state levels. Newton's method from the usual starting guess
@@ -31,6 +32,10 @@ cload vref 0 5p
 + @n.xdut.xamp.xma1_0.nsg13_hv_pmos[vsat] @n.xdut.xamp.xma2_0.nsg13_hv_pmos[vsat]
 + @n.xdut.xamp.xmn1.nsg13_hv_nmos[vsat] @n.xdut.xamp.xmn2.nsg13_hv_nmos[vsat]
 + @n.xdut.xamp.xmnf.nsg13_hv_nmos[vsat] @n.xdut.xamp.xmns.nsg13_hv_nmos[vsat]
+* The solver's own error control takes steps of 1 to 7 ns through the start-up,
+* so the 0.25 us limit costs nothing there, and post refuses a Vce peak that is
+* not resolved. The peak read the same with limits of 250, 20, 10 and 5 ns at
+* fast_hot, 3.6 V and 125 C.
 .tran 0.1u 100u 0 0.25u uic
 
 .control
@@ -46,7 +51,16 @@ let end_d1 = v(xdut.xcore.d1)[last]
 let end_d2 = v(xdut.xcore.d2)[last]
 let end_tap = v(xdut.xcore.tap)[last]
 
-* npn groups
+* Vce of each npn group over the run, for post
+let vce_q1 = v(xdut.c1) - v(xdut.xcore.e1)
+let vce_q2 = v(xdut.c2) - v(xdut.xcore.e)
+let vce_diode1 = v(xdut.xcore.d1) - v(xdut.xcore.d2)
+let vce_diode2 = v(xdut.xcore.d2) - v(xdut.xcore.tap)
+set wr_singlescale
+set wr_vecnames
+wrdata headroom.txt vce_q1 vce_q2 vce_diode1 vce_diode2
+
+* npn groups at the end
 let vcb_q1_v = end_c1 - end_vref
 let vcb_q2_v = end_c2 - end_vref
 let vcb_balance_v = end_c2 - end_e
@@ -57,11 +71,8 @@ let vce_diode2_v = end_d2 - end_tap
 * ngspice has no two-argument min or max, so they are written out.
 let vcb_min_v = (vcb_q1_v + vcb_q2_v - abs(vcb_q1_v - vcb_q2_v))/2
 let vcb_min_v = (vcb_min_v + vcb_balance_v - abs(vcb_min_v - vcb_balance_v))/2
-let vce_max_v = (vce_q1_v + vce_q2_v + abs(vce_q1_v - vce_q2_v))/2
-let vce_max_v = (vce_max_v + vce_diode1_v + abs(vce_max_v - vce_diode1_v))/2
-let vce_max_v = (vce_max_v + vce_diode2_v + abs(vce_max_v - vce_diode2_v))/2
 print vcb_q1_v vcb_q2_v vcb_balance_v vcb_min_v
-print vce_q1_v vce_q2_v vce_diode1_v vce_diode2_v vce_max_v
+print vce_q1_v vce_q2_v vce_diode1_v vce_diode2_v
 
 * saturation margins
 let sat_mp1 = @n.xdut.xmirror.xmp1.nsg13_hv_pmos[vsat]

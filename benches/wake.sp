@@ -27,14 +27,20 @@ cready ready 0 1p
 * ---- Wake ----------------------------------------------------------------------------
 * Every source is at 0 V at the start, so the run starts from rest without an
 * operating point (uic).
-.save v(vdd) v(pd) v(vref)
+* The collectors and emitters give each npn group's Vce over the run.
+.save v(vdd) v(pd) v(vref) v(xdut.c1) v(xdut.c2) v(xdut.xcore.e) v(xdut.xcore.e1) v(xdut.xcore.d1)
++ v(xdut.xcore.d2) v(xdut.xcore.tap)
 .tran 0.1u 90u 0 0.25u uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata wake.txt v(vdd) v(pd) v(vref)
+let vce_q1 = v(xdut.c1) - v(xdut.xcore.e1)
+let vce_q2 = v(xdut.c2) - v(xdut.xcore.e)
+let vce_diode1 = v(xdut.xcore.d1) - v(xdut.xcore.d2)
+let vce_diode2 = v(xdut.xcore.d2) - v(xdut.xcore.tap)
+wrdata wake.txt v(vdd) v(pd) v(vref) vce_q1 vce_q2 vce_diode1 vce_diode2
 .endc
 
 .end

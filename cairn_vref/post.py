@@ -45,6 +45,8 @@ CODE_LEVEL_S = 5e-6        # averaged before the code loads for the output's lev
 LV_DEVICE = "sg13_lv_"     # the kit's 1.2 V devices
 LV_RESOLUTION_V = 1e-3     # the stress is judged to the millivolt
 IMPOSED_S = 50e-9          # the imposed state must keep every node within the rails this long
+VCE_GROUPS = ("vce_q1", "vce_q2", "vce_diode1", "vce_diode2")  # Q2's record holds the balance units too
+PEAK_TOLERANCE_V = 1e-3    # a sampled Vce peak may lie this far below the curve through its neighbours
 
 
 def _final(t, v):
@@ -77,6 +79,57 @@ def _overshoot(t, vref, start):
     if after.size == 0:
         raise MeasurementError(f"the record ends before t = {start:g} s")
     return float(after.max() - final) * 1e3
+
+
+def _peak_shortfall(t, v, peak):
+    """How far a smooth curve through the samples beside a sampled maximum may rise above it.
+
+    The parabola through the maximum and its two neighbours opens downward
+    (or is flat) at a sampled maximum, and its vertex less the maximum is the
+    estimate. At the first or last sample the one step beside it gives the
+    estimate, as the record's move across it.
+    """
+    if peak == 0 or peak == len(t) - 1:
+        neighbour = 1 if peak == 0 else peak - 1
+        return abs(v[neighbour] - v[peak])
+    before, after = t[peak - 1] - t[peak], t[peak + 1] - t[peak]
+    rise_before, rise_after = v[peak - 1] - v[peak], v[peak + 1] - v[peak]
+    curvature = (rise_after / after - rise_before / before) / (after - before)
+    if curvature == 0:
+        return 0.0
+    slope = rise_after / after - curvature * after
+    return -slope * slope / (4 * curvature)
+
+
+def _vce_peak(record):
+    """Largest collector to emitter voltage of any npn group over the whole record, and where it lies.
+
+    A sampled peak stands for the true one only where the steps beside it are
+    short against the excursion. A peak that a smooth curve through its
+    neighbours would lift by PEAK_TOLERANCE_V or more is refused as unresolved.
+    """
+    t = record["time"]
+    groups = np.vstack([record[name] for name in VCE_GROUPS])
+    largest = groups.max(axis=0)
+    peak = int(np.argmax(largest))
+    group = int(np.argmax(groups[:, peak]))
+    shortfall = _peak_shortfall(t, groups[group], peak)
+    steps = [abs(t[k] - t[peak]) for k in (peak - 1, peak + 1) if 0 <= k < len(t)]
+    if shortfall >= PEAK_TOLERANCE_V:
+        raise MeasurementError(f"the largest Vce, {largest[peak]:.4f} V at {t[peak] * 1e6:.4g} us, lies between "
+                               f"steps of {min(steps) * 1e9:.3g} and {max(steps) * 1e9:.3g} ns that may hide "
+                               f"{shortfall * 1e3:.3g} mV more, so the peak is not resolved")
+    return {
+        "vce_max_v":        float(largest[peak]),
+        "vce_peak_us":      float(t[peak]) * 1e6,
+        "vce_peak_step_ns": float(max(steps)) * 1e9,
+        "vce_end_v":        float(largest[-1]),
+    }
+
+
+def headroom(folder):
+    """The largest npn Vce over the power-up; the deck prints the settled figures itself."""
+    return _vce_peak(read_wrdata(folder / "headroom.txt", VCE_GROUPS))
 
 
 def _handover(t, trickle, core, start):
@@ -291,12 +344,12 @@ def powerdown(folder):
 
 
 def wake(folder):
-    """The wake from PD falling after a power-down held since power-up.
+    """The wake from PD falling after a power-down held since power-up, and the largest npn Vce of the run.
 
     The output must rest in power-down, within PD_OUTPUT_V of ground, before PD
     falls, and in the working state at the end of the record.
     """
-    record = read_wrdata(folder / "wake.txt", ["v(vdd)", "v(pd)", "v(vref)"])
+    record = read_wrdata(folder / "wake.txt", ["v(vdd)", "v(pd)", "v(vref)", *VCE_GROUPS])
     t, vref = record["time"], record["v(vref)"]
     top = float(record["v(vdd)"].max())
     high = crossing_time(t, record["v(pd)"], 0.5 * top)
@@ -314,6 +367,7 @@ def wake(folder):
         "wake_overshoot_mv": wake["overshoot_mv"],
         "vref_pd_mv":        resting * 1e3,
         "final_v":           wake["final_v"],
+        **_vce_peak(record),
     }
 
 
@@ -395,7 +449,7 @@ def step(folder):
 
 
 BENCHES = {"startup": startup, "restart": restart, "dip": dip, "powerdown": powerdown, "wake": wake, "psrr": psrr,
-           "step": step}
+           "step": step, "headroom": headroom}
 
 
 def main(argv):

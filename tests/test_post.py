@@ -418,7 +418,7 @@ def test_powerdown_without_its_record_fails(tmp_path):
 # Wake from a power-down held since power-up
 # ----------------------------------------------------------------------------
 
-def wake_record(folder, wake_tau=2e-6, peak=0.0, resting=0.0, final=TARGET):
+def wake_record(folder, wake_tau=2e-6, peak=0.0, resting=0.0, final=TARGET, vce=None):
     """The wake bench's record: PD high with the supply, falling at 30.05 us, a wake that settles with wake_tau."""
     t = np.linspace(0, 90e-6, 18001)
     vdd = np.interp(t, [0, 10e-6, 1], [0, 3.3, 3.3])
@@ -426,7 +426,9 @@ def wake_record(folder, wake_tau=2e-6, peak=0.0, resting=0.0, final=TARGET):
     fall = 30.05e-6
     since = np.clip(t - fall, 0, None)
     vref = np.where(t >= fall, final - (final - peak) * np.exp(-since / wake_tau), resting)
-    write_record(folder / "wake.txt", {"time": t, "v(vdd)": vdd, "v(pd)": pd, "v(vref)": vref})
+    columns = {"time": t, "v(vdd)": vdd, "v(pd)": pd, "v(vref)": vref}
+    columns.update(vce if vce is not None else vce_columns(t))
+    write_record(folder / "wake.txt", columns)
     return fall
 
 
@@ -463,6 +465,114 @@ def test_wake_into_the_zero_current_state_fails(tmp_path):
 def test_wake_without_its_record_fails(tmp_path):
     with pytest.raises(MeasurementError, match="cannot read"):
         post.wake(tmp_path)
+
+
+def test_wake_reads_the_largest_vce(tmp_path):
+    t = np.linspace(0, 90e-6, 18001)
+    wake_record(tmp_path, vce=vce_columns(t, q2=pulse(t, 31e-6, 1.0, 1e-6)))
+    figures = post.wake(tmp_path)
+    assert figures["vce_max_v"] == pytest.approx(0.74 + 1.0, abs=1e-3)
+    assert figures["vce_peak_us"] == pytest.approx(31.0, abs=0.01)
+
+
+def test_wake_without_its_vce_record_fails(tmp_path):
+    t = np.linspace(0, 90e-6, 18001)
+    wake_record(tmp_path, vce={"vce_q1": np.zeros_like(t)})
+    with pytest.raises(MeasurementError, match="lacks vce_q2"):
+        post.wake(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Largest npn Vce over a run
+# ----------------------------------------------------------------------------
+
+def pulse(t, at, height, width):
+    """A raised-cosine excursion of the given height and full width."""
+    phase = np.clip((t - at) / width, -0.5, 0.5)
+    return height * 0.5 * (1 + np.cos(2 * np.pi * phase))
+
+
+def vce_columns(t, q1=0.0, q2=0.0, diode1=0.0, diode2=0.0):
+    """Settled Vce of each npn group, 0.66, 0.74, 0.32 and 0.32 V, plus an excursion on each."""
+    return {"vce_q1": 0.66 + q1 + 0 * t, "vce_q2": 0.74 + q2 + 0 * t,
+            "vce_diode1": 0.32 + diode1 + 0 * t, "vce_diode2": 0.32 + diode2 + 0 * t}
+
+
+def resolved_time(start, stop, at, fine=1e-9, coarse=250e-9, span=200e-9):
+    """A time scale of coarse steps with fine ones on either side of at, as the solver takes them."""
+    outside = np.arange(start, stop, coarse)
+    outside = outside[np.abs(outside - at) > span]
+    return np.unique(np.concatenate([outside, at + np.arange(-span, span + fine / 2, fine), [stop]]))
+
+
+def test_vce_peak_of_a_20ns_excursion(tmp_path):
+    t = resolved_time(0, 100e-6, 12e-6 + 0.5e-9)
+    write_record(tmp_path / "headroom.txt", {"time": t, **vce_columns(t, q2=pulse(t, 12e-6, 0.475, 40e-9))})
+    figures = post.headroom(tmp_path)
+    assert figures["vce_max_v"] == pytest.approx(1.215, abs=1e-3)
+    assert figures["vce_peak_us"] == pytest.approx(12.0, abs=1e-3)
+    assert figures["vce_peak_step_ns"] == pytest.approx(1.0, abs=0.01)
+    assert figures["vce_end_v"] == pytest.approx(0.74, abs=1e-9)
+
+
+@pytest.mark.parametrize("q1, q2, expected", [(0.5, 0.3, 1.16), (0.3, 0.5, 1.24)])
+def test_vce_peak_takes_the_larger_group_in_either_order(tmp_path, q1, q2, expected):
+    t = resolved_time(0, 100e-6, 12e-6)
+    columns = vce_columns(t, q1=pulse(t, 12e-6, q1, 40e-9), q2=pulse(t, 12e-6, q2, 40e-9))
+    write_record(tmp_path / "headroom.txt", {"time": t, **columns})
+    assert post.headroom(tmp_path)["vce_max_v"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_vce_peak_of_a_diode_stack(tmp_path):
+    t = resolved_time(0, 100e-6, 30e-6)
+    write_record(tmp_path / "headroom.txt", {"time": t, **vce_columns(t, diode2=pulse(t, 30e-6, 0.9, 100e-9))})
+    assert post.headroom(tmp_path)["vce_max_v"] == pytest.approx(1.22, abs=1e-4)
+
+
+def test_vce_settled_value_as_the_largest_stands_on_long_steps(tmp_path):
+    t = np.linspace(0, 100e-6, 401)
+    columns = vce_columns(t, q2=0.2 * (1 - np.exp(-t / 10e-6)))
+    write_record(tmp_path / "headroom.txt", {"time": t, **columns})
+    figures = post.headroom(tmp_path)
+    assert figures["vce_max_v"] == pytest.approx(0.74 + 0.2 * (1 - math.exp(-10)), abs=1e-9)
+    assert figures["vce_peak_us"] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("step", [5e-9, 20e-9])
+def test_vce_peak_of_a_20ns_excursion_on_coarse_steps_is_refused(tmp_path, step):
+    t = resolved_time(0, 100e-6, 12e-6 + step / 2, fine=step)
+    write_record(tmp_path / "headroom.txt", {"time": t, **vce_columns(t, q2=pulse(t, 12e-6, 0.475, 40e-9))})
+    with pytest.raises(MeasurementError, match="not resolved"):
+        post.headroom(tmp_path)
+
+
+def test_vce_still_rising_at_the_end_is_refused(tmp_path):
+    t = np.linspace(0, 100e-6, 401)
+    write_record(tmp_path / "headroom.txt", {"time": t, **vce_columns(t, q1=t / 100e-6)})
+    with pytest.raises(MeasurementError, match="not resolved"):
+        post.headroom(tmp_path)
+
+
+@pytest.mark.parametrize("before, after", [(1e-9, 7e-9), (7e-9, 1e-9)])
+def test_vce_peak_shortfall_of_a_parabola_on_unequal_steps(before, after):
+    t = np.array([-before, 0.0, after])
+    top = 0.4e-9
+    v = 1.2 - 1e12 * (t - top) ** 2
+    assert post._peak_shortfall(t, v, 1) == pytest.approx(1e12 * top ** 2, rel=1e-9)
+
+
+def test_vce_record_without_a_group_fails(tmp_path):
+    t = np.linspace(0, 100e-6, 401)
+    columns = vce_columns(t)
+    del columns["vce_diode2"]
+    write_record(tmp_path / "headroom.txt", {"time": t, **columns})
+    with pytest.raises(MeasurementError, match="lacks vce_diode2"):
+        post.headroom(tmp_path)
+
+
+def test_vce_without_its_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        post.headroom(tmp_path)
 
 
 # ----------------------------------------------------------------------------
