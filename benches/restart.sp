@@ -38,7 +38,8 @@ cload vref 0 5p
 + v(xdut.xamp.rt__3)={vdd} v(xdut.xamp.rt__4)={vdd} v(xdut.xamp.zc)=0 v(xdut.xamp.rz__1)=0 v(xdut.xamp.rz__2)=0
 + v(xdut.xamp.vrefd)=0
 + v(xdut.xstart.sref)={vdd} v(xdut.xstart.ref)=0 v(xdut.xstart.sense)=0 v(xdut.xstart.tail1)=0
-+ v(xdut.xstart.tail2)=0 v(xdut.xstart.sn1)={vdd} v(xdut.xstart.lift)=0
++ v(xdut.xstart.tail2)=0 v(xdut.xstart.sn1)={vdd} v(xdut.xstart.lift)=0 v(xdut.xstart.lclamp1)=0
++ v(xdut.xstart.lclamp2)=0
 + v(xdut.xtrim.msb)=0
 
 * ---- Release -------------------------------------------------------------------------
