@@ -141,3 +141,43 @@ there (they bind the sign-off corners) and which are listed in signoff/pending:
 signoff sim also judged the typical-only row output_typical (within 3 mV) at
 each crossing, because the corner is forced; it binds typical only and is not
 a miss there.
+
+3. Start-up of commit 0831e59
+=============================
+
+The start-up's lift gained a slow edge, a slow fall and a clamp (design notes,
+section 64). The restart and headroom benches were run again at every crossing
+on commit 0831e59 (signoff sim on benches/crossings/crossings.toml, headroom and
+restart, no mismatch sample); the other columns of the tables above were not
+run again. The headroom bench also runs npn_vce's condition, 3.6 V and 125 C,
+with each crossing's devices and passives. The results are given in the
+following table, with the restart of the circuits before (commit 5b2fd2f).
+
+============================  =======  ======  =======  ======  =========  ========
+Crossing                      Restart  Rst ov  Before   Before  Vce max    Vce max
+                              (us)     (mV)    (us)     (mV)    3.6 V and  own
+                                                                125 C (V)  (V)
+============================  =======  ======  =======  ======  =========  ========
+slow_cold                     12.5     16.2    12.4     15.6    1.160      0.987
+slow_cold_high                7.4      30.9    7.7      26.8    1.160      1.349
+fast_hot_low                  4.3      19.0    4.0      15.8    0.999      0.873
+slow_fast_passives_low        7.6      23.5    7.8      23.1    1.010      0.979
+slow_fast_passives_high       4.4      31.4    4.5      26.5    1.010      1.328
+fast_slow_passives_low        7.7      15.5    6.3      8.1     1.144      1.015
+fast_slow_passives_high       2.5      1.1     1.9      0.0     1.144      1.144
+slow_hot_low                  8.3      17.3    8.0      14.7    1.160      0.978
+slow_hot_high                 6.6      8.7     3.6      0.0     1.160      1.160
+slow_hot_fast_passives_low    4.8      27.6    4.7      21.7    1.010      0.836
+slow_hot_fast_passives_high   3.5      7.9     3.8      12.4    1.010      1.010
+fast_cold_low                 5.3      25.0    5.2      23.2    0.999      1.124
+fast_cold_high                5.3      37.7    5.3      25.3    0.999      1.384
+fast_cold_slow_passives_low   8.3      21.4    7.9      19.4    1.144      1.134
+fast_cold_slow_passives_high  9.4      36.1    9.5      28.6    1.144      1.400
+============================  =======  ======  =======  ======  =========  ========
+
+Every restart settles and stays within the rows' bounds. The least saturation
+margin is 0.090 V with fast devices at 3.0 V and 125 C, 0.019 V with slow
+devices there and slow passives, and -0.044 V with slow devices there and fast
+passives, the open item above. The largest Vce at a crossing's own conditions
+lies at 3.6 V and -40 C; before the change it read 1.376, 1.362, 1.455 and
+1.458 V at the four crossings there.

@@ -106,13 +106,13 @@ The crossings document gives that run.
 4. Electrical characteristics
 =============================
 
-The figures of the following table come from the sign-off run that `.ci/run`
-made on a clean clone of commit 2b6c709 (verdicts SIGNOFF PASS for brokaw_core
-and for cairn_vref). Each gives the least and the greatest value over the three
-corners, or over the 30 mismatch samples where noted. The source column says
-whether a figure comes from the whole reference with the extracted core (ext)
-or from the Verilog-A model (model). The power-down current's limit is 0.1 uA at
-typical and 2 uA at every corner.
+The figures of the following table come from the sign-off run of commit 0831e59
+(`signoff run` on each configuration in a checkout of that commit, after `make`;
+verdicts SIGNOFF PASS for brokaw_core and for cairn_vref). Each gives the least
+and the greatest value over the three corners, or over the 30 mismatch samples
+where noted. The source column says whether a figure comes from the whole
+reference with the extracted core (ext) or from the Verilog-A model (model). The
+power-down current's limit is 0.1 uA at typical and 2 uA at every corner.
 
 =====================================  =========  =========  =======  ======  ==========================
 Parameter                              Least      Greatest   Unit     Source  Limit
@@ -125,16 +125,16 @@ Chosen code, 30 samples                11         22                  ext
 Box tempco after trim                  3.60       4.27       ppm/C    ext     at most 20
 Box tempco after trim, 30 samples      3.51       8.81       ppm/C    ext     at most 10 (own row)
 Model less transistors, -40 to 125 C   -0.096     -0.067     mV       both    at most 0.5
-Settling from a 10 us or 1 ms ramp     0          17.7       us       ext     at most 50
-Overshoot from a 10 us or 1 ms ramp    1.01       20.3       mV       ext     at most 50 (own row)
-Settling from the zero-current state   1.6        12.4       us       ext     at most 25 (own row)
-Same, 30 samples at slow_cold          11.9       12.8       us       ext     at most 50 (own row)
-Overshoot from the zero-current state  1.02       15.6       mV       ext     at most 50 (own row)
-Settling after any supply dip          0.18       15.3       us       ext     at most 50 (own rows)
-Overshoot after any supply dip         0.89       15.6       mV       ext     at most 50 (own rows)
-Wake from power-down                   3.6        15.4       us       ext     at most 25 (own row)
-Same, 30 samples at slow_cold          15.1       16.0       us       ext     at most 25 (own row)
-Overshoot of the wake                  0.89       15.6       mV       ext     at most 50 (own row)
+Settling from a 10 us or 1 ms ramp     0          17.8       us       ext     at most 50
+Overshoot from a 10 us or 1 ms ramp    0.00       24.9       mV       ext     at most 50 (own row)
+Settling from the zero-current state   1.5        12.5       us       ext     at most 25 (own row)
+Same, 30 samples at slow_cold          12.1       12.8       us       ext     at most 50 (own row)
+Overshoot from the zero-current state  0.00       16.2       mV       ext     at most 50 (own row)
+Settling after any supply dip          0.17       15.4       us       ext     at most 50 (own rows)
+Overshoot after any supply dip         0.00       16.2       mV       ext     at most 50 (own rows)
+Wake from power-down                   3.4        15.4       us       ext     at most 25 (own row)
+Same, 30 samples at slow_cold          14.9       15.8       us       ext     at most 25 (own row)
+Overshoot of the wake                  0.00       16.2       mV       ext     at most 50 (own row)
 Supply current in power-down           9.1        21.0       nA       ext     at most 100 typical, 2000
 VREF in power-down                     0.002      0.054      mV       ext     at most 10 (own row)
 Phase margin, 5 pF                     84.4       89.8       deg      ext     at least 60 (own row)
@@ -149,13 +149,18 @@ PSRR at DC, AC analysis                94.0       100.8      dB       ext
 Line regulation, 3.0 to 3.6 V          -0.0251    -0.0071    mV/V     ext
 Supply current                         17.7       36.9       uA       ext     at most 60 (own row)
 Supply current, typical                25.1                  uA       ext     at most 60
-Largest npn Vce, 3.6 V and 125 C       0.737      0.738      V        ext     at most 1.2
+Largest npn Vce, 3.6 V and 125 C       0.999      1.160      V        ext     at most 1.2
+Same, settled                          0.736      0.738      V        ext
 Smallest npn Vcb                       0.173      0.273      V        ext     at least 0
 Least saturation margin                0.374      0.568      V        ext     at least 0.1 (own row)
 Noise density at 1 kHz                 153        201        nV/rtHz  ext
 Noise from 0.1 to 10 Hz, rms           8.6        13.5       uV       ext
 Noise from 10 Hz to 100 kHz, rms       44.0       53.5       uV       ext
 =====================================  =========  =========  =======  ======  ==========================
+
+The largest npn Vce is the peak over the power-up (headroom bench) and over the
+wake from power-down (wake bench), which both reach it as the core turns on;
+the settled value is given below it.
 
 The stretch goal of 5 mV on the untrimmed sigma is missed on these 30 samples
 (5.32 mV), and the stretch goal of 10 ppm/C at typical is met (4.23 ppm/C). The
@@ -244,7 +249,7 @@ from 0.1 to 10 Hz at typical. It was not measured again for the present mirror
 =================
 
 The curves are drawn by the generator cairn_vref/plots.py (make plots) from the
-records of the sign-off run of section 4 (commit 2b6c709), all with the
+records of the sign-off run of section 4 (commit 0831e59), all with the
 extracted core.
 
 The output after the trim at 27 C is shown against temperature at each corner.
@@ -477,7 +482,7 @@ with a sigma of 95 uV. 1000 pairs drawn from a normal law with that mean and
 covariance (seed 1) are each trimmed at 27 C by the model alone, run from -40
 to 125 C in ngspice, and given the nominal shape back. The command was ``make
 draws DRAWS_POPULATION=build/long/groups_final/all/spec/tempco``, with
-DRAWS_RECORDS at the records of the sign-off run of section 4 (commit 2b6c709)
+DRAWS_RECORDS at the records of the sign-off run of commit 2b6c709
 for the model's typical parameters; the same command with the model bench's
 records of commit c9f61ca (signoff sim, typical) gave the same figures.
 
@@ -628,7 +633,7 @@ Its comparator is a Brokaw pair of 8 and 64 npn13G2 units on a divider of the
 supply, with a hysteresis segment that is shorted while the supply reads low.
 
 Every figure of this section comes from the sign-off run of section 4 (commit
-2b6c709), the whole reference with the extracted core, except the monitor's own
+0831e59), the whole reference with the extracted core, except the monitor's own
 figures, which come from its block bench in the same run (schematic), and the
 spread of its levels, which comes from make monitor_spread.
 
@@ -636,19 +641,19 @@ The power-down mode is given in the following table; the wake starts from the
 state that a PD pulse of 100 us leaves, and the PD pin figures come from the
 monitor bench, whose PD driver lets go of the pin at 100 us. Over the 30
 mismatch samples at slow_cold the wake comes from the wake bench, which powers
-the reference up with PD high and lowers it at 30 us, and settles in 15.1 to
-16.0 us. The nominal part woke in 15.69 us on that bench against 15.70 us after
+the reference up with PD high and lowers it at 30 us, and settles in 14.9 to
+15.8 us. The nominal part woke in 15.69 us on that bench against 15.70 us after
 the 100 us pulse, on the circuits before the mirror's larger devices (design
 notes, section 60).
 
 ========================================  ==========  ==========  ==========  ========
 Parameter                                 typical     slow_cold   fast_hot    Unit
 ========================================  ==========  ==========  ==========  ========
-Supply current in power-down              11.2        9.1         21.0        nA
+Supply current in power-down              11.2        9.1         21.1        nA
 VREF in power-down, largest               0.006       0.002       0.054       mV
-Wake, PD falling to within 1 mV           3.6         15.4        3.9         us
-Wake overshoot, 1 and 100 us pulses       1.04        15.60       1.27        mV
-Error 50 us after a 1 us pulse            -0.0000     -0.0004     +0.0000     mV
+Wake, PD falling to within 1 mV           4.9         15.4        3.4         us
+Wake overshoot, 1 and 100 us pulses       3.37        16.17       1.17        mV
+Error 50 us after a 1 us pulse            -0.0000     -0.0004     -0.0000     mV
 Error 50 us after a 100 us pulse          -0.0000     -0.0004     -0.0000     mV
 Largest voltage on an sg13_lv device      0.3643      0.4137      0.2762      V
 PD pin current, PD high                   0.104       0.096       0.099       uA
@@ -704,25 +709,25 @@ row dip_shallow_no_reset_fast_hot, and design notes, section 59).
 ========================================  ==========  ==========  ==========  ========
 Parameter                                 typical     slow_cold   fast_hot    Unit
 ========================================  ==========  ==========  ==========  ========
-Settling after 2 us to 1.0 V              3.4         14.7        3.7         us
-Overshoot after 2 us to 1.0 V             0.97        15.57       1.46        mV
-Settling after 20 us to 1.0 V             3.4         15.3        3.7         us
-Overshoot after 20 us to 1.0 V            0.89        15.60       1.48        mV
-Settling after 2 us to 1.8 V              3.2         15.1        3.8         us
-Overshoot after 2 us to 1.8 V             0.98        15.58       1.44        mV
-Settling, 2 us to 30 mV over the trip      1.2         0.2         3.7         us
-Overshoot, 2 us to 30 mV over the trip     2.67        1.23        1.31        mV
+Settling after 2 us to 1.0 V              4.7         14.9        2.9         us
+Overshoot after 2 us to 1.0 V             3.23        16.15       0.43        mV
+Settling after 20 us to 1.0 V             4.7         15.4        3.0         us
+Overshoot after 20 us to 1.0 V            3.39        16.17       0.00        mV
+Settling after 2 us to 1.8 V              4.5         15.2        2.9         us
+Overshoot after 2 us to 1.8 V             3.22        16.14       0.44        mV
+Settling, 2 us to 30 mV over the trip      1.2         0.2         2.9         us
+Overshoot, 2 us to 30 mV over the trip     2.67        1.22        0.82        mV
 ========================================  ==========  ==========  ==========  ========
 
 ========================================  ==========  ==========  ==========  ========
 Parameter                                 typical     slow_cold   fast_hot    Unit
 ========================================  ==========  ==========  ==========  ========
-Restart from the zero-current state       2.1         12.4        1.6         us
-Restart overshoot                         1.02        15.59       1.02        mV
+Restart from the zero-current state       2.8         12.5        1.5         us
+Restart overshoot                         3.38        16.16       0.00        mV
 Imposed nodes beyond the rails, 50 ns     0.47        0.48        0.35        mV
-Settling from the 10 us ramp              8.0         17.7        8.9         us
-Overshoot on the 10 us ramp               1.01        15.59       1.22        mV
-Overshoot on the 1 ms ramp                15.09       15.26       20.29       mV
+Settling from the 10 us ramp              8.8         17.8        8.4         us
+Overshoot on the 10 us ramp               3.41        16.16       0.00        mV
+Overshoot on the 1 ms ramp                15.45       15.29       24.88       mV
 ========================================  ==========  ==========  ==========  ========
 
 .. image:: figures/powerdown.png

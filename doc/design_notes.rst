@@ -1063,3 +1063,123 @@ the tempco bench's 33 runs and the larger mirror, took 31.7 minutes on 8 cores
 against 34.8 minutes for commit 05aaa2a, before the temperature sweep of
 section 58 reached the trim pins' default. No attempt on the run time was made
 after it, so the open item stays.
+
+64. npn Vce above 1.2 V while the core turns on
+===============================================
+
+The headroom bench read every figure at the last point of its 100 us power-up,
+so npn_vce gave the settled 0.738 V, and no start-up bench recorded a collector
+or an emitter. Read over the whole run, Q2 and the balance units, which share
+its collector and emitters, reached 1.2058, 1.2151 and 1.2082 V at 3.6 V and
+125 C with fast, typical and slow devices and passives (signoff sim, headroom
+and wake benches at those conditions, circuits of commit 5b2fd2f), both on the
+power-up and on the wake from PD, and stayed above 1.2 V for 17, 45 and 60 ns. The headroom bench's post now takes the largest Vce of every npn
+group over the run, and the wake bench gives the same figure to a row of the
+project's own, npn_vce_wake. The solver's error control takes steps of 1 to 7 ns
+through the start-up, and the peak read the same to 0.1 mV with step limits of
+250, 20, 10 and 5 ns, so the benches keep theirs; the post refuses a peak that
+the parabola through its two neighbours would lift by 1 mV or more.
+
+The cause lay in the order of the start-up's events. When the trickle started,
+the inverters switched lift to the supply in a few ns, and the follower MNK
+stepped the cascode gates to 2.27 to 2.37 V. C1 and C2, held at ground by the
+reset, then charged through the cascodes, and that current, copied from Y into
+nb, passed the release sink's threshold, so the trickle stopped before the core
+conducted. For the next 0.2 to 0.4 us the core carried a few microamperes while
+the output waited at 0.52 to 0.69 V for the loop, the emitters sat at 0.13 to
+0.27 V, and C2 stood at the gates less MC2's threshold at a small current, 1.34
+to 1.48 V. The peak lay in that pause. At typical, 3.3 V and 27 C, the power-up peaked at 1.264 V the
+same way; the row binds 3.6 V and 125 C only.
+
+The fix gives lift a slow edge, so that the gates rise with the core's current.
+lift now charges clift (0.3 pF) over about 0.1 us, the charge of C1 and C2 stays
+below the release, and the trickle runs on until the core carries the current.
+xmi2n is 40 um long, so lift falls over 0.3 to 1 us and MNK holds the gates
+while VCAS, which follows the output, catches up with them. Three diodes of
+0.5 um by 4 um from lift to ground start to conduct near the top of lift at
+3.6 V: without them lift overshot the supply by about 0.1 V and the gates
+stopped 0.19 V above their settled level at fast_hot, with them 0.11 V above.
+
+The attempts below were run with signoff sim on copies of the start-up block,
+for the largest Vce at 3.6 V and 125 C (wake bench) and the start-ups at the
+sign-off corners. The shallow dip at fast_hot is the figure of the open item
+dip_shallow_no_reset_fast_hot, 3.66 us and 1.31 mV before, so a change that
+made it worse by more than a tenth was not kept.
+
+* The gates lifted to a level that follows VCAS, through a diode-connected
+  replica of MNK fed from lift: the peak fell to 0.77 V, but the gates then
+  followed the output, C1's charge pulled X down and Z ran away, and the
+  restart overshot by 76, 234 and 22 mV at typical, slow_cold and fast_hot.
+* The release delayed by a 0.43 us filter on the release sink's gate: the
+  trickle and the lift ran longer, the peak rose to 1.219 to 1.253 V and the
+  start-ups overshot by 31 to 37 mV.
+* MNK's drain fed from a 1.1 uA source, so that the gates slew at about
+  0.7 V/us: the peak fell to the settled value, but the release waited for the
+  gates, and the restart and the wake overshot by 46 to 47 mV at typical and
+  fast_hot.
+* Three diodes of 1 um by 4 um on lift alone: the peak fell to 1.124, 1.157
+  and 1.162 V, but the gates then stopped at or below their settled level and
+  sagged towards VCAS while the output was still low. The wake at fast_hot took
+  5.2 us (3.8) with 7.1 mV of overshoot (1.2), and the shallow dip at fast_hot
+  5.0 us with 7.5 mV. With units of 0.5 um the peak was 1.159 to 1.182 V.
+
+The edge, the fall and the clamp were then swept, with the results of the
+following table (Vce at 3.6 V and 125 C with fast, typical and slow devices and
+passives; the shallow dip, the wake after a 1 us PD pulse and the restart at
+fast_hot; the restart at typical; each as settling in us and overshoot in mV).
+
+=========  ======  =====  ===================  ===========  ===========  ==========  ==========
+clift      Units   xmi2n  Largest Vce (V)      Shallow dip  Wake, 1 us   Restart     Restart
+(pF)       (um)    (um)   ff / tt / ss         ff           ff           ff          typical
+=========  ======  =====  ===================  ===========  ===========  ==========  ==========
+none       none    4      1.206 1.215 1.208    3.66 1.31    3.79 1.20    1.63 1.02   2.06 1.02
+0.3        none    40     1.066 1.156 1.190    4.29 0.00    4.32 0.00    3.09 0.00   1.86 4.34
+0.3        0.7     4      0.923 1.025 1.084    5.25 10.18   5.52 10.86   3.16 7.09   3.61 2.66
+none       0.7     40     1.225 1.261 1.271    5.03 0.00    5.25 0.00    3.30 0.00   1.81 45.17
+0.15       0.7     40     1.168 1.204 1.215    3.08 0.00    3.30 0.00    1.40 0.00   2.70 8.92
+0.3        0.7     40     0.981 1.094 1.151    3.90 1.76    4.25 2.15    1.19 0.18   3.17 3.49
+0.5        0.7     40     0.871 0.882 0.934    4.71 21.53   4.93 5.04    2.82 86.40  5.68 8.39
+0.3        1.0     40     0.953 1.071 1.138    4.36 3.29    4.65 3.70    2.06 1.59   3.71 3.73
+0.3        0.7     20     0.953 1.068 1.123    4.84 6.20    5.12 6.76    2.68 3.79   3.51 2.62
+0.3        0.7     80     1.037 1.141 1.206    5.03 0.00    5.19 0.00    3.47 0.00   2.04 20.71
+0.3        0.5     40     0.999 1.108 1.160    2.86 0.82    3.79 1.17    1.47 0.00   2.81 3.38
+=========  ======  =====  ===================  ===========  ===========  ==========  ==========
+
+The first line is the circuit before, the last the one kept. The edge sets the
+peak most: 0.15 pF left it at 1.215 V with slow devices, and 0.5 pF brought it
+to 0.93 V but let the restart at fast_hot overshoot by 86 mV. Of the lines that
+brought the peak below 1.2 V at every corner, only the last kept the shallow
+dip at fast_hot within a tenth of its figure. The sweep ran the three diodes
+without junction areas, which the circuit gives them.
+
+The kept circuit, in the sign-off run of commit 0831e59: npn_vce and
+npn_vce_wake read 0.999, 1.108 and 1.160 V at fast_hot, typical and slow_cold
+devices and passives. On 16 mismatch samples of seed 11, which CI does not use,
+the wake at 3.6 V and 125 C read 1.081 to 1.122 V with typical devices (sigma
+12.4 mV) and 1.144 to 1.169 V with slow devices (sigma 7.0 mV). At 3.6 V and
+125 C with each crossing's devices and passives the peak is at most 1.160 V
+(1.243 V before, fast devices with slow passives). At the crossings' own
+conditions the peak is largest at 3.6 V and -40 C, 1.328 to 1.400 V against
+1.362 to 1.458 V before; the row binds 125 C only. The trade at the sign-off
+corners (typical, slow_cold, fast_hot; before in brackets, signoff sim on the
+circuits of commit 5b2fd2f):
+
+=========================================  =======================  =======================
+Figure                                     Now                      Before
+=========================================  =======================  =======================
+Restart, settling (us)                     2.8, 12.5, 1.5           2.1, 12.4, 1.6
+Restart, overshoot (mV)                    3.4, 16.2, 0.0           1.0, 15.6, 1.0
+Wake after 100 us PD, settling (us)        4.9, 15.4, 3.4           3.6, 15.4, 3.9
+Wake after 100 us PD, overshoot (mV)       3.4, 16.2, 0.0           0.9, 15.6, 1.3
+2 us dip to 1.0 V, settling (us)           4.7, 14.9, 2.9           3.4, 14.7, 3.7
+10 us ramp, overshoot (mV)                 3.4, 16.2, 0.0           1.0, 15.6, 1.2
+1 ms ramp, overshoot (mV)                  15.5, 15.3, 24.9         15.1, 15.3, 20.3
+=========================================  =======================  =======================
+
+Speed at typical and fast_hot's 1 ms ramp is traded for the peak; every row
+keeps at least 25 mV and 9 us of its limit. At the crossings the restart
+overshoots by at most 37.7 mV, with fast devices at 3.6 V and -40 C (25.3 mV
+before there; 28.6 mV was the worst before, slow passives at the same
+conditions), and settles within 9.4 us. A wake run takes about 5 to 8 % longer
+to simulate and a restart about 9 %, the output bench's settling run no longer
+(runs of both circuits side by side on this machine).

@@ -279,4 +279,6 @@ V18    The cascodes keep 92 mV of saturation margin with fast      serious   A r
 V20    The dip bench stops at a crossing                           serious   The time-step options of design note 45; make crossings     make crossings (crossings record)
                                                                              gains the missing crossings and the dip, shallow dip,
                                                                              start-up, power-down and monitor benches
+V21    Q2 reaches 1.215 V Vce at 3.6 V and 125 C while the core    minor     lift rises into 0.3 pF and falls slowly; three diodes hold  rows npn_vce and npn_vce_wake
+       turns on                                                              it near the supply (design note 64)
 =====  ==========================================================  ========  ==========================================================  =============================================================

@@ -55,10 +55,10 @@ reference of its own supply.
 
 Every figure below comes from the whole reference with the drawn core extracted
 (capacitance only) and the other blocks as schematics, unless it is marked as
-coming from the model, from the sign-off run that `.ci/run` made on a clean
-clone of commit 2b6c709 with an empty HOME: SIGNOFF PASS for brokaw_core and
-SIGNOFF PASS for cairn_vref, 47 of 47 rows met and the three planted faults
-caught. The worst figure of each row is given with its corner; rows marked
+coming from the model, from the sign-off run of commit 0831e59 (`signoff run`
+on each configuration in a checkout of that commit, after `make`): SIGNOFF PASS
+for brokaw_core and SIGNOFF PASS for cairn_vref, 48 of 48 rows met and the three
+planted faults caught. The worst figure of each row is given with its corner; rows marked
 (own) are the project's own.
 
 | Row | Limit | Worst | Where | Status |
@@ -68,12 +68,12 @@ caught. The worst figure of each row is given with its corner; rows marked
 | trim_residual | at least -1.5, at most 1.5 | -1.032 mV | typical sample 6 | met |
 | output_typical | at least -3, at most 3 | -0.01217 mV | typical | met |
 | output_every_corner | at least -24, at most 24 | -3.763 mV | fast_hot ramp=10u | met |
-| startup_settle | at most 50 | 17.74 us | slow_cold ramp=10u | met |
-| startup_zero_state | at most 50 | 12.41 us | slow_cold | met |
+| startup_settle | at most 50 | 17.79 us | slow_cold ramp=10u | met |
+| startup_zero_state | at most 50 | 12.46 us | slow_cold | met |
 | phase_margin | at least 50 | 84.39 deg | fast_hot | met |
 | psrr_1k | at least 50 | 83.24 dB | slow_cold | met |
 | supply_current | at most 60 | 25.05 uA | typical | met |
-| npn_vce | at most 1.2 | 0.7382 V | slow_cold temp=125 vdd=3.6 | met |
+| npn_vce | at most 1.2 | 1.160 V | slow_cold temp=125 vdd=3.6 | met |
 | model_agreement | at most 0.5 | 0.07383 mV | typical | met |
 | npn_vcb (own) | at least 0 | 0.1732 V | slow_cold | met |
 | restart_output (own) | at least -24, at most 24 | -3.775 mV | fast_hot | met |
@@ -82,52 +82,55 @@ caught. The worst figure of each row is given with its corner; rows marked
 | model_agreement_every_corner (own) | at most 0.5 | 0.09564 mV | fast_hot | met |
 | noise_resistors (own) | at most 0 | 0 | typical | met |
 | gain_margin (own) | at least 10 | 15.39 dB | slow_cold | met |
-| tempco_over_mismatch (own) | at most 10 | 8.806 ppm/C | typical sample 20 | met |
-| restart_over_mismatch (own) | at most 50 | 12.82 us | slow_cold sample 26 | met |
+| tempco_over_mismatch (own) | at most 10 | 8.805 ppm/C | typical sample 20 | met |
+| restart_over_mismatch (own) | at most 50 | 12.77 us | slow_cold sample 9 | met |
 | supply_current_every_corner (own) | at most 60 | 36.86 uA | fast_hot | met |
 | trim_every_corner (own) | at least -1.5, at most 1.5 | -0.73 mV | fast_hot | met |
-| startup_overshoot (own) | at most 50 | 20.29 mV | fast_hot ramp=1m | met |
-| restart_overshoot (own) | at most 50 | 15.59 mV | slow_cold | met |
+| startup_overshoot (own) | at most 50 | 24.88 mV | fast_hot ramp=1m | met |
+| restart_overshoot (own) | at most 50 | 16.16 mV | slow_cold | met |
 | phase_margin_60 (own) | at least 60 | 84.39 deg | fast_hot | met |
 | mirror_pole (own) | at least 5 | 5.702 | fast_hot | met |
-| dip_settle (own) | at most 50 | 15.33 us | slow_cold dip=20u | met |
-| dip_overshoot (own) | at most 50 | 15.6 mV | slow_cold dip=20u | met |
+| dip_settle (own) | at most 50 | 15.38 us | slow_cold dip=20u | met |
+| dip_overshoot (own) | at most 50 | 16.17 mV | slow_cold dip=20u | met |
 | psrr_1k_70 (own) | at least 70 | 83.24 dB | slow_cold | met |
-| code_load_settle (own) | at most 50 | 1.787 us | fast_hot code=6 ramp=10u | met |
-| code_load_overshoot (own) | at most 50 | 1.923 mV | fast_hot code=6 ramp=10u | met |
-| dip_shallow_settle (own) | at most 50 | 15.07 us | slow_cold depth=1.8 | met |
-| dip_shallow_overshoot (own) | at most 50 | 15.58 mV | slow_cold depth=1.8 | met |
-| restart_settle_25 (own) | at most 25 | 12.41 us | slow_cold | met |
-| restart_rails (own) | at most 50 | 0.4804 mV | slow_cold | met |
-| pd_current_typical (own) | at most 0.1 | 0.01124 uA | typical pulse=100u | met |
-| pd_current (own) | at most 2 | 0.02104 uA | fast_hot pulse=100u | met |
+| code_load_settle (own) | at most 50 | 1.783 us | fast_hot code=6 ramp=10u | met |
+| code_load_overshoot (own) | at most 50 | 1.917 mV | fast_hot code=6 ramp=10u | met |
+| dip_shallow_settle (own) | at most 50 | 15.2 us | slow_cold depth=1.8 | met |
+| dip_shallow_overshoot (own) | at most 50 | 16.14 mV | slow_cold depth=1.8 | met |
+| restart_settle_25 (own) | at most 25 | 12.46 us | slow_cold | met |
+| restart_rails (own) | at most 50 | 0.4775 mV | slow_cold | met |
+| pd_current_typical (own) | at most 0.1 | 0.01123 uA | typical pulse=100u | met |
+| pd_current (own) | at most 2 | 0.02106 uA | fast_hot pulse=100u | met |
 | pd_output (own) | at most 10 | 0.05403 mV | fast_hot pulse=100u | met |
-| wake_settle (own) | at most 25 | 15.4 us | slow_cold pulse=100u | met |
-| wake_overshoot (own) | at most 50 | 15.6 mV | slow_cold pulse=100u | met |
-| pd_pulse (own) | at least -1, at most 1 | -0.0004252 mV | slow_cold pulse=1u | met |
+| wake_settle (own) | at most 25 | 15.44 us | slow_cold pulse=100u | met |
+| wake_overshoot (own) | at most 50 | 16.17 mV | slow_cold pulse=100u | met |
+| pd_pulse (own) | at least -1, at most 1 | -0.0004246 mV | slow_cold pulse=1u | met |
 | lv_stress (own) | at most 1.32 | 0.414 V | slow_cold pulse=1u | met |
-| wake_over_mismatch (own) | at most 25 | 15.99 us | slow_cold sample 26 | met |
+| wake_over_mismatch (own) | at most 25 | 15.84 us | slow_cold sample 16 | met |
+| npn_vce_wake (own) | at most 1.2 | 1.160 V | slow_cold temp=125 vdd=3.6 | met |
 | release_level (own) | at most 2.95 | 2.838 V | slow_cold | met |
 | hysteresis (own) | at least 50 | 64.6 mV | fast_hot | met |
 | headroom_margin (own) | at least 0.1 | 0.3737 V | slow_cold | met |
 | tempco_typical (stretch) | at most 10 ppm/C | 4.234 ppm/C | typical | met |
 | sigma_untrimmed_stretch (stretch) | at most 5 mV | 5.321 mV | typical, 30 samples | missed; a stretch row gates nothing (design notes, section 21) |
 
-The power-down current is 11.2 nA at typical, 9.1 nA at slow_cold and 21.0 nA at
+The power-down current is 11.2 nA at typical, 9.1 nA at slow_cold and 21.1 nA at
 fast_hot, and the output in power-down stays within 0.054 mV of ground. The wake
-from PD falling settles within 1 mV in 3.6, 15.4 and 3.9 us at typical,
-slow_cold and fast_hot, and within 16.0 us over 30 samples at slow_cold (wake
-bench, powered up into power-down), with at
-most 15.6 mV of overshoot; 50 us after PD pulses of 1 and 100 us the output is
+from PD falling settles within 1 mV in 4.9, 15.4 and 3.4 us at typical,
+slow_cold and fast_hot, and within 15.8 us over 30 samples at slow_cold (wake
+bench, powered up into power-down), with at most 16.2 mV of overshoot; 50 us after PD pulses of 1 and 100 us the output is
 back within 0.001 mV. The supply monitor trips at 2.746, 2.766 and 2.726 V and
 releases at 2.815, 2.838 and 2.791 V (hysteresis 64.6 to 72.1 mV), holds the
 reset for about 1.7 us after the supply reads good, and draws 0.8 to 2.2 uA,
 which the supply current includes; over 100 mismatch samples at slow_cold (make
 monitor_spread, outside CI) its release level reads at most 2.909 V, with a
 sigma of 23.3 mV. Every supply dip and start-up settles within
-17.7 us at every corner: 2 and 20 us dips to 1.0 V and 2 us dips to 1.8 V and to
-30 mV above the trip level overshoot by at most 15.6 mV, the restart from the
-zero-current state by at most 15.6 mV and the ramps by at most 20.3 mV. A trim
+17.8 us at every corner: 2 and 20 us dips to 1.0 V and 2 us dips to 1.8 V and to
+30 mV above the trip level overshoot by at most 16.2 mV, the restart from the
+zero-current state by at most 16.2 mV and the ramps by at most 24.9 mV. At
+3.6 V and 125 C the largest collector to emitter voltage of any npn is 1.160 V
+(slow devices and passives), reached as the core turns on at power-up and on
+the wake; the settled value is 0.738 V. A trim
 code loaded 30 us after the ramp (code 6) settles within 1.8 us with at most
 1.9 mV of overshoot. The loop keeps 84.4 to 89.8 degrees of phase margin and
 15.4 to 17.0 dB of gain margin, the pole at Y stands 5.70 to 6.23 times above
