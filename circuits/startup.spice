@@ -34,12 +34,12 @@ xmnsw2 c2 sense tail2 vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd
 * as the core turned on and the wake overshot by 49 mV.
 *
 * lift rises into clift over about 0.1 us, so the gates come up with the core's
-* current. A step of the gates drew a charging current through MC2 that released
-* the trickle before the core conducted, and while the output then waited, C2
-* stood at the lifted gates less a threshold with the emitters near ground, which
-* put Q2 above 1.2 V collector to emitter at 3.6 V and 125 C. lift falls over
-* 0.3 to 1 us, so the follower holds the gates up while VCAS, which follows the
-* output, catches up with them.
+* current. A step of the gates draws a charging current through MC2 that
+* releases the trickle before the core conducts, and C2 then stands at the gates
+* less a threshold while the emitters are still near ground, which takes Q2 past
+* 1.2 V collector to emitter at 3.6 V and 125 C. lift falls over 0.3 to 1 us, so
+* the follower holds the gates up while VCAS, which follows the output, catches
+* up with them.
 xmi1p sn1 sense vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmi1n sn1 sense vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmi2p lift sn1 vdd vdd sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ charges clift. With l=0.5u the core npn stopped with "timestep too small" at fast_hot
